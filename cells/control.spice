@@ -1,0 +1,136 @@
+* Vouta control and bias
+
+* gates
+.subckt ctl_inv VDD VSS A Y wn=0.65 wp=1.3
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends ctl_inv
+
+.subckt ctl_nand2 VDD VSS A B Y
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XNA Y A NX VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XNB NX B VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+.ends ctl_nand2
+
+.subckt ctl_nand3 VDD VSS A B C Y
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA Y A NX VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XNB NX B NY VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XNC NY C VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+.ends ctl_nand3
+
+.subckt ctl_nand4 VDD VSS A B C D Y
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD Y D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA Y A NX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB NX B NY VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNC NY C NZ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XND NZ D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends ctl_nand4
+
+.subckt ctl_nor2 VDD VSS A B Y
+XPA Y A PX VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
+XPB PX B VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+.ends ctl_nor2
+
+.subckt control VDD VSS CLK CAL IBIAS VALIDC1 VALIDC2 VALIDC3 VALIDC4 VALIDC5 VALIDC6 VALIDC7
++ VALIDF1 VALIDF2 VALIDF3 SMP SMPB SMPI SMPIB SMPC SMPCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2
+
+* bias reference
+* 10 uA into w=2 l=1 sets 5 uA per um of width for every l=1 mirror in the slices.
+* The capacitor holds IBIAS still while ten clocked tails kick it through Cgd.
+XDIODE IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCBIAS IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* clock input
+XI1 VDD VSS CLK CK1 ctl_inv wn=1 wp=2
+XI2 VDD VSS CK1 CK2 ctl_inv wn=1 wp=2
+XCALB VDD VSS CAL CALB ctl_inv
+
+* top-plate clock, one gate ahead of the sampling clocks
+XTOP VDD VSS CK1 TOP ctl_inv wn=1 wp=2
+XTOPB VDD VSS TOP TOPB ctl_inv wn=1 wp=2
+
+* sampling clocks
+* Every phase goes through the same NAND and driver, so the three open together.
+XNS VDD VSS CK2 VDD SMPBI ctl_nand2
+XNSI VDD VSS CK2 CALB SMPIBI ctl_nand2
+XNSC VDD VSS CK2 CAL SMPCBI ctl_nand2
+XDSB VDD VSS SMPBI SMPX ctl_inv wn=1 wp=2
+XDS VDD VSS SMPX SMP ctl_inv wn=3 wp=6
+XDSBB VDD VSS SMP SMPB ctl_inv wn=3 wp=6
+XDSIB VDD VSS SMPIBI SMPIX ctl_inv wn=1 wp=2
+XDSI VDD VSS SMPIX SMPI ctl_inv wn=3 wp=6
+XDSIBB VDD VSS SMPI SMPIB ctl_inv wn=3 wp=6
+XDSCB VDD VSS SMPCBI SMPCX ctl_inv wn=1 wp=2
+XDSC VDD VSS SMPCX SMPC ctl_inv wn=3 wp=6
+XDSCBB VDD VSS SMPC SMPCB ctl_inv wn=3 wp=6
+
+* fine reference clock
+* REFON follows SMPI by two gates so the bottom plates leave VIN before they reach
+* the references.
+XR1 VDD VSS SMPI REFX ctl_inv
+XR2 VDD VSS REFX REFON ctl_inv wn=1 wp=2
+XR3 VDD VSS REFON REFONB ctl_inv wn=1 wp=2
+
+* first-stage strobe
+* PHI1 rises on the short path, about 0.15 ns after the switches open, and falls on
+* the long path, which holds the decisions 0.3 ns past the rising CLK for the flops.
+XS1 VDD VSS CK1 S1 ctl_inv
+XS2 VDD VSS S1 S2 ctl_inv
+XS3 VDD VSS S2 S3 ctl_inv
+XS4 VDD VSS S3 S4 ctl_inv
+XL1 VDD VSS S4 L1 ctl_inv wn=0.42 wp=0.42
+XL2 VDD VSS L1 L2 ctl_inv wn=0.42 wp=0.42
+XL3 VDD VSS L2 L3 ctl_inv wn=0.42 wp=0.42
+XL4 VDD VSS L3 L4 ctl_inv wn=0.42 wp=0.42
+XL5 VDD VSS L4 L5 ctl_inv wn=0.42 wp=0.42
+XL6 VDD VSS L5 L6 ctl_inv wn=0.42 wp=0.42
+XOR VDD VSS S4 L6 PHI1N ctl_nor2
+XP1 VDD VSS PHI1N PHI1X ctl_inv wn=1 wp=2
+XP2 VDD VSS PHI1X PHI1Y ctl_inv wn=1 wp=2
+XP3 VDD VSS PHI1Y PHI1 ctl_inv wn=4 wp=8
+
+* coarse done
+XD1 VDD VSS VALIDC1 VALIDC2 VALIDC3 VALIDC4 DN1 ctl_nand4
+XD2 VDD VSS VALIDC5 VALIDC6 VALIDC7 DN2 ctl_nand3
+XD3 VDD VSS DN1 DN2 DONE1 ctl_nor2
+
+* second-stage strobe delay
+* The falling edge of STARVE is starved by an NBIAS mirror (20 uA), so the delay follows
+* the bias current that also sets the preamplifier's bandwidth. Reset is not starved.
+XSP STARVE DONE1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN STARVE DONE1 SX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSM SX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS STARVE VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XQ1 VDD VSS STARVE Q1 ctl_inv
+XQ2 VDD VSS Q1 Q2 ctl_inv wn=1 wp=2
+XQ3 VDD VSS Q2 PHI2 ctl_inv wn=2 wp=4
+
+* fine done
+XF1 VDD VSS VALIDF1 VALIDF2 VALIDF3 FN ctl_nand3
+XF2 VDD VSS FN DONE2 ctl_inv wn=1 wp=2
+
+* clock wiring, 250 um of met2 across the ten slices each
+CWSMP SMP VSS 25f
+CWSMPB SMPB VSS 25f
+CWSMPI SMPI VSS 25f
+CWSMPIB SMPIB VSS 25f
+CWSMPC SMPC VSS 25f
+CWSMPCB SMPCB VSS 25f
+CWPHI1 PHI1 VSS 25f
+* fine-only wiring, 80 um each
+CWTOP TOP VSS 8f
+CWTOPB TOPB VSS 8f
+CWREFON REFON VSS 8f
+CWREFONB REFONB VSS 8f
+CWPHI2 PHI2 VSS 8f
+
+.ends control

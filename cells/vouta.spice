@@ -1,0 +1,52 @@
+* Vouta quantizer top
+
+.subckt vouta VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK CAL
++ TRIMC1_0 TRIMC1_1 TRIMC1_2 TRIMC1_3 TRIMC1_4 TRIMC1_5 TRIMC2_0 TRIMC2_1 TRIMC2_2 TRIMC2_3 TRIMC2_4 TRIMC2_5 TRIMC3_0 TRIMC3_1 TRIMC3_2 TRIMC3_3 TRIMC3_4 TRIMC3_5 TRIMC4_0 TRIMC4_1 TRIMC4_2 TRIMC4_3 TRIMC4_4 TRIMC4_5 TRIMC5_0 TRIMC5_1 TRIMC5_2 TRIMC5_3 TRIMC5_4 TRIMC5_5 TRIMC6_0 TRIMC6_1 TRIMC6_2 TRIMC6_3 TRIMC6_4 TRIMC6_5 TRIMC7_0 TRIMC7_1 TRIMC7_2 TRIMC7_3 TRIMC7_4 TRIMC7_5
++ TRIMF1_0 TRIMF1_1 TRIMF1_2 TRIMF1_3 TRIMF1_4 TRIMF1_5 TRIMF2_0 TRIMF2_1 TRIMF2_2 TRIMF2_3 TRIMF2_4 TRIMF2_5 TRIMF3_0 TRIMF3_1 TRIMF3_2 TRIMF3_3 TRIMF3_4 TRIMF3_5
++ C1 C2 C3 C4 C5 C6 C7 F1 F2 F3 DONE1 DONE2
+
+* ladder, T16 is VCM
+XLAD VREFP VREFN VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCM T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 ladder
+
+* control and bias
+XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VF1 VF2 VF3
++ SMP SMPB SMPI SMPIB SMPC SMPCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
+
+* first stage, comparator m at threshold 4m
+XC1 VDD VSS VINP VINN T4 T28 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS TRIMC1_0 TRIMC1_1 TRIMC1_2 TRIMC1_3 TRIMC1_4 TRIMC1_5 C1 CB1 VC1 coarse_slice
+XC2 VDD VSS VINP VINN T8 T24 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS TRIMC2_0 TRIMC2_1 TRIMC2_2 TRIMC2_3 TRIMC2_4 TRIMC2_5 C2 CB2 VC2 coarse_slice
+XC3 VDD VSS VINP VINN T12 T20 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS TRIMC3_0 TRIMC3_1 TRIMC3_2 TRIMC3_3 TRIMC3_4 TRIMC3_5 C3 CB3 VC3 coarse_slice
+XC4 VDD VSS VINP VINN VCM VCM SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS TRIMC4_0 TRIMC4_1 TRIMC4_2 TRIMC4_3 TRIMC4_4 TRIMC4_5 C4 CB4 VC4 coarse_slice
+XC5 VDD VSS VINP VINN T20 T12 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS TRIMC5_0 TRIMC5_1 TRIMC5_2 TRIMC5_3 TRIMC5_4 TRIMC5_5 C5 CB5 VC5 coarse_slice
+XC6 VDD VSS VINP VINN T24 T8 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS TRIMC6_0 TRIMC6_1 TRIMC6_2 TRIMC6_3 TRIMC6_4 TRIMC6_5 C6 CB6 VC6 coarse_slice
+XC7 VDD VSS VINP VINN T28 T4 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS TRIMC7_0 TRIMC7_1 TRIMC7_2 TRIMC7_3 TRIMC7_4 TRIMC7_5 C7 CB7 VC7 coarse_slice
+
+* range select
+XRS VDD VSS CAL C1 C2 C3 C4 C5 C6 C7 CB1 CB2 CB3 CB4 CB5 CB6 CB7
++ T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31 REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select
+
+* second stage, top plates biased at VCM
+XF1 VDD VSS VINP VINN REFP1 REFN1 VCM TOP TOPB SMPI SMPIB REFON REFONB PHI2 IBIAS TRIMF1_0 TRIMF1_1 TRIMF1_2 TRIMF1_3 TRIMF1_4 TRIMF1_5 F1 FB1 VF1 fine_slice
+XF2 VDD VSS VINP VINN REFP2 REFN2 VCM TOP TOPB SMPI SMPIB REFON REFONB PHI2 IBIAS TRIMF2_0 TRIMF2_1 TRIMF2_2 TRIMF2_3 TRIMF2_4 TRIMF2_5 F2 FB2 VF2 fine_slice
+XF3 VDD VSS VINP VINN REFP3 REFN3 VCM TOP TOPB SMPI SMPIB REFON REFONB PHI2 IBIAS TRIMF3_0 TRIMF3_1 TRIMF3_2 TRIMF3_3 TRIMF3_4 TRIMF3_5 F3 FB3 VF3 fine_slice
+
+* input wiring, 300 um of met2 to the ten slices each
+CWINP VINP VSS 30f
+CWINN VINN VSS 30f
+* first-stage outputs, 60 um to range select each
+CWC1 C1 VSS 6f
+CWCB1 CB1 VSS 6f
+CWC2 C2 VSS 6f
+CWCB2 CB2 VSS 6f
+CWC3 C3 VSS 6f
+CWCB3 CB3 VSS 6f
+CWC4 C4 VSS 6f
+CWCB4 CB4 VSS 6f
+CWC5 C5 VSS 6f
+CWCB5 CB5 VSS 6f
+CWC6 C6 VSS 6f
+CWCB6 CB6 VSS 6f
+CWC7 C7 VSS 6f
+CWCB7 CB7 VSS 6f
+
+.ends vouta

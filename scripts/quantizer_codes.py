@@ -1,0 +1,53 @@
+"""Quantizer codes from the bench flops."""
+
+import numpy as np
+
+COARSE = 7
+FINE = 3
+LSB = 0.05
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors: time and one value for each."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: unreadable wrdata file ({error})") from error
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise ValueError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path}: time is not monotonic")
+    return time, data[:, 1::2]
+
+
+def sample_bits(time, values, instants, vdd):
+    """Logic levels of every column at each instant; a level between 0.2 and 0.8 VDD fails."""
+    if np.min(instants) < time[0] or np.max(instants) > time[-1]:
+        raise ValueError("a sampling instant lies outside the simulated time")
+    levels = np.array([[np.interp(t, time, column) for column in values.T] for t in instants])
+    undecided = (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
+    if np.any(undecided):
+        raise ValueError(f"{int(undecided.sum())} flop outputs are between logic levels")
+    return (levels > 0.5 * vdd).astype(int)
+
+
+def codes(bits):
+    """Code = 4 x (coarse outputs high) + (fine outputs high), from rows of C1..C7, F1..F3."""
+    bits = np.asarray(bits)
+    if bits.ndim != 2 or bits.shape[1] != COARSE + FINE:
+        raise ValueError("each row must hold C1..C7 and F1..F3")
+    return 4 * bits[:, :COARSE].sum(axis=1) + bits[:, COARSE:].sum(axis=1)
+
+
+def ideal_code(differential):
+    """Code of an ideal 5-bit quantizer, threshold k at (k - 16) x 50 mV."""
+    differential = np.asarray(differential, dtype=float)
+    return np.clip(np.floor(differential / LSB + 16.0), 0, 31).astype(int)
+
+
+def capture_instants(first_cycle, count, frequency, offset_fraction=0.25):
+    """Times just after the rising CLK edges that capture cycles first_cycle onwards."""
+    period = 1.0 / frequency
+    cycles = np.arange(first_cycle, first_cycle + count)
+    return (cycles + 1 + offset_fraction) * period

@@ -1,0 +1,85 @@
+"""Tests of the code and timing measurements."""
+
+import numpy as np
+import pytest
+
+from scripts import quantizer_codes as qc
+from scripts import timing
+
+
+def test_codes_count_coarse_by_four():
+    bits = np.array([[1, 1, 1, 0, 0, 0, 0, 1, 1, 0],
+                     [0, 0, 0, 0, 0, 0, 0, 0, 0, 1]])
+    assert list(qc.codes(bits)) == [14, 1]
+
+
+def test_codes_reject_wrong_width():
+    with pytest.raises(ValueError):
+        qc.codes(np.ones((2, 9)))
+
+
+def test_ideal_code_centres_and_ends():
+    centres = [(code - 15.5) * qc.LSB for code in range(32)]
+    assert list(qc.ideal_code(centres)) == list(range(32))
+    assert list(qc.ideal_code([-0.9, 0.9, -0.0125, 0.0125])) == [0, 31, 15, 16]
+
+
+def test_sample_bits_levels_and_instants():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([[0.0, 1.8], [0.0, 1.8], [1.8, 0.0], [1.8, 0.0]])
+    bits = qc.sample_bits(time, values, [0.5, 2.5], 1.8)
+    assert bits.tolist() == [[0, 1], [1, 0]]
+
+
+def test_sample_bits_rejects_undecided_level():
+    time = np.array([0.0, 1.0])
+    values = np.array([[0.9], [0.9]])
+    with pytest.raises(ValueError):
+        qc.sample_bits(time, values, [0.5], 1.8)
+
+
+def test_sample_bits_rejects_instant_outside_run():
+    time = np.array([0.0, 1.0])
+    values = np.array([[0.0], [0.0]])
+    with pytest.raises(ValueError):
+        qc.sample_bits(time, values, [2.0], 1.8)
+
+
+def test_read_wrdata_fails_on_missing_and_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        qc.read_wrdata(tmp_path / "absent.dat", 2)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1 0\n1 x 1\n")
+    with pytest.raises(ValueError):
+        qc.read_wrdata(garbled, 2)
+    short = tmp_path / "short.dat"
+    short.write_text("0 1 0 2\n1 1 1 2\n")
+    with pytest.raises(ValueError):
+        qc.read_wrdata(short, 3)
+
+
+def test_read_wrdata_pairs(tmp_path):
+    path = tmp_path / "two.dat"
+    path.write_text("0 1 0 5\n1 2 1 6\n")
+    time, values = qc.read_wrdata(path, 2)
+    assert time.tolist() == [0.0, 1.0]
+    assert values.tolist() == [[1.0, 5.0], [2.0, 6.0]]
+
+
+def test_crossings_direction_and_interpolation():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert timing.crossings(time, wave, 1.0, rising=True).tolist() == [0.5]
+    assert timing.crossings(time, wave, 1.0, rising=False).tolist() == [2.5]
+
+
+def test_conversion_delay_known_answer():
+    falls = [10.0, 20.0]
+    rises = [3.0, 13.5, 22.0, 31.0]
+    assert timing.conversion_delays(falls, rises, 10.0).tolist() == [3.5, 2.0]
+
+
+def test_conversion_delay_missing_done_is_infinite():
+    delays = timing.conversion_delays([10.0, 20.0], [12.0], 10.0)
+    assert delays[0] == 2.0
+    assert np.isinf(delays[1])
