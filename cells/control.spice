@@ -63,22 +63,18 @@ XTOPB VDD VSS TOP TOPB ctl_inv wn=1 wp=2
 XNS VDD VSS CK2 VDD SMPBI ctl_nand2
 XNSI VDD VSS CK2 CALB SMPIBI ctl_nand2
 XNSC VDD VSS CK2 CAL SMPCBI ctl_nand2
-XDSB VDD VSS SMPBI SMPX ctl_inv wn=1 wp=2
-XDS VDD VSS SMPX SMP ctl_inv wn=3 wp=6
-XDSBB VDD VSS SMP SMPB ctl_inv wn=3 wp=6
-XDSIB VDD VSS SMPIBI SMPIX ctl_inv wn=1 wp=2
-XDSI VDD VSS SMPIX SMPI ctl_inv wn=3 wp=6
-XDSIBB VDD VSS SMPI SMPIB ctl_inv wn=3 wp=6
-XDSCB VDD VSS SMPCBI SMPCX ctl_inv wn=1 wp=2
-XDSC VDD VSS SMPCX SMPC ctl_inv wn=3 wp=6
-XDSCBB VDD VSS SMPC SMPCB ctl_inv wn=3 wp=6
+XDS VDD VSS SMPBI SMP ctl_inv wn=3 wp=6
+XDSB VDD VSS SMP SMPB ctl_inv wn=3 wp=6
+XDSI VDD VSS SMPIBI SMPI ctl_inv wn=3 wp=6
+XDSIB VDD VSS SMPI SMPIB ctl_inv wn=3 wp=6
+XDSC VDD VSS SMPCBI SMPC ctl_inv wn=3 wp=6
+XDSCB VDD VSS SMPC SMPCB ctl_inv wn=3 wp=6
 
 * fine reference clock
-* REFON follows SMPI by two gates so the bottom plates leave VIN before they reach
-* the references.
-XR1 VDD VSS SMPI REFX ctl_inv
-XR2 VDD VSS REFX REFON ctl_inv wn=1 wp=2
-XR3 VDD VSS REFON REFONB ctl_inv wn=1 wp=2
+* REFON is taken from SMPI itself, one gate later, so the bottom plates leave VIN
+* before they reach the references.
+XR1 VDD VSS SMPI REFON ctl_inv wn=1 wp=2
+XR2 VDD VSS REFON REFONB ctl_inv wn=1 wp=2
 
 * first-stage strobe
 * PHI1 rises on the short path, about 0.15 ns after the switches open, and falls on
