@@ -105,7 +105,7 @@ XD3 VDD VSS DN1 DN2 DONE1 ctl_nor2
 XSP STARVE DONE1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN STARVE DONE1 SX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSM SX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS STARVE VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCS STARVE VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XQ1 VDD VSS STARVE Q1 ctl_inv
 XQ2 VDD VSS Q1 Q2 ctl_inv wn=1 wp=2
 XQ3 VDD VSS Q2 PHI2 ctl_inv wn=2 wp=4
