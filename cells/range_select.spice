@@ -23,11 +23,12 @@ XNC NY C VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps
 .ends rs_nand3
 
 * reference switch
-* Bodies sit on the tap, the source side, so neither device loses threshold to body
-* effect at mid rail at ss and -40 C. The nfet is in its own p-well in deep n-well.
-.subckt rs_switch TAP REF SEL SELB
-XN TAP SEL REF TAP sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP TAP SELB REF TAP sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Bodies go to the rails, not to the tap. A body on the tap forward-biases the drain
+* junctions of the off switches of ranges five or more away (0.5 to 0.7 V), and their
+* current pulled the ladder taps 10 to 13 mV.
+.subckt rs_switch VDD VSS TAP REF SEL SELB
+XN TAP SEL REF VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP TAP SELB REF VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends rs_switch
 
 .subckt range_select VDD VSS CAL C1 C2 C3 C4 C5 C6 C7 CB1 CB2 CB3 CB4 CB5 CB6 CB7 T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31 REFP1 REFP2 REFP3 REFN1 REFN2 REFN3
@@ -73,54 +74,54 @@ CWS7 SEL7 VSS 3f
 CWSB7 SELB7 VSS 3f
 
 * switches, REFPj to T(4r+j) and REFNj to T(32-4r-j)
-XSP01 T1 REFP1 SEL0 SELB0 rs_switch
-XSN01 T31 REFN1 SEL0 SELB0 rs_switch
-XSP02 T2 REFP2 SEL0 SELB0 rs_switch
-XSN02 T30 REFN2 SEL0 SELB0 rs_switch
-XSP03 T3 REFP3 SEL0 SELB0 rs_switch
-XSN03 T29 REFN3 SEL0 SELB0 rs_switch
-XSP11 T5 REFP1 SEL1 SELB1 rs_switch
-XSN11 T27 REFN1 SEL1 SELB1 rs_switch
-XSP12 T6 REFP2 SEL1 SELB1 rs_switch
-XSN12 T26 REFN2 SEL1 SELB1 rs_switch
-XSP13 T7 REFP3 SEL1 SELB1 rs_switch
-XSN13 T25 REFN3 SEL1 SELB1 rs_switch
-XSP21 T9 REFP1 SEL2 SELB2 rs_switch
-XSN21 T23 REFN1 SEL2 SELB2 rs_switch
-XSP22 T10 REFP2 SEL2 SELB2 rs_switch
-XSN22 T22 REFN2 SEL2 SELB2 rs_switch
-XSP23 T11 REFP3 SEL2 SELB2 rs_switch
-XSN23 T21 REFN3 SEL2 SELB2 rs_switch
-XSP31 T13 REFP1 SEL3 SELB3 rs_switch
-XSN31 T19 REFN1 SEL3 SELB3 rs_switch
-XSP32 T14 REFP2 SEL3 SELB3 rs_switch
-XSN32 T18 REFN2 SEL3 SELB3 rs_switch
-XSP33 T15 REFP3 SEL3 SELB3 rs_switch
-XSN33 T17 REFN3 SEL3 SELB3 rs_switch
-XSP41 T17 REFP1 SEL4 SELB4 rs_switch
-XSN41 T15 REFN1 SEL4 SELB4 rs_switch
-XSP42 T18 REFP2 SEL4 SELB4 rs_switch
-XSN42 T14 REFN2 SEL4 SELB4 rs_switch
-XSP43 T19 REFP3 SEL4 SELB4 rs_switch
-XSN43 T13 REFN3 SEL4 SELB4 rs_switch
-XSP51 T21 REFP1 SEL5 SELB5 rs_switch
-XSN51 T11 REFN1 SEL5 SELB5 rs_switch
-XSP52 T22 REFP2 SEL5 SELB5 rs_switch
-XSN52 T10 REFN2 SEL5 SELB5 rs_switch
-XSP53 T23 REFP3 SEL5 SELB5 rs_switch
-XSN53 T9 REFN3 SEL5 SELB5 rs_switch
-XSP61 T25 REFP1 SEL6 SELB6 rs_switch
-XSN61 T7 REFN1 SEL6 SELB6 rs_switch
-XSP62 T26 REFP2 SEL6 SELB6 rs_switch
-XSN62 T6 REFN2 SEL6 SELB6 rs_switch
-XSP63 T27 REFP3 SEL6 SELB6 rs_switch
-XSN63 T5 REFN3 SEL6 SELB6 rs_switch
-XSP71 T29 REFP1 SEL7 SELB7 rs_switch
-XSN71 T3 REFN1 SEL7 SELB7 rs_switch
-XSP72 T30 REFP2 SEL7 SELB7 rs_switch
-XSN72 T2 REFN2 SEL7 SELB7 rs_switch
-XSP73 T31 REFP3 SEL7 SELB7 rs_switch
-XSN73 T1 REFN3 SEL7 SELB7 rs_switch
+XSP01 VDD VSS T1 REFP1 SEL0 SELB0 rs_switch
+XSN01 VDD VSS T31 REFN1 SEL0 SELB0 rs_switch
+XSP02 VDD VSS T2 REFP2 SEL0 SELB0 rs_switch
+XSN02 VDD VSS T30 REFN2 SEL0 SELB0 rs_switch
+XSP03 VDD VSS T3 REFP3 SEL0 SELB0 rs_switch
+XSN03 VDD VSS T29 REFN3 SEL0 SELB0 rs_switch
+XSP11 VDD VSS T5 REFP1 SEL1 SELB1 rs_switch
+XSN11 VDD VSS T27 REFN1 SEL1 SELB1 rs_switch
+XSP12 VDD VSS T6 REFP2 SEL1 SELB1 rs_switch
+XSN12 VDD VSS T26 REFN2 SEL1 SELB1 rs_switch
+XSP13 VDD VSS T7 REFP3 SEL1 SELB1 rs_switch
+XSN13 VDD VSS T25 REFN3 SEL1 SELB1 rs_switch
+XSP21 VDD VSS T9 REFP1 SEL2 SELB2 rs_switch
+XSN21 VDD VSS T23 REFN1 SEL2 SELB2 rs_switch
+XSP22 VDD VSS T10 REFP2 SEL2 SELB2 rs_switch
+XSN22 VDD VSS T22 REFN2 SEL2 SELB2 rs_switch
+XSP23 VDD VSS T11 REFP3 SEL2 SELB2 rs_switch
+XSN23 VDD VSS T21 REFN3 SEL2 SELB2 rs_switch
+XSP31 VDD VSS T13 REFP1 SEL3 SELB3 rs_switch
+XSN31 VDD VSS T19 REFN1 SEL3 SELB3 rs_switch
+XSP32 VDD VSS T14 REFP2 SEL3 SELB3 rs_switch
+XSN32 VDD VSS T18 REFN2 SEL3 SELB3 rs_switch
+XSP33 VDD VSS T15 REFP3 SEL3 SELB3 rs_switch
+XSN33 VDD VSS T17 REFN3 SEL3 SELB3 rs_switch
+XSP41 VDD VSS T17 REFP1 SEL4 SELB4 rs_switch
+XSN41 VDD VSS T15 REFN1 SEL4 SELB4 rs_switch
+XSP42 VDD VSS T18 REFP2 SEL4 SELB4 rs_switch
+XSN42 VDD VSS T14 REFN2 SEL4 SELB4 rs_switch
+XSP43 VDD VSS T19 REFP3 SEL4 SELB4 rs_switch
+XSN43 VDD VSS T13 REFN3 SEL4 SELB4 rs_switch
+XSP51 VDD VSS T21 REFP1 SEL5 SELB5 rs_switch
+XSN51 VDD VSS T11 REFN1 SEL5 SELB5 rs_switch
+XSP52 VDD VSS T22 REFP2 SEL5 SELB5 rs_switch
+XSN52 VDD VSS T10 REFN2 SEL5 SELB5 rs_switch
+XSP53 VDD VSS T23 REFP3 SEL5 SELB5 rs_switch
+XSN53 VDD VSS T9 REFN3 SEL5 SELB5 rs_switch
+XSP61 VDD VSS T25 REFP1 SEL6 SELB6 rs_switch
+XSN61 VDD VSS T7 REFN1 SEL6 SELB6 rs_switch
+XSP62 VDD VSS T26 REFP2 SEL6 SELB6 rs_switch
+XSN62 VDD VSS T6 REFN2 SEL6 SELB6 rs_switch
+XSP63 VDD VSS T27 REFP3 SEL6 SELB6 rs_switch
+XSN63 VDD VSS T5 REFN3 SEL6 SELB6 rs_switch
+XSP71 VDD VSS T29 REFP1 SEL7 SELB7 rs_switch
+XSN71 VDD VSS T3 REFN1 SEL7 SELB7 rs_switch
+XSP72 VDD VSS T30 REFP2 SEL7 SELB7 rs_switch
+XSN72 VDD VSS T2 REFN2 SEL7 SELB7 rs_switch
+XSP73 VDD VSS T31 REFP3 SEL7 SELB7 rs_switch
+XSN73 VDD VSS T1 REFN3 SEL7 SELB7 rs_switch
 
 * reference wiring, 60 um of met2 to the fine slice each
 CWP1 REFP1 VSS 6f
