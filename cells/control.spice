@@ -71,14 +71,18 @@ XDSC VDD VSS SMPCBI SMPC ctl_inv wn=3 wp=6
 XDSCB VDD VSS SMPC SMPCB ctl_inv wn=3 wp=6
 
 * fine reference clock
-* REFON is taken from SMPI itself, one gate later, so the bottom plates leave VIN
-* before they reach the references.
-XR1 VDD VSS SMPI REFON ctl_inv wn=1 wp=2
-XR2 VDD VSS REFON REFONB ctl_inv wn=1 wp=2
+* REFON rises only once SMPIB is high, so no input switch of any slice is still on when
+* the bottom plates pull the input and the taps, and it falls on the early track request.
+XR1 VDD VSS SMPIBI TRK ctl_inv wn=1 wp=2
+XR2 VDD VSS SMPIB SMPIBN ctl_inv wn=1 wp=2
+XR3 VDD VSS TRK SMPIBN REFON ctl_nor2
+XR4 VDD VSS REFON REFONB ctl_inv wn=1 wp=2
 
 * first-stage strobe
-* PHI1 rises on the short path, about 0.15 ns after the switches open, and falls on
-* the long path, which holds the decisions 0.3 ns past the rising CLK for the flops.
+* PHI1 rises only once every sampling switch is off (SMPB, SMPIB and SMPCB all high),
+* because a tail kick into a gate whose switch still conducts splits between the input
+* and the ladder unequally and moved the end thresholds by 23 mV. It falls on the long
+* path, which holds the decisions about 0.3 ns past the rising CLK for the flops.
 XS1 VDD VSS CK1 S1 ctl_inv
 XS2 VDD VSS S1 S2 ctl_inv
 XS3 VDD VSS S2 S3 ctl_inv
@@ -89,8 +93,9 @@ XL3 VDD VSS L2 L3 ctl_inv wn=0.42 wp=0.42
 XL4 VDD VSS L3 L4 ctl_inv wn=0.42 wp=0.42
 XL5 VDD VSS L4 L5 ctl_inv wn=0.42 wp=0.42
 XL6 VDD VSS L5 L6 ctl_inv wn=0.42 wp=0.42
-XOR VDD VSS S4 L6 PHI1N ctl_nor2
-XP1 VDD VSS PHI1N PHI1X ctl_inv wn=1 wp=2
+XL7 VDD VSS L6 L7 ctl_inv wn=0.42 wp=0.42
+XOFF VDD VSS SMPB SMPIB SMPCB OFFN ctl_nand3
+XP1 VDD VSS OFFN L7 PHI1X ctl_nand2
 XP2 VDD VSS PHI1X PHI1Y ctl_inv wn=1 wp=2
 XP3 VDD VSS PHI1Y PHI1 ctl_inv wn=4 wp=8
 

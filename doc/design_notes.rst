@@ -29,3 +29,29 @@ range gates and the bottom plates had settled, and fine comparators 2 and 3 gave
 bits 25 to 40 mV from their thresholds. The starved node of the PHI2 delay carries
 32 fF instead of 18 fF. With 50 fF the fine bits were right but PHI2 came 2.7 ns after
 DONE1 and DONE2 4.1 ns after the sampling edge at tt, too slow for the slow corner.
+
+End thresholds moved by the sampling switches
+---------------------------------------------
+
+With every clock in place, convert at tt still gave codes 3 and 28 for the levels 25 mV
+inside thresholds 4 and 28, and delay gave wrong codes 12.5 mV inside them. A debug deck
+made from the delay bench (inputs at +587.5 mV and -587.5 mV, tt, 1.8 V) saved the held
+gates of the end comparators. Their differential moved by 22.7 mV between the sampling
+edge and the decision, against the input, while comparator 4 moved by less than 1 mV.
+Three faults added up:
+
+* REFON rose one gate after SMPI fell, while the input pfets were still on, so the fine
+  bottom plates shorted VINP to their taps for about 0.1 ns.
+* PHI1 rose with SMPB and before SMPIB, so the tail kicked gates whose switches still
+  conducted, and the kicked charge split between the 500 ohm input and the ladder
+  unequally.
+* The first-stage switches (nfet w=2, pfet w=6 l=0.35) were five times wider than a
+  65 fF hold needs. The pfets of ten slices kicked VINP by 130 mV and the taps by 70 mV
+  as they opened, and each hold cap followed its own source for as long as its pfet
+  lagged.
+
+REFON now rises from SMPIB through a NOR with the early track request, and PHI1 rises
+from a NAND of SMPB, SMPIB and SMPCB, so no gate is kicked before every switch is off.
+These two moved the error to 19.7 mV. The switches are now nfet w=1 and pfet w=1.5
+(l=0.35, the least for the lvt pfet), which hold 65 fF to 0.3 ns at tt, and the error
+fell to 3.4 mV. DONE2 came 3.74 ns after the sampling edge at tt, 1.8 V, in the same deck.
