@@ -96,18 +96,18 @@ XMDP5 TD5 TE5 VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 
 * Trim capacitors. A plate at VSS inverts the channel under XA or XB and loads the
 * node, a plate at VDD leaves it depleted. Bit i loads XA when set and XB when
 * clear, so the imbalance is (2 x code - 63) units and code 63 is most positive.
-XMTA0 TE0 XA TE0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit, lvt stays inverted further down the XA swing at ss
-XMTB0 TD0 XB TD0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTA1 TE1 XA TE1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTB1 TD1 XB TD1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTA2 TE2 XA TE2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMTB2 TD2 XB TD2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMTA3 TE3 XA TE3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XMTB3 TD3 XB TD3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XMTA4 TE4 XA TE4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XMTB4 TD4 XB TD4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XMTA5 TE5 XA TE5 VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-XMTB5 TD5 XB TD5 VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMTA0 TE0 XA TE0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit; l=0.21 raises the span at ss, where the pair's Id/gm is least
+XMTB0 TD0 XB TD0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTA1 TE1 XA TE1 VSS sky130_fd_pr__nfet_01v8 w=0.805 l=0.21 ad=0.2334 as=0.2334 pd=2.19 ps=2.19 $ 0.035 um less a unit, for the narrow-width loss of the unit
+XMTB1 TD1 XB TD1 VSS sky130_fd_pr__nfet_01v8 w=0.805 l=0.21 ad=0.2334 as=0.2334 pd=2.19 ps=2.19
+XMTA2 TE2 XA TE2 VSS sky130_fd_pr__nfet_01v8 w=1.575 l=0.21 ad=0.4567 as=0.4567 pd=3.73 ps=3.73
+XMTB2 TD2 XB TD2 VSS sky130_fd_pr__nfet_01v8 w=1.575 l=0.21 ad=0.4567 as=0.4567 pd=3.73 ps=3.73
+XMTA3 TE3 XA TE3 VSS sky130_fd_pr__nfet_01v8 w=3.115 l=0.21 ad=0.9033 as=0.9033 pd=6.81 ps=6.81
+XMTB3 TD3 XB TD3 VSS sky130_fd_pr__nfet_01v8 w=3.115 l=0.21 ad=0.9033 as=0.9033 pd=6.81 ps=6.81
+XMTA4 TE4 XA TE4 VSS sky130_fd_pr__nfet_01v8 w=6.195 l=0.21 ad=1.7965 as=1.7965 pd=12.97 ps=12.97
+XMTB4 TD4 XB TD4 VSS sky130_fd_pr__nfet_01v8 w=6.195 l=0.21 ad=1.7965 as=1.7965 pd=12.97 ps=12.97
+XMTA5 TE5 XA TE5 VSS sky130_fd_pr__nfet_01v8 w=12.355 l=0.21 ad=3.5829 as=3.5829 pd=25.29 ps=25.29
+XMTB5 TD5 XB TD5 VSS sky130_fd_pr__nfet_01v8 w=12.355 l=0.21 ad=3.5829 as=3.5829 pd=25.29 ps=25.29
 
 * outputs, low in reset
 XMOPN OUTP LA VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives 10 fF of flop gates
