@@ -10,15 +10,20 @@ RTL = rtl/vouta_calibration.sv
 all: cosim
 
 # co-simulation libraries for d_cosim
-cosim: $(COSIM)/vouta_cosim_top.vvp $(COSIM)/vouta_offset_top.vvp
+cosim: $(COSIM)/vouta_cosim_top.vvp $(COSIM)/vouta_offset_coarse.vvp $(COSIM)/vouta_offset_fine.vvp
 
 $(COSIM)/vouta_cosim_top.vvp: $(RTL) rtl/vouta_cosim_top.sv
 	mkdir -p $(COSIM)
 	$(IVERILOG) -g2012 -o $@ -s vouta_cosim_top $^
 
-$(COSIM)/vouta_offset_top.vvp: $(RTL) rtl/vouta_offset_top.sv
+# the offset top is built once for the first stage and once for the second
+$(COSIM)/vouta_offset_coarse.vvp: $(RTL) rtl/vouta_offset_top.sv
 	mkdir -p $(COSIM)
-	$(IVERILOG) -g2012 -o $@ -s vouta_offset_top $^
+	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=0 -o $@ -s vouta_offset_top $^
+
+$(COSIM)/vouta_offset_fine.vvp: $(RTL) rtl/vouta_offset_top.sv
+	mkdir -p $(COSIM)
+	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=1 -o $@ -s vouta_offset_top $^
 
 # whole quantizer converting at the typical corner
 convert: cosim

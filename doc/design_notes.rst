@@ -55,3 +55,20 @@ from a NAND of SMPB, SMPIB and SMPCB, so no gate is kicked before every switch i
 These two moved the error to 19.7 mV. The switches are now nfet w=1 and pfet w=1.5
 (l=0.35, the least for the lvt pfet), which hold 65 fF to 0.3 ns at tt, and the error
 fell to 3.4 mV. DONE2 came 3.74 ns after the sampling edge at tt, 1.8 V, in the same deck.
+
+Calibration moved the first-stage thresholds
+--------------------------------------------
+
+The first ramp runs calibrated every comparator, and the fine thresholds came out
+right, but the first-stage thresholds moved toward zero after calibration: threshold
+28 sat at +543 to +556 mV at tt, and at ff comparator 7 ran its counter to code 0 and
+set its error bit. The slices alone calibrated to 2.1 mV or better at ss in offset_coarse,
+so the fault lay in the whole quantizer. In calibration the input capacitors sample the
+comparator's own taps, while the input switches stay open with their bodies on VINP.
+With the ramp's first level on VINP (about 0.5 V) the open pfet of comparator 7 had
+its p+ drain at 1.2 V and its n-well at 0.5 V. The same holds, the other way round, for
+the open calibration switches in normal conversion and for the fine slices' input and
+reference switches. The junctions leak the held gates and the ladder taps, most at ff
+and 85 C. Every switch body now sits on a rail. The ramp runs that gave these figures
+were made while the switches were being changed, on the slices of that moment; the
+ramp figures in the README come from the sign-off run after the change.

@@ -19,8 +19,9 @@ that covers it. A bench that is not built yet is listed in ``signoff/pending``.
      - A plain transmission gate passing 0.9 to 1.0 V at ss, -40 C, 1.71 V has both
        devices below threshold, so tracking and reference settling take 2 to 20 ns.
      - critical
-     - Sampling, calibration and range switches are nfet_01v8_lvt and pfet_01v8_lvt
-       with bodies on the driving side (the nfet in its own p-well in deep n-well).
+     - Sampling, calibration and range switches are nfet_01v8_lvt and pfet_01v8_lvt.
+       The plan put their bodies on the driving side; they now sit on the rails (see
+       the changes below).
      - trim_fine and trim_coarse switch runs at ss; delay at ss, 1.71 V
    * - R2
      - A fine comparator calibrated at range 4 and used at range 0 or 7 sees a
@@ -54,7 +55,8 @@ that covers it. A bench that is not built yet is listed in ``signoff/pending``.
      - A 72-bit sequencer port through d_cosim loses every bit above 31.
      - critical
      - Co-simulation tops whose ports are 6 bits a comparator, bench logic in the same
-       top, bridge delays of 10 ps.
+       top, bridge edges of 10 ps to 50 ps and a d_cosim delay of 200 ps (see the
+       changes below).
      - ramp and the offset benches compare every trim node with the reported code;
        tests/cases/cosim_smoke.sp
    * - R7
@@ -73,5 +75,45 @@ that covers it. A bench that is not built yet is listed in ``signoff/pending``.
    * - R9
      - Switch pedestals at trim code 32 moved the end thresholds 12 to 24 mV.
      - major
-     - Pedestals cancel pair by pair through R2 and R3.
+     - Pedestals cancel pair by pair through R2 and R3, every switch is open before
+       any gate is kicked, and the first-stage switches are no larger than the hold
+       needs.
      - trim_coarse and trim_fine (code 32); convert at every corner
+
+Changes to the plan
+-------------------
+
+The measurements below moved the design away from the plan. Each change was checked
+as the plan was: by the failing case, its fix and the run that covers it. The design
+notes give the waveforms behind each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20
+
+   * - Failing case
+     - Change
+     - Covered by
+   * - Switch bodies on the driving side forward-bias the drain junction of an open
+       switch once its two sides lie apart (a CAL switch of comparator 7 with its body
+       at 1.2 V and its drain at the input, a range switch with its body at one tap and
+       its drain at another). The junctions leak the ladder taps into the input, most
+       at ff and 85 C.
+     - Every sampling, calibration, reference and range switch has its nfet body at
+       VSS and its pfet body at VDD. The top-plate switches of the fine slice keep
+       their bodies at VB, since both of their sides stay near VB.
+     - convert and ramp at every corner
+   * - The first-stage switches were sized for 1.6 kohm, five times below what a 65 fF
+       hold needs, and their charge kicked VINP by 130 mV and the taps by 70 mV as
+       they opened. With REFON and PHI1 rising before SMPIB, the end thresholds moved
+       by 23 mV at tt.
+     - Switches of nfet w=1 and pfet w=1.5 (l=0.35). REFON rises only after SMPIB,
+       and PHI1 only after SMPB, SMPIB and SMPCB are all high.
+     - convert and delay at every corner
+   * - A d_cosim delay of 10 ps, below the deck's largest time step, makes d_cosim cut
+       steps that Icarus has already passed, and Icarus reports time reversals that
+       void the run.
+     - d_cosim delay of 200 ps with a largest step of 100 ps. The bridges keep their
+       10 ps and 50 ps edges, and the sequencer's outputs change 200 ps after its clock
+       edge, well inside the 12.5 ns cycle.
+     - ramp, offset_coarse and offset_fine

@@ -1,0 +1,45 @@
+* Vouta ramp bench
+.param fs=80e6
+.include $ROOT/benches/vouta_bench.inc
+.include $ROOT/benches/ramp_bench.inc
+
+* ramp generator
+* RAMP integrates 1 mV/ns from the moment READY rises, so the first conversion after
+* calibration samples about -794 mV and every later one 12.5 mV higher, 6.25 mV from
+* the nearest threshold.
+BRAMPI 0 RAMP I = v(READY) > {0.75*vdd} ? 1u : 0
+CRAMP RAMP 0 1p
+RRAMP RAMP 0 1T
+
+* differential input about 0.90 V, held at the ends of full scale
+BVINP VINP_SRC 0 V = 0.9 + 0.5*(min(max(v(RAMP), 0), 1.6) - 0.8)
+BVINN VINN_SRC 0 V = 0.9 - 0.5*(min(max(v(RAMP), 0), 1.6) - 0.8)
+
+.option klu
+.control
+set num_threads=1
+save v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
++ v(RAMP) v(CAL) v(READY) v(ERRORS)
++ v(REPORTEDC1) v(REPORTEDC2) v(REPORTEDC3) v(REPORTEDC4) v(REPORTEDC5) v(REPORTEDC6) v(REPORTEDC7)
++ v(REPORTEDF1) v(REPORTEDF2) v(REPORTEDF3)
++ v(APPLIEDC1) v(APPLIEDC2) v(APPLIEDC3) v(APPLIEDC4) v(APPLIEDC5) v(APPLIEDC6) v(APPLIEDC7)
++ v(APPLIEDF1) v(APPLIEDF2) v(APPLIEDF3)
+
+* Stop 5.5 ns after the 128th sample reaches its flops, because calibration ends when
+* every counter has stopped and the ramp starts with READY. The stop time bounds a full
+* 64-read calibration. The 100 ps step limit stays below the sequencer's output delay.
+stop when v(RAMP) > 1.6055
+echo running calibration and a 128-sample ramp
+tran 20p 2450n 0 100p
+
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
++ v(RAMP) v(CAL) v(READY) v(ERRORS)
++ v(REPORTEDC1) v(REPORTEDC2) v(REPORTEDC3) v(REPORTEDC4) v(REPORTEDC5) v(REPORTEDC6) v(REPORTEDC7)
++ v(REPORTEDF1) v(REPORTEDF2) v(REPORTEDF3)
++ v(APPLIEDC1) v(APPLIEDC2) v(APPLIEDC3) v(APPLIEDC4) v(APPLIEDC5) v(APPLIEDC6) v(APPLIEDC7)
++ v(APPLIEDF1) v(APPLIEDF2) v(APPLIEDF3)
+rusage time
+.endc
+.end
