@@ -2,16 +2,11 @@
 
 `timescale 1ps / 1ps
 
-// Build with FINE=0 for the coarse bench (slots 1 to 7 are C1 to C7) and with
-// FINE=1 for the fine bench (slots 1 to 3 are F1 to F3). The other group's
-// decisions are tied low here, so its error bits are set and can be ignored.
-// One group a build keeps the d_cosim link near 300 pins, because ngspice 45
-// crashed on the ten-comparator version with 386.
-//
-// The search codes drive each comparator's own differential input, 0.25 mV a
-// code with code 256 at 0 mV. A finished search leaves code c with the
-// comparator low at c and high at c + 1, so its offset is
-// (c - 256) x 0.25 mV + 0.125 mV. Ports map MSB first onto the d_cosim pins.
+// FINE=0 builds the coarse bench (slots 1 to 7 are C1 to C7), FINE=1 the fine
+// bench (slots 1 to 3 are F1 to F3, the other slots idle). Search code c puts
+// (c - 256) x 0.25 mV on a comparator's input, and a finished search leaves the
+// last code that read low. Results are printed rather than bridged back, since
+// every bridged output adds to the cost of the transient.
 module vouta_offset_top #(
     parameter FINE = 0
 ) (
@@ -26,36 +21,15 @@ module vouta_offset_top #(
     output wire [5:0] trim5,
     output wire [5:0] trim6,
     output wire [5:0] trim7,
-    output wire       ready,
-    output wire [9:0] error,
-    output reg  [2:0] range_code,
-    output wire [8:0] vin1,
-    output wire [8:0] vin2,
-    output wire [8:0] vin3,
-    output wire [8:0] vin4,
-    output wire [8:0] vin5,
-    output wire [8:0] vin6,
-    output wire [8:0] vin7,
-    output wire [8:0] raw1,
-    output wire [8:0] raw2,
-    output wire [8:0] raw3,
-    output wire [8:0] raw4,
-    output wire [8:0] raw5,
-    output wire [8:0] raw6,
-    output wire [8:0] raw7,
-    output wire [8:0] residual1,
-    output wire [8:0] residual2,
-    output wire [8:0] residual3,
-    output wire [8:0] residual4,
-    output wire [8:0] residual5,
-    output wire [8:0] residual6,
-    output wire [8:0] residual7,
-    output wire [8:0] residual1_r0,
-    output wire [8:0] residual2_r0,
-    output wire [8:0] residual3_r0,
-    output wire [8:0] residual1_r7,
-    output wire [8:0] residual2_r7,
-    output wire [8:0] residual3_r7,
+    output wire [8:0] search1,
+    output wire [8:0] search2,
+    output wire [8:0] search3,
+    output wire [8:0] search4,
+    output wire [8:0] search5,
+    output wire [8:0] search6,
+    output wire [8:0] search7,
+    output wire [6:0] range_high,
+    output wire [6:0] range_low,
     output reg        done
 );
 
@@ -63,29 +37,27 @@ module vouta_offset_top #(
     localparam integer USED = FINE ? 3 : 7;
     localparam [8:0] MID_CODE = 9'd256;
 
-    localparam [2:0] RAW_SETUP  = 3'd0;
-    localparam [2:0] RAW_SEARCH = 3'd1;
-    localparam [2:0] CAL_START  = 3'd2;
-    localparam [2:0] CAL_WAIT   = 3'd3;
-    localparam [2:0] RES_SETUP  = 3'd4;
-    localparam [2:0] RES_SEARCH = 3'd5;
-    localparam [2:0] FINISHED   = 3'd6;
+    localparam [1:0] RAW = 2'd0;
+    localparam [1:0] CALIBRATE = 2'd1;
+    localparam [1:0] RESIDUAL = 2'd2;
+    localparam [1:0] FINISHED = 2'd3;
 
     wire [6:0]  coarse = FINE ? 7'd0 : decision;
     wire [2:0]  fine = FINE ? decision[2:0] : 3'd0;
     wire [41:0] trim_coarse;
     wire [17:0] trim_fine;
     wire [41:0] trim_slots = FINE ? {24'd0, trim_fine} : trim_coarse;
+    wire        ready;
+    wire [9:0]  error;
 
-    reg  [2:0] state;
+    reg  [1:0] state;
     reg  [3:0] step;
-    reg  [1:0] pass;
-    reg        start;
+    reg  [2:0] range_code;
     reg  [8:0] trial [0:SLOTS-1];
-    reg  [8:0] raw_code [0:SLOTS-1];
-    reg  [8:0] residual_code [0:SLOTS-1];
-    reg  [8:0] residual_r0_code [0:2];
-    reg  [8:0] residual_r7_code [0:2];
+    reg  [8:0] settled;
+    wire       searching = state == RAW || state == RESIDUAL || (state == CALIBRATE && ready);
+    wire       last_step = step == 4'd8;
+    wire       start = state == RAW && last_step && (!FINE || range_code == 3'd7);
 
     integer i;
 
@@ -115,82 +87,56 @@ module vouta_offset_top #(
         end
     endfunction
 
-    // Run raw search, calibration and residual passes
+    // Raw search, calibration from the sequencer, residual searches
+    // The decision read on each edge belongs to the trial set on the edge
+    // before, so a search starts on the edge after its trial went to 256.
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= RAW_SETUP;
+            state      <= RAW;
             step       <= 4'd0;
-            pass       <= 2'd0;
-            start      <= 1'b0;
             range_code <= 3'd4;
             done       <= 1'b0;
-            for (i = 0; i < SLOTS; i = i + 1) begin
-                trial[i]         <= MID_CODE;
-                raw_code[i]      <= 9'd0;
-                residual_code[i] <= 9'd0;
+            for (i = 0; i < SLOTS; i = i + 1)
+                trial[i] <= MID_CODE;
+        end else if (searching) begin
+            for (i = 0; i < SLOTS; i = i + 1)
+                trial[i] <= bisect(trial[i], step, decision[i]);
+            step <= step + 4'd1;
+            if (state == CALIBRATE) begin
+                state <= RESIDUAL;
+                for (i = 0; i < USED; i = i + 1)
+                    $display("offset_trim slot=%0d code=%0d error=%0d",
+                             i + 1, trim_slots[6*i +: 6], error[FINE ? 7 + i : i]);
             end
-            for (i = 0; i < 3; i = i + 1) begin
-                residual_r0_code[i] <= 9'd0;
-                residual_r7_code[i] <= 9'd0;
-            end
-        end else begin
-            case (state)
-                RAW_SETUP, RES_SETUP: begin
-                    for (i = 0; i < USED; i = i + 1)
-                        trial[i] <= MID_CODE;
-                    step  <= 4'd0;
-                    state <= (state == RAW_SETUP) ? RAW_SEARCH : RES_SEARCH;
+            if (last_step) begin
+                for (i = 0; i < USED; i = i + 1) begin
+                    settled = bisect(trial[i], step, decision[i]);
+                    if (state == RAW)
+                        $display("offset_search slot=%0d pass=raw range=%0d code=%0d",
+                                 i + 1, range_code, settled);
+                    else
+                        $display("offset_search slot=%0d pass=residual range=%0d code=%0d",
+                                 i + 1, range_code, settled);
+                    trial[i] <= MID_CODE;
                 end
+                step <= 4'd0;
 
-                RAW_SEARCH, RES_SEARCH: begin
-                    for (i = 0; i < USED; i = i + 1)
-                        trial[i] <= bisect(trial[i], step, decision[i]);
-                    step <= step + 4'd1;
-                    if (step == 4'd8) begin
-                        for (i = 0; i < USED; i = i + 1) begin
-                            if (state == RAW_SEARCH)
-                                raw_code[i] <= bisect(trial[i], step, decision[i]);
-                            else if (pass == 2'd0)
-                                residual_code[i] <= bisect(trial[i], step, decision[i]);
-                            else if (pass == 2'd1 && i < 3)
-                                residual_r0_code[i] <= bisect(trial[i], step, decision[i]);
-                            else if (i < 3)
-                                residual_r7_code[i] <= bisect(trial[i], step, decision[i]);
-                        end
-
-                        // Fine builds repeat the residual at ranges 0 and 7
-                        if (state == RAW_SEARCH) begin
-                            state <= CAL_START;
-                        end else if (FINE && pass == 2'd0) begin
-                            pass       <= 2'd1;
-                            range_code <= 3'd0;
-                            state      <= RES_SETUP;
-                        end else if (FINE && pass == 2'd1) begin
-                            pass       <= 2'd2;
-                            range_code <= 3'd7;
-                            state      <= RES_SETUP;
-                        end else begin
-                            range_code <= 3'd4;
-                            state      <= FINISHED;
-                        end
+                // Fine builds search at ranges 4, 0 and 7 in turn
+                if (FINE && range_code == 3'd4) begin
+                    range_code <= 3'd0;
+                end else if (FINE && range_code == 3'd0) begin
+                    range_code <= 3'd7;
+                end else begin
+                    range_code <= 3'd4;
+                    if (state == RAW) begin
+                        state <= CALIBRATE;
+                    end else begin
+                        state <= FINISHED;
+                        done  <= 1'b1;
+                        $display("offset_done");
                     end
                 end
-
-                CAL_START: begin
-                    start <= 1'b1;
-                    state <= CAL_WAIT;
-                end
-
-                CAL_WAIT: begin
-                    start <= 1'b0;
-                    if (ready && !start)
-                        state <= RES_SETUP;
-                end
-
-                default: begin
-                    done <= 1'b1;
-                end
-            endcase
+            end
         end
     end
 
@@ -203,35 +149,21 @@ module vouta_offset_top #(
     assign trim6 = trim_slots[35:30];
     assign trim7 = trim_slots[41:36];
 
-    assign vin1 = trial[0];
-    assign vin2 = trial[1];
-    assign vin3 = trial[2];
-    assign vin4 = trial[3];
-    assign vin5 = trial[4];
-    assign vin6 = trial[5];
-    assign vin7 = trial[6];
+    assign search1 = trial[0];
+    assign search2 = trial[1];
+    assign search3 = trial[2];
+    assign search4 = trial[3];
+    assign search5 = trial[4];
+    assign search6 = trial[5];
+    assign search7 = trial[6];
 
-    assign raw1 = raw_code[0];
-    assign raw2 = raw_code[1];
-    assign raw3 = raw_code[2];
-    assign raw4 = raw_code[3];
-    assign raw5 = raw_code[4];
-    assign raw6 = raw_code[5];
-    assign raw7 = raw_code[6];
-
-    assign residual1 = residual_code[0];
-    assign residual2 = residual_code[1];
-    assign residual3 = residual_code[2];
-    assign residual4 = residual_code[3];
-    assign residual5 = residual_code[4];
-    assign residual6 = residual_code[5];
-    assign residual7 = residual_code[6];
-
-    assign residual1_r0 = residual_r0_code[0];
-    assign residual2_r0 = residual_r0_code[1];
-    assign residual3_r0 = residual_r0_code[2];
-    assign residual1_r7 = residual_r7_code[0];
-    assign residual2_r7 = residual_r7_code[1];
-    assign residual3_r7 = residual_r7_code[2];
+    // Range lines as the coarse outputs would set them, C1 to C7 and CB1 to CB7
+    genvar k;
+    generate
+        for (k = 0; k < 7; k = k + 1) begin : lines
+            assign range_high[k] = range_code > k;
+            assign range_low[k] = !(range_code > k);
+        end
+    endgenerate
 
 endmodule

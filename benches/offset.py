@@ -1,0 +1,43 @@
+"""Raw and residual offsets of the offset_coarse and offset_fine benches."""
+
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+from scripts import offset
+
+BENCHES = {
+    "coarse": {"slots": range(1, 8), "ranges": [4]},
+    "fine": {"slots": range(1, 4), "ranges": [4, 0, 7]},
+}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit("usage: offset.py coarse|fine")
+    bench = BENCHES[sys.argv[1]]
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+    try:
+        with open(path) as handle:
+            log = offset.parse_log(handle.read())
+        result = offset.summarize(log, list(bench["slots"]), bench["ranges"])
+    except (OSError, ValueError) as error:
+        sys.exit(f"offset: {error}")
+
+    # Report every comparator, ranges in search order
+    for row in result["rows"]:
+        raw = " ".join(f"{value:+7.3f}" for value in row["raw_mv"])
+        residual = " ".join(f"{value:+7.3f}" for value in row["residual_mv"])
+        print(f"{sys.argv[1]} slot {row['slot']}: raw {raw} mV, trim {row['trim']:2d}"
+              f" (node {row['trim_node']:2d}), error {row['error']}, residual {residual} mV")
+
+    # Refuse figures when a trim node disagrees with the sequencer
+    if result["mismatches"]:
+        slots = ", ".join(str(slot) for slot in result["mismatches"])
+        sys.exit(f"offset: trim nodes of slots {slots} differ from the codes the sequencer reported")
+    print(f"raw_offset_mv = {result['raw_mv']:.3f}")
+    print(f"residual_mv = {result['residual_mv']:.3f}")
+
+
+if __name__ == "__main__":
+    main()

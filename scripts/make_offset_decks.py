@@ -1,0 +1,235 @@
+"""Write the two offset decks, benches/offset_coarse.sp and benches/offset_fine.sp."""
+
+import os
+
+def wrap(first, items, last="", width=12):
+    rows = [' '.join(items[k:k + width]) for k in range(0, len(items), width)]
+    out = [first + rows[0]] + ["+ " + r for r in rows[1:]]
+    out[-1] += last
+    return out
+
+HEAD = """* {title}
+* Written by scripts/make_offset_decks.py: edit the script and run it again.
+
+* supplies
+VDD VDD 0 {{vdd}}
+VDDCK VDDCK 0 {{vdd}}
+VSS VSS 0 0
+
+* ladder ends through the reference buffer's output resistance
+VREFP VREFP_SRC 0 1.3
+RREFP VREFP_SRC VREFP 20
+VREFN VREFN_SRC 0 0.5
+RREFN VREFN_SRC VREFN 20
+XLAD VREFP VREFN VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 ladder
+
+* bias current into the IP
+IBIAS VDD IBIAS 10u
+
+* clock, 50 ps edges into a kit clock buffer, falling edge samples
+VCLK CLK_SRC 0 PULSE(0 {{vdd}} 0 50p 50p 6.2n 12.5n)
+XCKBUF CLK_SRC VSS VSS VDDCK VDDCK CLK sky130_fd_sc_hd__clkbuf_4
+"""
+
+def inputs(slots, refs, note):
+    out = ["* search inputs",
+           "* Each comparator has its own input, 0.25 mV a search code about its own references,",
+           "* so that every search runs alone. The resistor DAC gives VDD x code / 512."] + note + [
+           "VHALF HALF 0 {vdd/2}"]
+    for m in slots:
+        refp, refn = refs[m]
+        out += [f"RSD{m}_{b} S{m}_{b} SD{m} {256 >> b}k" for b in range(9)]
+        out.append(f"RSD{m}_G SD{m} 0 256k")
+        if refp.startswith("T"):
+            out += [f"EREFP{m} RPX{m} 0 {refp} 0 1",
+                    f"RREFP{m} RPX{m} RP{m} 100k",
+                    f"SREFP{m} RPX{m} RP{m} PRESET 0 preset",
+                    f"CREFP{m} RP{m} 0 0.5p",
+                    f"EREFN{m} RNX{m} 0 {refn} 0 1",
+                    f"RREFN{m} RNX{m} RN{m} 100k",
+                    f"SREFN{m} RNX{m} RN{m} PRESET 0 preset",
+                    f"CREFN{m} RN{m} 0 0.5p"]
+        else:
+            out += [f"EREFP{m} RP{m} 0 {refp} 0 1",
+                    f"EREFN{m} RN{m} 0 {refn} 0 1"]
+        out += [f"EINP{m} INP_SRC{m} RP{m} SD{m} HALF {{0.064/vdd}}",
+                f"EINN{m} INN_SRC{m} RN{m} HALF SD{m} {{0.064/vdd}}",
+                f"RINP{m} INP_SRC{m} VINP{m} 500",
+                f"RINN{m} INN_SRC{m} VINN{m} 500",
+                f"CWINP{m} VINP{m} VSS 30f",
+                f"CWINN{m} VINN{m} VSS 30f"]
+    return out
+
+def logic(sense, slots, build, fine):
+    out = ["* reset of the search logic",
+           "VRST RST_SRC 0 PWL(0 0 20n 0 20.05n {vdd})",
+           "",
+           "* bridges into the search logic",
+           "ASENSE [" + ' '.join(sense) + "]",
+           "+ [DCLK DRST D7 D6 D5 D4 D3 D2 D1] sense",
+           ".model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+           ""]
+    pins = ["DCAL"]
+    for m in range(1, 8):
+        pins += [f"DT{m}_{b}" if m in slots else f"DTX{m}_{b}" for b in range(5, -1, -1)]
+    for m in range(1, 8):
+        pins += [f"DS{m}_{b}" if m in slots else f"DSX{m}_{b}" for b in range(8, -1, -1)]
+    pins += [("DRH" if fine else "DRHX") + str(k) for k in range(7, 0, -1)]
+    pins += [("DRL" if fine else "DRLX") + str(k) for k in range(7, 0, -1)]
+    pins.append("DDONE")
+    out += ["* search logic and sequencer, ports in declaration order and each port MSB first",
+            "* The output delay exceeds the largest time step, because Icarus cannot step back when",
+            "* ngspice cuts back a step that it has already run past.",
+            "ASEQ [DCLK DRST D7 D6 D5 D4 D3 D2 D1]"]
+    out += wrap("+ [", pins, "] search")
+    out += ['.model search d_cosim simulation="ivlng" delay=200p',
+            f'+ sim_args=["$ROOT/build/cosim/{build}"]',
+            "",
+            "* calibration mode, trims and search codes, 50 ps edges through a standard cell's drive resistance",
+            "ACAL [DCAL] [CAL_DRV] drive",
+            "RCAL CAL_DRV CAL 2k"]
+    for m in slots:
+        out += [f"ATRIM{m} [" + ' '.join(f"DT{m}_{b}" for b in range(6)) + "]",
+                "+ [" + ' '.join(f"LT{m}_{b}" for b in range(6)) + "] drive"]
+        out += [f"RTRIM{m}_{b} LT{m}_{b} TRIM{m}_{b} 2k" for b in range(6)]
+    out += wrap("ASEARCH [", [f"DS{m}_{b}" for m in slots for b in range(9)], "]")
+    out += wrap("+ [", [f"S{m}_{b}" for m in slots for b in range(9)], "] drive")
+    out += ["ADONE [DDONE] [DONE] drive"]
+    if fine:
+        out += ["ARANGE [" + ' '.join(f"DRH{k}" for k in range(1, 8)) + "",
+                "+ " + ' '.join(f"DRL{k}" for k in range(1, 8)) + "]",
+                "+ [" + ' '.join(f"LRH{k}" for k in range(1, 8)),
+                "+ " + ' '.join(f"LRL{k}" for k in range(1, 8)) + "] drive"]
+        out += [f"RRH{k} LRH{k} RH{k} 2k" for k in range(1, 8)]
+        out += [f"RRL{k} LRL{k} RL{k} 2k" for k in range(1, 8)]
+    out.append(".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p")
+    return out
+
+def control(slots, kind, stop_ns, cycles):
+    saves = ["VDD", "DONE"] + [f"TRIM{m}_{b}" for m in slots for b in range(6)]
+    out = [".option klu", ".control", "set num_threads=1"]
+    out += wrap("save ", saves)
+    out += ["",
+            "* run until the search logic is done",
+            f"echo running the {kind} offset search, at most {cycles} cycles",
+            "stop when v(DONE) > 0.9",
+            f"tran 20p {stop_ns}n 0 100p",
+            "let last = length(time) - 1",
+            "let supply = v(VDD)[0]",
+            "let ended = time[last] * 1e9",
+            "echo search ended at $&ended ns",
+            "",
+            "* read every trim node back",
+            "foreach m " + ' '.join(str(m) for m in slots),
+            "  let code = 0",
+            "  let weight = 1",
+            "  foreach i 0 1 2 3 4 5",
+            "    let pin = v(TRIM{$m}_{$i})[last]",
+            "    if pin > supply / 2",
+            "      let code = code + weight",
+            "    end",
+            "    let weight = 2 * weight",
+            "  end",
+            "  echo offset_trim_node slot=$m code=$&code",
+            "end",
+            ".endc",
+            "",
+            ".end"]
+    return out
+
+def coarse():
+    slots = list(range(1, 8))
+    refs = {m: (f"T{4*m}", f"T{32-4*m}") for m in slots}
+    refs[4] = ("T16", "T16")
+    out = HEAD.format(title="Vouta coarse offset bench").split('\n')
+    out += ["* control, the fine VALIDs held low",
+            "XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VSS VSS VSS",
+            "+ SMP SMPB SMPI SMPIB SMPC SMPCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
+            "",
+            "* gates of the three fine slices on the shared clocks",
+            "CLSMPI SMPI VSS 22f",
+            "CLSMPIB SMPIB VSS 105f",
+            "CLTOP TOP VSS 11f",
+            "CLTOPB TOPB VSS 42f",
+            "CLREFON REFON VSS 22f",
+            "CLREFONB REFONB VSS 105f",
+            "CLPHI2 PHI2 VSS 40f",
+            "CLDONE1 DONE1 VSS 2f",
+            "CLDONE2 DONE2 VSS 2f",
+            "",
+            "* coarse comparators, comparator m at threshold 4m"]
+    for m in slots:
+        rp, rn = refs[m]
+        out += [f"XC{m} VDD VSS VINP{m} VINN{m} {rp} {rn} SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS",
+                f"+ " + ' '.join(f"TRIM{m}_{b}" for b in range(6)) + f" C{m} CB{m} VC{m} coarse_slice"]
+    out += ["", "* outputs into kit flops, range-select gates and 60 um of wire"]
+    out += [f"XQ{m} CLK C{m} VSS VSS VDD VDD Q{m} sky130_fd_sc_hd__dfxtp_1" for m in slots]
+    out += [f"CLC{m} C{m} VSS 10f" for m in slots]
+    out += [f"CLCB{m} CB{m} VSS 10f" for m in slots]
+    out += [""] + inputs(slots, refs, [
+        "* The taps are copied through a 50 ns filter, because the reference switches kick",
+        "* them at the sampling edge and a direct copy would carry that kick onto the input.",
+        "* The filters follow the taps directly until 10 ns, in a conversion, so that the start-up",
+        "* charging of the hold capacitors leaves nothing on them before the first search sample.",
+        "VPRESET PRESET 0 PWL(0 {vdd} 10n {vdd} 10.05n 0)",
+        ".model preset sw vt={vdd/2} vh=0.1 ron=100 roff=1e12"]) + [""]
+    out += logic(["CLK", "RST_SRC"] + [f"C{m}" for m in range(7, 0, -1)], slots,
+                 "vouta_offset_coarse.vvp", False)
+    out += [""] + control(slots, "coarse", 1150, 90)
+    return out
+
+def fine():
+    slots = [1, 2, 3]
+    refs = {m: (f"REFP{m}", f"REFN{m}") for m in slots}
+    out = HEAD.format(title="Vouta fine offset bench").split('\n')
+    out += ["* coarse VALIDs at the end of their 1.45 ns budget, cleared with PHI1",
+            "VVALID VALID_SRC 0 PULSE(0 {vdd} 7.7n 50p 50p 5.25n 12.5n)",
+            "RVALID VALID_SRC VALIDC 2k",
+            "",
+            "* control",
+            "XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3",
+            "+ SMP SMPB SMPI SMPIB SMPC SMPCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
+            "",
+            "* gates of the seven coarse slices on the shared clocks",
+            "CLSMP SMP VSS 25f",
+            "CLSMPB SMPB VSS 75f",
+            "CLSMPI SMPI VSS 25f",
+            "CLSMPIB SMPIB VSS 75f",
+            "CLSMPC SMPC VSS 25f",
+            "CLSMPCB SMPCB VSS 75f",
+            "CLPHI1 PHI1 VSS 200f",
+            "CLDONE1 DONE1 VSS 2f",
+            "CLDONE2 DONE2 VSS 2f",
+            "",
+            "* range lines as the coarse outputs set them, CAL forces range 4",
+            "XRS VDD VSS CAL RH1 RH2 RH3 RH4 RH5 RH6 RH7 RL1 RL2 RL3 RL4 RL5 RL6 RL7",
+            "+ T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31",
+            "+ REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select",
+            "",
+            "* fine comparators, top plates biased at VCM"]
+    for m in slots:
+        out += [f"XF{m} VDD VSS VINP{m} VINN{m} REFP{m} REFN{m} T16 TOP TOPB SMPI SMPIB REFON REFONB PHI2 IBIAS",
+                f"+ " + ' '.join(f"TRIM{m}_{b}" for b in range(6)) + f" F{m} FB{m} VF{m} fine_slice"]
+    out += ["", "* outputs into kit flops"]
+    out += [f"XQ{m} CLK F{m} VSS VSS VDD VDD Q{m} sky130_fd_sc_hd__dfxtp_1" for m in slots]
+    out += [f"CLFB{m} FB{m} VSS 2f" for m in slots]
+    out += [""] + inputs(slots, refs, [
+        "* The selected references are quiet at the sampling edge, since the bottom plates",
+        "* reach them only afterwards, so they are copied directly and follow every range."]) + [""]
+    out += logic(["CLK", "RST_SRC", "VSS", "VSS", "VSS", "VSS", "F3", "F2", "F1"], slots,
+                 "vouta_offset_fine.vvp", True)
+    out += [""] + control(slots, "fine", 1600, 125)
+    return out
+
+
+def main():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    for name, lines in (("offset_coarse.sp", coarse()), ("offset_fine.sp", fine())):
+        path = os.path.join(root, "benches", name)
+        print(f"writing {path}")
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
