@@ -13,18 +13,17 @@ XMTNN GN TOP VB VB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMTPN GN TOPB VB VB sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bottom plates track the input
-* Bodies sit on the rails. On the driving side, an open switch forward-biases its drain
-* junction whenever the input and the tap lie far apart, and leaks the tap into VINP.
-XMSNP BP SMPI VINP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ with the body at VSS, Ron rises to about 3 kohm at 0.95 V, ss -40 C (estimate)
-XMSPP BP SMPIB VINP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ carries the TG above 1 V, Ron 1.2 kohm at 1.3 V
-XMSNN BN SMPI VINN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSPN BN SMPIB VINN VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Bodies sit on the driving side, so the threshold has no body effect at 0.95 V.
+XMSNP BP SMPI VINP VINP sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ Ron 1.8 kohm at 0.95 V, ss -40 C 1.71 V
+XMSPP BP SMPIB VINP VINP sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ carries the TG above 1 V, Ron 1.2 kohm at 1.3 V
+XMSNN BN SMPI VINN VINN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSPN BN SMPIB VINN VINN sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * bottom plates to the references
-XMRNP BP REFON REFP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the input TG, so both paths settle alike
-XMRPP BP REFONB REFP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMRNN BN REFON REFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRPN BN REFONB REFN VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRNP BP REFON REFP REFP sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the input TG, so both paths settle alike
+XMRPP BP REFONB REFP REFP sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRNN BN REFON REFN REFN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRPN BN REFONB REFN REFN sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * plate wiring
 CWBP BP VSS 5f  $ bottom plate m3 to substrate and 30 um to four switches

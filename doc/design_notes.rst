@@ -59,16 +59,55 @@ fell to 3.4 mV. DONE2 came 3.74 ns after the sampling edge at tt, 1.8 V, in the 
 Calibration moved the first-stage thresholds
 --------------------------------------------
 
-The first ramp runs calibrated every comparator, and the fine thresholds came out
-right, but the first-stage thresholds moved toward zero after calibration: threshold
-28 sat at +543 to +556 mV at tt, and at ff comparator 7 ran its counter to code 0 and
-set its error bit. The slices alone calibrated to 2.1 mV or better at ss in offset_coarse,
-so the fault lay in the whole quantizer. In calibration the input capacitors sample the
+The first ramp runs calibrated every comparator, and the fine thresholds came out right,
+but the first-stage thresholds moved toward zero after calibration: threshold 28 sat at
++543 to +556 mV at tt, and at ff comparator 7 ran its counter to code 0 and set its
+error bit. The slices alone calibrated to 2.1 mV or better at ss in offset_coarse, so
+the fault lay in the whole quantizer. In calibration the input capacitors sample the
 comparator's own taps, while the input switches stay open with their bodies on VINP.
-With the ramp's first level on VINP (about 0.5 V) the open pfet of comparator 7 had
-its p+ drain at 1.2 V and its n-well at 0.5 V. The same holds, the other way round, for
-the open calibration switches in normal conversion and for the fine slices' input and
-reference switches. The junctions leak the held gates and the ladder taps, most at ff
-and 85 C. Every switch body now sits on a rail. The ramp runs that gave these figures
-were made while the switches were being changed, on the slices of that moment; the
-ramp figures in the README come from the sign-off run after the change.
+With the ramp's first level on VINP (about 0.5 V) the open pfet of comparator 7 had its
+p+ drain at 1.2 V and its n-well at 0.5 V. The same holds, the other way round, for the
+open calibration switches in normal conversion and for the fine slices' input and
+reference switches. Such junctions leak the held gates and the ladder taps, most at ff
+and 85 C, though the leakage itself was not probed. The switch bodies of the first-stage
+slices now sit on the rails, and an 8-sample ramp at tt then calibrated every first-
+stage comparator to code 32.
+
+The fine slices were changed the same way at first, but the ramp then ran out of its
+45-minute limit at tt and ff. Four 8-sample ramps at tt located the cost: with every
+body on the driving side and with only the first-stage bodies on the rails, the run
+took about 7 minutes, and with the fine bodies on the rails it had not finished after
+19 minutes. The fine slices keep their bodies on the driving side, so their open
+switches still forward-bias when the input and the tap lie far apart. This stays open.
+The first ramp runs were made while the switches were changing, partly on older slices.
+With the first-stage bodies on the rails, the sign-off run meets the three ramp rows at
+tt, ss and ff (3 to 5 hits a code, no reversal).
+
+Run time
+--------
+
+The design review's R8 sets budgets of 45 minutes for the ramp, 6 minutes for an
+offset run and 75 minutes for CI on 8 cores. Every figure here is wall time of one
+ngspice thread, from the ``signoff run signoff/vouta.toml`` of the commit that added
+this section, with up to eight runs sharing the machine.
+
+=====================================================  =========  ==========
+Run                                                    Time       Budget
+=====================================================  =========  ==========
+convert at ss, 35.6 cycles of the whole quantizer      341 s      (9.6 s a cycle)
+16 cycles of the whole quantizer at ss, scaled         about 150 s
+offset_coarse at ss, one sample                        145 s      6 min
+offset_fine at ss, one sample                          299 s      6 min
+ramp at tt, 33 calibration reads and 128 samples       1285 s     45 min
+ramp at ss                                             1351 s     45 min
+ramp at ff                                             1252 s     45 min
+spec check of the whole sign-off run                   2356 s
+=====================================================  =========  ==========
+
+No separate 16-cycle run was made; the figure above is the convert run scaled by its
+cycles. The ramp fits its budget because calibration ends when every counter has
+stopped, the trims reach the quantizer through d_cosim bridges and 2 kohm resistors,
+and the deck saves only what the post script reads, with a largest step of 100 ps. The
+ramp is the critical path of CI: the three ramps start about 22 minutes into the run
+and end about 23 minutes later, after which the planted fault runs convert once more.
+CI's own time is given in the closing note of the change that lands this.

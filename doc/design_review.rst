@@ -20,8 +20,8 @@ that covers it. A bench that is not built yet is listed in ``signoff/pending``.
        devices below threshold, so tracking and reference settling take 2 to 20 ns.
      - critical
      - Sampling, calibration and range switches are nfet_01v8_lvt and pfet_01v8_lvt.
-       The plan put their bodies on the driving side; they now sit on the rails (see
-       the changes below).
+       The plan put their bodies on the driving side. Those of the first stage and of
+       the range switches now sit on the rails (see the changes below).
      - trim_fine and trim_coarse switch runs at ss; delay at ss, 1.71 V
    * - R2
      - A fine comparator calibrated at range 4 and used at range 0 or 7 sees a
@@ -99,9 +99,10 @@ notes give the waveforms behind each.
        at 1.2 V and its drain at the input, a range switch with its body at one tap and
        its drain at another). The junctions leak the ladder taps into the input, most
        at ff and 85 C.
-     - Every sampling, calibration, reference and range switch has its nfet body at
-       VSS and its pfet body at VDD. The top-plate switches of the fine slice keep
-       their bodies at VB, since both of their sides stay near VB.
+     - Every switch of the first-stage slices and of range_select has its nfet body
+       at VSS and its pfet body at VDD. The fine slices keep the plan's bodies for
+       now: with their input and reference switches on the rails as well, an 8-sample
+       ramp took more than 19 minutes instead of 7, and the case stays open for them.
      - convert and ramp at every corner
    * - The first-stage switches were sized for 1.6 kohm, five times below what a 65 fF
        hold needs, and their charge kicked VINP by 130 mV and the taps by 70 mV as
