@@ -49,6 +49,8 @@ def main():
         mismatches += 0 if agree else 1
         note = "" if agree else "  pins disagree"
         print(f"comparator {name}: code {code:5.2f} at the sequencer, {pins:5.2f} at the pins, error {flag}{note}")
+    if mismatches:
+        sys.exit(f"ramp: {mismatches} trim lanes differ from the codes the sequencer reported")
     trimmed = [code for bit, code in enumerate(codes) if not (errors >> bit) & 1]
     if trimmed and reads not in (max(trimmed) + 1, 64):
         print(f"warning: {reads} reads do not match the highest code {max(trimmed)}")

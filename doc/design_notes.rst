@@ -59,19 +59,20 @@ fell to 3.4 mV. DONE2 came 3.74 ns after the sampling edge at tt, 1.8 V, in the 
 Calibration moved the first-stage thresholds
 --------------------------------------------
 
-The first ramp runs calibrated every comparator, and the fine thresholds came out right,
-but the first-stage thresholds moved toward zero after calibration: threshold 28 sat at
-+543 to +556 mV at tt, and at ff comparator 7 ran its counter to code 0 and set its
-error bit. The slices alone calibrated to 2.1 mV or better at ss in offset_coarse, so
-the fault lay in the whole quantizer. In calibration the input capacitors sample the
-comparator's own taps, while the input switches stay open with their bodies on VINP.
-With the ramp's first level on VINP (about 0.5 V) the open pfet of comparator 7 had its
-p+ drain at 1.2 V and its n-well at 0.5 V. The same holds, the other way round, for the
-open calibration switches in normal conversion and for the fine slices' input and
-reference switches. Such junctions leak the held gates and the ladder taps, most at ff
-and 85 C, though the leakage itself was not probed. The switch bodies of the first-stage
-slices now sit on the rails, and an 8-sample ramp at tt then calibrated every first-
-stage comparator to code 32.
+The first ramp runs (the ramp bench through signoff sim, before the first-stage bodies
+moved) calibrated every comparator, and the fine thresholds came out right, but the
+first-stage thresholds moved toward zero after calibration: threshold 28 sat at +543 to
++556 mV at tt, and at ff comparator 7 ran its counter to code 0 and set its error bit.
+In offset_coarse runs of that time, at ss with two mismatch samples, the slices alone
+calibrated to 2.1 mV or better, so the fault was sought in the whole quantizer. In
+calibration the input capacitors sample the comparator's own taps, while the input
+switches stay open with their bodies on VINP. With the ramp's first level on VINP (about
+0.5 V) the open pfet of comparator 7 had its p+ drain at 1.2 V and its n-well at 0.5 V.
+The same holds, the other way round, for the open calibration switches in normal
+conversion and for the fine slices' input and reference switches. Such junctions leak
+the held gates and the ladder taps, most at ff and 85 C, though the leakage itself was
+not probed. The switch bodies of the first-stage slices now sit on the rails, and an
+8-sample ramp at tt then calibrated every first- stage comparator to code 32.
 
 The fine slices were changed the same way at first, but the ramp then ran out of its
 45-minute limit at tt and ff. Four 8-sample ramps at tt located the cost: with every

@@ -53,8 +53,8 @@ def parse_log(text):
 def summarize(log, slots, ranges):
     """Worst raw and residual offsets and the trim comparison.
 
-    Raw and residual searches run at every range in `ranges`. A missing result raises
-    ValueError, and a trim node that disagrees with the sequencer is listed in mismatches.
+    Raw and residual searches run at every range in `ranges`. A missing result, or a
+    search that ended on its first or last code, raises ValueError, and a trim node that disagrees with the sequencer is listed in mismatches.
     """
     if not log["done"]:
         raise ValueError("the search logic never finished")
@@ -77,7 +77,11 @@ def summarize(log, slots, ranges):
                 key = (slot, kind, range_index)
                 if key not in log["searches"]:
                     raise ValueError(f"no {kind} search result for slot {slot} at range {range_index}")
-                found[kind].append(offset_mv(log["searches"][key]))
+                code = log["searches"][key]
+                if code in (0, TOP_CODE):
+                    raise ValueError(f"{kind} search of slot {slot} at range {range_index} ran into"
+                                     f" its end (code {code}), so the offset lies outside it")
+                found[kind].append(offset_mv(code))
         rows.append({
             "slot": slot,
             "raw_mv": found["raw"],

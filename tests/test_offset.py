@@ -92,3 +92,11 @@ def test_garbled_lines_fail():
         offset.parse_log(text + "\noffset_search slot=1 pass=raw range=4 code=250")
     with pytest.raises(ValueError):
         offset.parse_log(text.replace("offset_trim_node slot=1 code=32", "offset_trim_node slot=1 code=31.5"))
+
+
+@pytest.mark.parametrize("end", [0, 511])
+def test_search_at_its_end_fails(end):
+    print(f"checking that a search ending on code {end} gives no figure")
+    text = bench_log({1: {4: 256}}, {1: {4: end}}, {1: (32, 0)}, {1: 32})
+    with pytest.raises(ValueError):
+        offset.summarize(offset.parse_log(text), [1], [4])

@@ -109,7 +109,7 @@ def test_read_columns_fails_on_missing_and_garbled(tmp_path):
             ramp.read_columns(path, ["v(a)"])
 
 
-def write_run(path, codes, ready_cycle=5, period=12.5e-9, vdd=1.8):
+def write_run(path, codes, ready_cycle=5, period=12.5e-9, vdd=1.8, pin_error=None):
     comparators = ["C1", "C2", "C3", "C4", "C5", "C6", "C7", "F1", "F2", "F3"]
     end = (ready_cycle + len(codes) + 1) * period + 5.5e-9
     time = np.arange(0.0, end, 0.05e-9)
@@ -130,7 +130,7 @@ def write_run(path, codes, ready_cycle=5, period=12.5e-9, vdd=1.8):
     columns["v(ERRORS)"] = np.zeros(time.size)
     for name, code in zip(comparators, [3, 2, 3, 1, 0, 3, 2, 3, 1, 1]):
         columns[f"v(REPORTED{name})"] = np.full(time.size, float(code))
-        columns[f"v(APPLIED{name})"] = np.full(time.size, float(code))
+        columns[f"v(APPLIED{name})"] = np.full(time.size, float(code + (1 if name == pin_error else 0)))
     names = list(columns)
     table = np.column_stack([time] + [columns[name] for name in names])
     np.savetxt(path, table, header=" ".join(["time"] + names), comments=" ")
@@ -159,3 +159,11 @@ def test_bench_script_fails_without_data(tmp_path):
     short = tmp_path / "short.dat"
     write_run(short, [0, 0, 1, 1])
     assert run_bench(short, 8).returncode != 0
+
+
+def test_bench_script_fails_on_trim_mismatch(tmp_path):
+    path = tmp_path / "ramp.dat"
+    write_run(path, [0, 0, 1, 1, 3, 2, 2, 2], pin_error="C5")
+    result = run_bench(path, 8)
+    assert result.returncode != 0
+    assert "hits_min" not in result.stdout
