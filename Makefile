@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 COSIM = build/cosim
 RTL = rtl/vouta_calibration.sv
 
-.PHONY: all cosim convert test signoff pytest clean
+.PHONY: all cosim convert test signoff pytest clean crossings common_mode offset_sweep
 
 all: cosim
 
@@ -37,6 +37,21 @@ signoff: cosim
 	signoff run signoff/vouta.toml
 
 test: cosim pytest signoff
+
+# Sweeps outside CI, each recorded in doc/design_notes.rst with its run
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS = ss_hot,ff_cold,ff_hot,ss_low_rc,ff_high_rc
+crossings: cosim
+	signoff sim benches/crossings.toml trim_coarse trim_fine delay --corner $(CROSSINGS) --out build/signoff/crossings
+
+# the ramp with the input common mode 10 mV high and low
+common_mode: cosim
+	signoff sim signoff/vouta.toml ramp --corner ss,ff --at cm_error=-0.01,0.01 --out build/signoff/common_mode
+
+# sixteen mismatch samples of both offset benches
+offset_sweep: cosim
+	signoff sim signoff/vouta.toml offset_coarse offset_fine --corner ss,ff --samples 16 --out build/signoff/offset_sweep
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 * Vouta ramp bench
 .param fs=80e6
+.param cm_error=0
 .include $ROOT/benches/vouta_bench.inc
 .include $ROOT/benches/ramp_bench.inc
 
@@ -11,9 +12,9 @@ BRAMPI 0 RAMP I = v(READY) > {0.75*vdd} ? 1u : 0
 CRAMP RAMP 0 1p
 RRAMP RAMP 0 1T
 
-* differential input about 0.90 V, held at the ends of full scale
-BVINP VINP_SRC 0 V = 0.9 + 0.5*(min(max(v(RAMP), 0), 1.6) - 0.8)
-BVINN VINN_SRC 0 V = 0.9 - 0.5*(min(max(v(RAMP), 0), 1.6) - 0.8)
+* differential input about 0.90 V plus cm_error, held at the ends of full scale
+BVINP VINP_SRC 0 V = 0.9 + cm_error + 0.5*(min(max(v(RAMP), 0), 1.6) - 0.8)
+BVINN VINN_SRC 0 V = 0.9 + cm_error - 0.5*(min(max(v(RAMP), 0), 1.6) - 0.8)
 
 .option klu
 .control
