@@ -22,11 +22,11 @@ XCKBUF CLK_SRC VSS VSS VDDCK VDDCK CLK sky130_fd_sc_hd__clkbuf_4
 
 * control, the fine VALIDs held low
 XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VSS VSS VSS
-+ SMP SMPB SMPI SMPIB SMPC SMPCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
++ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
 
 * gates of the three fine slices on the shared clocks
-CLSMPI SMPI VSS 22f
-CLSMPIB SMPIB VSS 105f
+CLSMPF SMPF VSS 22f
+CLSMPFB SMPFB VSS 105f
 CLTOP TOP VSS 11f
 CLTOPB TOPB VSS 42f
 CLREFON REFON VSS 22f

@@ -26,7 +26,7 @@ RVALID VALID_SRC VALIDC 2k
 
 * control
 XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3
-+ SMP SMPB SMPI SMPIB SMPC SMPCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
++ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
 
 * gates of the seven coarse slices on the shared clocks
 CLSMP SMP VSS 25f
@@ -45,11 +45,11 @@ XRS VDD VSS CAL RH1 RH2 RH3 RH4 RH5 RH6 RH7 RL1 RL2 RL3 RL4 RL5 RL6 RL7
 + REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select
 
 * fine comparators, top plates biased at VCM
-XF1 VDD VSS VINP1 VINN1 REFP1 REFN1 T16 TOP TOPB SMPI SMPIB REFON REFONB PHI2 IBIAS
+XF1 VDD VSS VINP1 VINN1 REFP1 REFN1 T16 TOP TOPB SMPF SMPFB REFON REFONB PHI2 IBIAS
 + TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 TRIM1_5 F1 FB1 VF1 fine_slice
-XF2 VDD VSS VINP2 VINN2 REFP2 REFN2 T16 TOP TOPB SMPI SMPIB REFON REFONB PHI2 IBIAS
+XF2 VDD VSS VINP2 VINN2 REFP2 REFN2 T16 TOP TOPB SMPF SMPFB REFON REFONB PHI2 IBIAS
 + TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 TRIM2_5 F2 FB2 VF2 fine_slice
-XF3 VDD VSS VINP3 VINN3 REFP3 REFN3 T16 TOP TOPB SMPI SMPIB REFON REFONB PHI2 IBIAS
+XF3 VDD VSS VINP3 VINN3 REFP3 REFN3 T16 TOP TOPB SMPF SMPFB REFON REFONB PHI2 IBIAS
 + TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4 TRIM3_5 F3 FB3 VF3 fine_slice
 
 * outputs into kit flops

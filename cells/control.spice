@@ -41,7 +41,7 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps
 .ends ctl_nor2
 
 .subckt control VDD VSS CLK CAL IBIAS VALIDC1 VALIDC2 VALIDC3 VALIDC4 VALIDC5 VALIDC6 VALIDC7
-+ VALIDF1 VALIDF2 VALIDF3 SMP SMPB SMPI SMPIB SMPC SMPCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2
++ VALIDF1 VALIDF2 VALIDF3 SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2
 
 * bias reference
 * 10 uA into w=2 l=1 sets 5 uA per um of width for every l=1 mirror in the slices.
@@ -54,12 +54,16 @@ XI1 VDD VSS CLK CK1 ctl_inv wn=1 wp=2
 XI2 VDD VSS CK1 CK2 ctl_inv wn=1 wp=2
 XCALB VDD VSS CAL CALB ctl_inv
 
-* top-plate clock, one gate ahead of the sampling clocks
-XTOP VDD VSS CK1 TOP ctl_inv wn=1 wp=2
+* top-plate clock
+* TOP takes the same NAND as the sampling clocks, so it falls with them and leads them
+* only by its lighter load, which keeps the fine and first-stage samples together.
+XNT VDD VSS CK2 VDD TOPBI ctl_nand2
+XTOP VDD VSS TOPBI TOP ctl_inv wn=1 wp=2
 XTOPB VDD VSS TOP TOPB ctl_inv wn=1 wp=2
 
 * sampling clocks
-* Every phase goes through the same NAND and driver, so the three open together.
+* Input, reference and CAL phases have the same NAND, driver and load, so the three open
+* together with equal slopes. Nothing else hangs on them but the PHI1 gate.
 XNS VDD VSS CK2 VDD SMPBI ctl_nand2
 XNSI VDD VSS CK2 CALB SMPIBI ctl_nand2
 XNSC VDD VSS CK2 CAL SMPCBI ctl_nand2
@@ -71,11 +75,11 @@ XDSC VDD VSS SMPCBI SMPC ctl_inv wn=3 wp=6
 XDSCB VDD VSS SMPC SMPCB ctl_inv wn=3 wp=6
 
 * fine reference clock
-* REFON rises only once SMPIB is high, so no input switch of any slice is still on when
+* REFON rises only once SMPFB is high, so no input switch of any slice is still on when
 * the bottom plates pull the input and the taps, and it falls on the early track request.
 XR1 VDD VSS SMPIBI TRK ctl_inv wn=1 wp=2
-XR2 VDD VSS SMPIB SMPIBN ctl_inv wn=1 wp=2
-XR3 VDD VSS TRK SMPIBN REFON ctl_nor2
+XR2 VDD VSS SMPFB SMPFBN ctl_inv wn=1 wp=2
+XR3 VDD VSS TRK SMPFBN REFON ctl_nor2
 XR4 VDD VSS REFON REFONB ctl_inv wn=1 wp=2
 
 * first-stage strobe
@@ -99,6 +103,14 @@ XP1 VDD VSS OFFN L7 PHI1X ctl_nand2
 XP2 VDD VSS PHI1X PHI1Y ctl_inv wn=1 wp=2
 XP3 VDD VSS PHI1Y PHI1 ctl_inv wn=4 wp=8
 
+* fine input clock
+* The fine input switches open only once every first-stage switch is off (OFFN low), so
+* their charge never reaches a first-stage hold capacitor. The fine sample is already
+* fixed by TOP. They stay open in CAL, as before.
+XNF VDD VSS OFFN CALB SMPFBI ctl_nand2
+XDF VDD VSS SMPFBI SMPF ctl_inv wn=2 wp=4
+XDFB VDD VSS SMPF SMPFB ctl_inv wn=3 wp=6
+
 * coarse done
 XD1 VDD VSS VALIDC1 VALIDC2 VALIDC3 VALIDC4 DN1 ctl_nand4
 XD2 VDD VSS VALIDC5 VALIDC6 VALIDC7 DN2 ctl_nand3
@@ -119,7 +131,7 @@ XQ3 VDD VSS Q2 PHI2 ctl_inv wn=2 wp=4
 XF1 VDD VSS VALIDF1 VALIDF2 VALIDF3 FN ctl_nand3
 XF2 VDD VSS FN DONE2 ctl_inv wn=1 wp=2
 
-* clock wiring, 250 um of met2 across the ten slices each
+* clock wiring, 250 um of met2 along the first-stage slices each
 CWSMP SMP VSS 25f
 CWSMPB SMPB VSS 25f
 CWSMPI SMPI VSS 25f
@@ -128,6 +140,8 @@ CWSMPC SMPC VSS 25f
 CWSMPCB SMPCB VSS 25f
 CWPHI1 PHI1 VSS 25f
 * fine-only wiring, 80 um each
+CWSMPF SMPF VSS 8f
+CWSMPFB SMPFB VSS 8f
 CWTOP TOP VSS 8f
 CWTOPB TOPB VSS 8f
 CWREFON REFON VSS 8f

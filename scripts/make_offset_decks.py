@@ -144,11 +144,11 @@ def coarse():
     out = HEAD.format(title="Vouta coarse offset bench").split('\n')
     out += ["* control, the fine VALIDs held low",
             "XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VSS VSS VSS",
-            "+ SMP SMPB SMPI SMPIB SMPC SMPCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
+            "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
             "",
             "* gates of the three fine slices on the shared clocks",
-            "CLSMPI SMPI VSS 22f",
-            "CLSMPIB SMPIB VSS 105f",
+            "CLSMPF SMPF VSS 22f",
+            "CLSMPFB SMPFB VSS 105f",
             "CLTOP TOP VSS 11f",
             "CLTOPB TOPB VSS 42f",
             "CLREFON REFON VSS 22f",
@@ -188,7 +188,7 @@ def fine():
             "",
             "* control",
             "XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3",
-            "+ SMP SMPB SMPI SMPIB SMPC SMPCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
+            "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
             "",
             "* gates of the seven coarse slices on the shared clocks",
             "CLSMP SMP VSS 25f",
@@ -208,7 +208,7 @@ def fine():
             "",
             "* fine comparators, top plates biased at VCM"]
     for m in slots:
-        out += [f"XF{m} VDD VSS VINP{m} VINN{m} REFP{m} REFN{m} T16 TOP TOPB SMPI SMPIB REFON REFONB PHI2 IBIAS",
+        out += [f"XF{m} VDD VSS VINP{m} VINN{m} REFP{m} REFN{m} T16 TOP TOPB SMPF SMPFB REFON REFONB PHI2 IBIAS",
                 f"+ " + ' '.join(f"TRIM{m}_{b}" for b in range(6)) + f" F{m} FB{m} VF{m} fine_slice"]
     out += ["", "* outputs into kit flops"]
     out += [f"XQ{m} CLK F{m} VSS VSS VDD VDD Q{m} sky130_fd_sc_hd__dfxtp_1" for m in slots]
