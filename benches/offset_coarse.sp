@@ -51,21 +51,17 @@ XC6 VDD VSS VINP6 VINN6 T24 T8 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS
 XC7 VDD VSS VINP7 VINN7 T28 T4 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS
 + TRIM7_0 TRIM7_1 TRIM7_2 TRIM7_3 TRIM7_4 TRIM7_5 C7 CB7 VC7 coarse_slice
 
-* outputs into kit flops, range-select gates and 60 um of wire
-XQ1 CLK C1 VSS VSS VDD VDD Q1 sky130_fd_sc_hd__dfxtp_1
-XQ2 CLK C2 VSS VSS VDD VDD Q2 sky130_fd_sc_hd__dfxtp_1
-XQ3 CLK C3 VSS VSS VDD VDD Q3 sky130_fd_sc_hd__dfxtp_1
-XQ4 CLK C4 VSS VSS VDD VDD Q4 sky130_fd_sc_hd__dfxtp_1
-XQ5 CLK C5 VSS VSS VDD VDD Q5 sky130_fd_sc_hd__dfxtp_1
-XQ6 CLK C6 VSS VSS VDD VDD Q6 sky130_fd_sc_hd__dfxtp_1
-XQ7 CLK C7 VSS VSS VDD VDD Q7 sky130_fd_sc_hd__dfxtp_1
-CLC1 C1 VSS 10f
-CLC2 C2 VSS 10f
-CLC3 C3 VSS 10f
-CLC4 C4 VSS 10f
-CLC5 C5 VSS 10f
-CLC6 C6 VSS 10f
-CLC7 C7 VSS 10f
+* outputs into range-select gates and 60 um of wire
+* The output flops are left out, since the search logic reads C directly. Their D and
+* CLK pins (1.68 fF and 1.79 fF in the kit's typical Liberty) stay as loads.
+CLC1 C1 VSS 11.7f
+CLC2 C2 VSS 11.7f
+CLC3 C3 VSS 11.7f
+CLC4 C4 VSS 11.7f
+CLC5 C5 VSS 11.7f
+CLC6 C6 VSS 11.7f
+CLC7 C7 VSS 11.7f
+CLCLK CLK VSS 12.5f
 CLCB1 CB1 VSS 10f
 CLCB2 CB2 VSS 10f
 CLCB3 CB3 VSS 10f
@@ -383,6 +379,7 @@ foreach m 1 2 3 4 5 6 7
   end
   echo offset_trim_node slot=$m code=$&code
 end
+rusage totaltime
 .endc
 
 .end

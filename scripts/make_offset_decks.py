@@ -132,6 +132,7 @@ def control(slots, kind, stop_ns, cycles):
             "  end",
             "  echo offset_trim_node slot=$m code=$&code",
             "end",
+            "rusage totaltime",
             ".endc",
             "",
             ".end"]
@@ -162,9 +163,11 @@ def coarse():
         rp, rn = refs[m]
         out += [f"XC{m} VDD VSS VINP{m} VINN{m} {rp} {rn} SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS",
                 f"+ " + ' '.join(f"TRIM{m}_{b}" for b in range(6)) + f" C{m} CB{m} VC{m} coarse_slice"]
-    out += ["", "* outputs into kit flops, range-select gates and 60 um of wire"]
-    out += [f"XQ{m} CLK C{m} VSS VSS VDD VDD Q{m} sky130_fd_sc_hd__dfxtp_1" for m in slots]
-    out += [f"CLC{m} C{m} VSS 10f" for m in slots]
+    out += ["", "* outputs into range-select gates and 60 um of wire",
+            "* The output flops are left out, since the search logic reads C directly. Their D and",
+            "* CLK pins (1.68 fF and 1.79 fF in the kit's typical Liberty) stay as loads."]
+    out += [f"CLC{m} C{m} VSS 11.7f" for m in slots]
+    out += ["CLCLK CLK VSS 12.5f"]
     out += [f"CLCB{m} CB{m} VSS 10f" for m in slots]
     out += [""] + inputs(slots, refs, [
         "* The taps are copied through a 50 ns filter, because the reference switches kick",
