@@ -379,7 +379,6 @@ foreach m 1 2 3 4 5 6 7
   end
   echo offset_trim_node slot=$m code=$&code
 end
-rusage totaltime
 .endc
 
 .end

@@ -229,7 +229,6 @@ foreach m 1 2 3
   end
   echo offset_trim_node slot=$m code=$&code
 end
-rusage totaltime
 .endc
 
 .end

@@ -226,6 +226,5 @@ echo "span_mv = $&span"
 echo "step_max_mv = $&step_max"
 echo "sys_offset_mv = $&sys_offset"
 echo "reversals = $&reversals"
-rusage totaltime
 .endc
 .end

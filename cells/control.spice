@@ -55,11 +55,11 @@ XI2 VDD VSS CK1 CK2 ctl_inv wn=1 wp=2
 XCALB VDD VSS CAL CALB ctl_inv
 
 * top-plate clock
-* TOP takes the same NAND as the sampling clocks, so it falls with them and leads them
-* only by its lighter load, which keeps the fine and first-stage samples together.
+* TOP has the same NAND and drivers as the sampling clocks, so it falls with them and
+* leads them only by its lighter load, which keeps the fine and first-stage samples together.
 XNT VDD VSS CK2 VDD TOPBI ctl_nand2
-XTOP VDD VSS TOPBI TOP ctl_inv wn=1 wp=2
-XTOPB VDD VSS TOP TOPB ctl_inv wn=1 wp=2
+XTOP VDD VSS TOPBI TOP ctl_inv wn=3 wp=6
+XTOPB VDD VSS TOP TOPB ctl_inv wn=3 wp=6
 
 * sampling clocks
 * Input, reference and CAL phases have the same NAND, driver and load, so the three open

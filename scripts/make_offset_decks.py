@@ -132,7 +132,6 @@ def control(slots, kind, stop_ns, cycles):
             "  end",
             "  echo offset_trim_node slot=$m code=$&code",
             "end",
-            "rusage totaltime",
             ".endc",
             "",
             ".end"]
