@@ -55,24 +55,27 @@ XI2 VDD VSS CK1 CK2 ctl_inv wn=1 wp=2
 XCALB VDD VSS CAL CALB ctl_inv
 
 * top-plate clock
-* TOP has the same NAND and drivers as the sampling clocks, so it falls with them and
-* leads them only by its lighter load, which keeps the fine and first-stage samples together.
+* TOP comes from the same NAND as the sampling clocks, with a driver of nearly the same input
+* load. Its pull-down is narrow so that it falls with the heavier SMP and SMPI lines,
+* because a top-plate switch at VB opens early in its edge anyway.
 XNT VDD VSS CK2 VDD TOPBI ctl_nand2
-XTOP VDD VSS TOPBI TOP ctl_inv wn=3 wp=6
-XTOPB VDD VSS TOP TOPB ctl_inv wn=3 wp=6
+XTOP VDD VSS TOPBI TOP ctl_inv wn=3 wp=12
+XTOPB VDD VSS TOP TOPB ctl_inv wn=1 wp=2
 
 * sampling clocks
 * Input, reference and CAL phases have the same NAND, driver and load, so the three open
-* together with equal slopes. Nothing else hangs on them but the PHI1 gate.
+* together with equal slopes. Nothing else hangs on them but the PHI1 gate. The drivers
+* are wide because a fast edge leaves less of the input switches' own kick on VINP in
+* the holds, which moved the end thresholds inward at ff and 85 C.
 XNS VDD VSS CK2 VDD SMPBI ctl_nand2
 XNSI VDD VSS CK2 CALB SMPIBI ctl_nand2
 XNSC VDD VSS CK2 CAL SMPCBI ctl_nand2
-XDS VDD VSS SMPBI SMP ctl_inv wn=3 wp=6
-XDSB VDD VSS SMP SMPB ctl_inv wn=3 wp=6
-XDSI VDD VSS SMPIBI SMPI ctl_inv wn=3 wp=6
-XDSIB VDD VSS SMPI SMPIB ctl_inv wn=3 wp=6
-XDSC VDD VSS SMPCBI SMPC ctl_inv wn=3 wp=6
-XDSCB VDD VSS SMPC SMPCB ctl_inv wn=3 wp=6
+XDS VDD VSS SMPBI SMP ctl_inv wn=6 wp=12
+XDSB VDD VSS SMP SMPB ctl_inv wn=6 wp=12
+XDSI VDD VSS SMPIBI SMPI ctl_inv wn=6 wp=12
+XDSIB VDD VSS SMPI SMPIB ctl_inv wn=6 wp=12
+XDSC VDD VSS SMPCBI SMPC ctl_inv wn=6 wp=12
+XDSCB VDD VSS SMPC SMPCB ctl_inv wn=6 wp=12
 
 * fine reference clock
 * REFON rises only once SMPFB is high, so no input switch of any slice is still on when

@@ -112,3 +112,41 @@ and the deck saves only what the post script reads, with a largest step of 100 p
 ramp is the critical path of CI: the three ramps start about 22 minutes into the run
 and end about 23 minutes later, after which the planted fault runs convert once more.
 CI's own time is given in the closing note of the change that lands this.
+
+Fine input switches on the first-stage holds
+--------------------------------------------
+
+Uncalibrated thresholds 4 and 28 lay more than 12.5 mV inward at ff, 1.71 V, 85 C, so
+the delay bench gave codes 3 and 28 there. A debug deck of the whole quantizer with
+trims at 32 (outside the repository) bisects thresholds 4, 28 and 16 in one transient
+of three conversions, one a threshold, to 0.75 mV, and saves the held gates of
+comparators 1 and 7. With the fine input switches on SMPI it gave +13.1 mV at
+threshold 4 and -11.6 mV at threshold 28 (both inward), and the held differential of
+comparator 1, (GIP - GIN) - (GRP - GRN), moved by 6.7 mV between tracking and the
+moment its switches were off. The three fine input switches opened with the
+first-stage input switches, so their charge reached VINP while the first-stage holds
+still followed it, and their gates loaded SMPI and SMPIB but not SMP or SMPC.
+
+The fine input switches now have their own clock, SMPF and SMPFB, made from OFFN (low
+once SMPB, SMPIB and SMPCB are all high) and held low in CAL. REFON waits for SMPFB, so
+no fine bottom plate reaches its reference while its input switch conducts. SMPI,
+SMP and SMPC now carry the same gates, driver and wire. With the slice of that
+commit, the same deck gave +5.6 mV and -4.1 mV, and the held differential moved by
+3.0 mV.
+
+What is left is the kick of the seven first-stage input switches on the shared VINP,
+whose 500 ohm source and seven switches see about twice the disturbance of a ladder
+tap with two. It moves the end thresholds inward at ff and hot, and a single-slice
+bench cannot see it. With the slice of the next section the deck gives:
+
+==========================  ============  =============  =============
+Corner                      Threshold 4   Threshold 28   Threshold 16
+==========================  ============  =============  =============
+tt, 1.8 V, 27 C             TT4           TT28           TT16
+ss, 1.71 V, -40 C           SS4           SS28           SS16
+ff, 1.71 V, 85 C            +7.1          -5.6           +1.1
+==========================  ============  =============  =============
+
+Each figure is the error from the ideal threshold in mV, positive upward. At ff and
+85 C the end thresholds stay more than 5 mV inward. Inputs 12.5 mV from a threshold
+still fall on the intended side, with about 5 mV to spare.
