@@ -137,16 +137,80 @@ commit, the same deck gave +5.6 mV and -4.1 mV, and the held differential moved 
 What is left is the kick of the seven first-stage input switches on the shared VINP,
 whose 500 ohm source and seven switches see about twice the disturbance of a ladder
 tap with two. It moves the end thresholds inward at ff and hot, and a single-slice
-bench cannot see it. With the slice of the next section the deck gives:
+bench cannot see it. Faster sampling edges leave less of it in the holds: with the
+slice of the next section, doubling the six sampling drivers (wn=6, wp=12) moved
+threshold 4 at ff, 1.71 V, 85 C from +7.1 mV to +4.9 mV and threshold 28 from -5.6 mV
+to -2.6 mV, and the held differential of comparator 1 from 3.6 mV to 2.3 mV. With
+those drivers the deck gives:
 
 ==========================  ============  =============  =============
 Corner                      Threshold 4   Threshold 28   Threshold 16
 ==========================  ============  =============  =============
 tt, 1.8 V, 27 C             TT4           TT28           TT16
-ss, 1.71 V, -40 C           SS4           SS28           SS16
-ff, 1.71 V, 85 C            +7.1          -5.6           +1.1
+ss, 1.71 V, -40 C           +1.1          +0.4           -2.6
+ff, 1.71 V, 85 C            +4.9          -2.6           not run
 ==========================  ============  =============  =============
 
-Each figure is the error from the ideal threshold in mV, positive upward. At ff and
-85 C the end thresholds stay more than 5 mV inward. Inputs 12.5 mV from a threshold
-still fall on the intended side, with about 5 mV to spare.
+Each figure is the error from the ideal threshold in mV, positive upward, with a
+resolution of 0.75 mV. Threshold 4 at ff and 85 C meets 5 mV by the resolution of the
+search alone.
+
+First-stage trim gain spread
+----------------------------
+
+The trim span at ss was 40.6 mV against the row's 40 mV, while the step at ff was
+already 2.15 mV against the 2.2 mV that the residual budget allows. The input pair is
+now w=8 l=0.225 (same gate area, nearer moderate inversion), the tails carry 100 uA
+instead of 120 uA, and the trim devices are l=0.16. trim_coarse then gives 55.6, 45.6
+and 63.9 mV at tt, ss and ff, with a largest step of 2.17 mV at ff. The attempts and
+the figures of each position are in doc/attempts/trim_coarse.rst.
+
+Top-plate clock skew
+--------------------
+
+TOP came from CK1 through one inverter, two gates ahead of the sampling clocks, and led
+SMP by about 140 ps at ss, -40 C. It now comes from its own copy of the sampling NAND,
+so it leads only by the lighter load of its line. The 50 % points at the slices, from
+the first conversion of the threshold deck, are:
+
+=================  ==================  ==================
+Edge pair          ss, 1.71 V, -40 C   ff, 1.71 V, 85 C
+=================  ==================  ==================
+SMP after TOP      33 ps               21 ps
+SMPI after TOP     61 ps               40 ps
+SMPB after TOPB    -17 ps              -38 ps
+SMPIB after TOPB   15 ps               -19 ps
+=================  ==================  ==================
+
+SMPI falls about 20 ps after SMP although both lines carry the same gates, driver and
+wire. The gate charge of the seven input switches depends on the input level (all of
+them sit at the same two voltages, while the reference switches spread over the taps),
+so the difference changes with the input. TOP therefore leads SMPI by more than 30 ps
+at both corners (61 ps at ss, -40 C), and the datasheet must give that figure. Note
+that the top-plate switches at VB open early in the TOP and TOPB edges, ahead of their
+50 % points.
+
+First-stage residual offset
+---------------------------
+
+offset_coarse left 4.875 mV at ff, sample 4. Calibration reads each slice through its
+CAL switches (SMPC) and conversion through its input switches (SMPI), and SMPI then
+also carried the gates of the three fine input switches, so the input edge was slower
+than the calibration edge and the held inputs differed between the two modes by more
+than the trim step. With the fine switches on SMPF, equal sampling lines and the
+doubled drivers, ``signoff sim signoff/vouta.toml offset_coarse --corner CORNER`` gives
+on the schematic:
+
+======  ====================  =====================
+Corner  Residual, 4 samples   Raw offset, 4 samples
+======  ====================  =====================
+tt      TTR                   TTRAW
+ss      SSR                   SSRAW
+ff      1.875 to 2.875 mV     12.1 to 28.1 mV
+======  ====================  =====================
+
+The bench no longer holds the seven output flops (168 MOSFETs), because its search
+logic reads the comparator outputs directly. Their D and CLK pins stay as capacitors.
+The whole-quantizer check of calibration against conversion, where the seven input
+switches kick the shared VINP, has not been run. It needs the ramp bench or a deck
+that calibrates the whole quantizer first.
