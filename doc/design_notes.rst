@@ -146,14 +146,15 @@ those drivers the deck gives:
 ==========================  ============  =============  =============
 Corner                      Threshold 4   Threshold 28   Threshold 16
 ==========================  ============  =============  =============
-tt, 1.8 V, 27 C             TT4           TT28           TT16
+tt, 1.8 V, 27 C             +2.6          -1.9           +0.4
 ss, 1.71 V, -40 C           +1.1          +0.4           -2.6
 ff, 1.71 V, 85 C            +4.9          -2.6           not run
 ==========================  ============  =============  =============
 
 Each figure is the error from the ideal threshold in mV, positive upward, with a
 resolution of 0.75 mV. Threshold 4 at ff and 85 C meets 5 mV by the resolution of the
-search alone.
+search alone. The delay bench at ff, 1.71 V then gives every code right, 3.46 ns at
+-40 C and 3.22 ns at 85 C (schematic).
 
 First-stage trim gain spread
 ----------------------------
@@ -204,10 +205,16 @@ on the schematic:
 ======  ====================  =====================
 Corner  Residual, 4 samples   Raw offset, 4 samples
 ======  ====================  =====================
-tt      TTR                   TTRAW
-ss      SSR                   SSRAW
+tt      1.375 to 4.125 mV     10.1 to 26.1 mV
+ss      2.375 to 2.875 mV     8.1 to 25.1 mV
 ff      1.875 to 2.875 mV     12.1 to 28.1 mV
 ======  ====================  =====================
+
+The tt figure misses the 4 mV limit in sample 2, where comparator 1 (raw +9.4 mV)
+stopped at code 29 and left +4.125 mV, two tt steps. The same sample leaves 2.875 mV
+at ss and ff. The cause has not been probed. A run of that sample with the sampling
+drivers of the previous commit (wn=3, wp=6) would show whether the faster edges set
+calibration and conversion apart at tt.
 
 The bench no longer holds the seven output flops (168 MOSFETs), because its search
 logic reads the comparator outputs directly. Their D and CLK pins stay as capacitors.
