@@ -112,3 +112,112 @@ and the deck saves only what the post script reads, with a largest step of 100 p
 ramp is the critical path of CI: the three ramps start about 22 minutes into the run
 and end about 23 minutes later, after which the planted fault runs convert once more.
 CI's own time is given in the closing note of the change that lands this.
+
+Fine input switches on the first-stage holds
+--------------------------------------------
+
+Uncalibrated thresholds 4 and 28 lay more than 12.5 mV inward at ff, 1.71 V, 85 C, so
+the delay bench gave codes 3 and 28 there. A debug deck of the whole quantizer with
+trims at 32 (outside the repository) bisects thresholds 4, 28 and 16 in one transient
+of three conversions, one a threshold, to 0.75 mV, and saves the held gates of
+comparators 1 and 7. With the fine input switches on SMPI it gave +13.1 mV at
+threshold 4 and -11.6 mV at threshold 28 (both inward), and the held differential of
+comparator 1, (GIP - GIN) - (GRP - GRN), moved by 6.7 mV between tracking and the
+moment its switches were off. The three fine input switches opened with the
+first-stage input switches, so their charge reached VINP while the first-stage holds
+still followed it, and their gates loaded SMPI and SMPIB but not SMP or SMPC.
+
+The fine input switches now have their own clock, SMPF and SMPFB, made from OFFN (low
+once SMPB, SMPIB and SMPCB are all high) and held low in CAL. REFON waits for SMPFB, so
+no fine bottom plate reaches its reference while its input switch conducts. SMPI,
+SMP and SMPC now carry the same gates, driver and wire. With the slice of that
+commit, the same deck gave +5.6 mV and -4.1 mV, and the held differential moved by
+3.0 mV.
+
+What is left is the kick of the seven first-stage input switches on the shared VINP,
+whose 500 ohm source and seven switches see about twice the disturbance of a ladder
+tap with two. It moves the end thresholds inward at ff and hot, and a single-slice
+bench cannot see it. Faster sampling edges leave less of it in the holds: with the
+slice of the next section, doubling the six sampling drivers (wn=6, wp=12) moved
+threshold 4 at ff, 1.71 V, 85 C from +7.1 mV to +4.9 mV and threshold 28 from -5.6 mV
+to -2.6 mV, and the held differential of comparator 1 from 3.6 mV to 2.3 mV. With
+those drivers the deck gives:
+
+==========================  ============  =============  =============
+Corner                      Threshold 4   Threshold 28   Threshold 16
+==========================  ============  =============  =============
+tt, 1.8 V, 27 C             +2.6          -1.9           +0.4
+ss, 1.71 V, -40 C           +1.1          +0.4           -2.6
+ff, 1.71 V, 85 C            +4.9          -2.6           not run
+==========================  ============  =============  =============
+
+Each figure is the error from the ideal threshold in mV, positive upward, with a
+resolution of 0.75 mV. Threshold 4 at ff and 85 C meets 5 mV by the resolution of the
+search alone. The delay bench at ff, 1.71 V then gives every code right, 3.46 ns at
+-40 C and 3.22 ns at 85 C (schematic).
+
+First-stage trim gain spread
+----------------------------
+
+The trim span at ss was 40.6 mV against the row's 40 mV, while the step at ff was
+already 2.15 mV against the 2.2 mV that the residual budget allows. The input pair is
+now w=8 l=0.225 (same gate area, nearer moderate inversion), the tails carry 100 uA
+instead of 120 uA, and the trim devices are l=0.16. trim_coarse then gives 55.6, 45.6
+and 63.9 mV at tt, ss and ff, with a largest step of 2.17 mV at ff. The attempts and
+the figures of each position are in doc/attempts/trim_coarse.rst.
+
+Top-plate clock skew
+--------------------
+
+TOP came from CK1 through one inverter, two gates ahead of the sampling clocks, and led
+SMP by about 140 ps at ss, -40 C. It now comes from its own copy of the sampling NAND,
+so it leads only by the lighter load of its line. The 50 % points at the slices, from
+the first conversion of the threshold deck, are:
+
+=================  ==================  ==================
+Edge pair          ss, 1.71 V, -40 C   ff, 1.71 V, 85 C
+=================  ==================  ==================
+SMP after TOP      33 ps               21 ps
+SMPI after TOP     61 ps               40 ps
+SMPB after TOPB    -17 ps              -38 ps
+SMPIB after TOPB   15 ps               -19 ps
+=================  ==================  ==================
+
+SMPI falls about 20 ps after SMP although both lines carry the same gates, driver and
+wire. The gate charge of the seven input switches depends on the input level (all of
+them sit at the same two voltages, while the reference switches spread over the taps),
+so the difference changes with the input. TOP therefore leads SMPI by more than 30 ps
+at both corners (61 ps at ss, -40 C), and the datasheet must give that figure. Note
+that the top-plate switches at VB open early in the TOP and TOPB edges, ahead of their
+50 % points.
+
+First-stage residual offset
+---------------------------
+
+offset_coarse left 4.875 mV at ff, sample 4. Calibration reads each slice through its
+CAL switches (SMPC) and conversion through its input switches (SMPI), and SMPI then
+also carried the gates of the three fine input switches, so the input edge was slower
+than the calibration edge and the held inputs differed between the two modes by more
+than the trim step. With the fine switches on SMPF, equal sampling lines and the
+doubled drivers, ``signoff sim signoff/vouta.toml offset_coarse --corner CORNER`` gives
+on the schematic:
+
+======  ====================  =====================
+Corner  Residual, 4 samples   Raw offset, 4 samples
+======  ====================  =====================
+tt      1.375 to 4.125 mV     10.1 to 26.1 mV
+ss      2.375 to 2.875 mV     8.1 to 25.1 mV
+ff      1.875 to 2.875 mV     12.1 to 28.1 mV
+======  ====================  =====================
+
+The tt figure misses the 4 mV limit in sample 2, where comparator 1 (raw +9.4 mV)
+stopped at code 29 and left +4.125 mV, two tt steps. The same sample leaves 2.875 mV
+at ss and ff. The cause has not been probed. A run of that sample with the sampling
+drivers of the previous commit (wn=3, wp=6) would show whether the faster edges set
+calibration and conversion apart at tt.
+
+The bench no longer holds the seven output flops (168 MOSFETs), because its search
+logic reads the comparator outputs directly. Their D and CLK pins stay as capacitors.
+The whole-quantizer check of calibration against conversion, where the seven input
+switches kick the shared VINP, has not been run. It needs the ramp bench or a deck
+that calibrates the whole quantizer first.
