@@ -34,10 +34,6 @@ XCIP GIP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, top plate on the pair g
 XCIN GIN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCRP GRP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCRN GRN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-CWIP GIP VSS 2f $ 25 um, capacitor to pair
-CWIN GIN VSS 2f
-CWRP GRP VSS 2f
-CWRN GRN VSS 2f
 
 * input pairs, VINP and REFN pull XA, REFP and VINN pull XB
 XMIP XA GIP S1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ large gm/I keeps the trim step flat across positions
@@ -63,10 +59,6 @@ XMRA LA PHI1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XMRB LB PHI1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMXA XA PHI1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMXB XB PHI1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-CWXA XA VSS 1f $ 12 um across the pairs
-CWXB XB VSS 1f
-CWLA LA VSS 0.8f $ 10 um to the output inverters
-CWLB LB VSS 0.8f
 
 * trim bit drivers, TE is the inverse of the bit and TD follows it
 XMEN0 TE0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -123,8 +115,4 @@ XMVP1 VALID LA VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885
 XMVP2 VALID LB VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * wiring
-CWPHI PHI1 VSS 3f $ 40 um to the tails and reset devices
-CWOP OUTP VSS 1.5f $ 20 um to the slice edge
-CWON OUTN VSS 1.5f $ 20 um
-CWV VALID VSS 1.5f $ 20 um
 .ends coarse_slice
