@@ -122,10 +122,10 @@ ISLAND_GAP = 0.4
 WELL_GAP = 0.75
 RING_X = 12.4
 RING_WIDTH = 0.5
-VDD_X = 11.6
+VDD_X = 11.3
 
-# hold capacitors: left edge of each column's capm, 2 x 2
-CAP_COLUMNS = (-10.5, 5.5)
+# hold capacitors: left edge of each column's capm, 2 x 2, and the metal 3 kept clear of them
+CAP_COLUMNS = (-5.42, 0.42)
 CAP_SIDE = 5.0
 PLATE_MARGIN = 0.2
 
@@ -133,12 +133,12 @@ PLATE_MARGIN = 0.2
 SPINES = {
     "S1": [-2.45], "S2": [2.45], "PHI1": [0.0], "VALID": [0.7],
     "LA": [-1.4], "LB": [1.4], "OUTP": [-2.1], "OUTN": [2.1], "XA": [-3.15], "XB": [3.15],
-    "GIP": [-5.0], "GRN": [-4.3], "GIN": [5.0], "GRP": [4.3],
-    "REFP": [-3.6], "REFN": [3.6], "VDD": [-VDD_X, VDD_X],
+    "GIP": [-7.1], "GRN": [-7.8], "GIN": [7.1], "GRP": [7.8],
+    "REFP": [-8.5], "REFN": [8.5], "VDD": [-VDD_X, VDD_X],
     "TE0": [-0.35], "TRIM0": [-1.05], "TE1": [-1.75], "TRIM1": [-2.45], "TE2": [-3.15],
-    "TRIM2": [-5.7], "TE3": [-6.4], "TRIM3": [-7.1], "TE4": [-7.8], "TRIM4": [-8.5],
+    "TRIM2": [-3.85], "TE3": [-4.55], "TRIM3": [-5.25], "TE4": [-5.95], "TRIM4": [-8.5],
     "TE5": [-9.2], "TRIM5": [-9.9],
-    "TD0": [0.35], "TD1": [1.75], "TD2": [3.15], "TD3": [6.4], "TD4": [7.8], "TD5": [9.2],
+    "TD0": [0.35], "TD1": [1.75], "TD2": [3.15], "TD3": [4.55], "TD4": [5.95], "TD5": [9.2],
 }
 
 PORTS = ("VDD VSS VINP VINN REFP REFN SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 NBIAS "
@@ -159,12 +159,14 @@ def rect(cell, layer, x1, y1, x2, y2):
 
 
 def square(cell, layer, x, y, size):
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    half = int(round(size * 500))
+    cx, cy = snap(x), snap(y)
+    cell.shapes(layout.layer(*layer)).insert(db.Box(cx - half, cy - half, cx + half, cy + half))
 
 
 def centres(length, size, pitch, margin):
     count = max(1, int((length - 2 * margin - size) / pitch + 1e-9) + 1)
-    first = (length - (count - 1) * pitch) / 2
+    first = round((length - (count - 1) * pitch) / 2 / GRID) * GRID
     return [first + index * pitch for index in range(count)]
 
 
@@ -448,7 +450,7 @@ for row in rows:
     above = (sd_count if row.flip else gate_count) * LANE_PITCH + 0.3
     local_low = -0.3 - sd_count * LANE_PITCH
     local_high = row.pad_y + 0.3 + gate_count * LANE_PITCH
-    base = y - local_low if not row.flip else y + local_high
+    base = round((y - local_low if not row.flip else y + local_high) / GRID) * GRID
     row.base, row.sign = base, (-1 if row.flip else 1)
     y += local_high - local_low + 0.3
     if row.name in CAPS_ABOVE:
@@ -543,10 +545,14 @@ for row_name, nets in CAPS_ABOVE.items():
     row = next(r for r in rows if r.name == row_name)
     vss_lane, *_ = row.lanes["gate"]["VSS"]
     vss_y = lane_y(row, "gate", vss_lane)
+
+    # One bottom plate under both capacitors of a row, because two VSS plates would
+    # have to stand 1.2 um apart.
+    rect(top, MET3, CAP_COLUMNS[0] - PLATE_MARGIN, bottom - PLATE_MARGIN,
+         CAP_COLUMNS[1] + CAP_SIDE + PLATE_MARGIN, bottom + CAP_SIDE + PLATE_MARGIN)
     for column, net in zip(CAP_COLUMNS, nets):
         x1, x2, y1, y2 = column, column + CAP_SIDE, bottom, bottom + CAP_SIDE
         rect(top, CAPM, x1, y1, x2, y2)
-        rect(top, MET3, x1 - PLATE_MARGIN, y1 - PLATE_MARGIN, x2 + PLATE_MARGIN, y2 + PLATE_MARGIN)
         rect(top, MET4, x1 + 0.3, y1 + 0.3, x2 - 0.3, y2 - 0.3)
         for vx in centres(CAP_SIDE - 1.0, 0.2, 0.8, 0.0):
             for vy in centres(CAP_SIDE - 1.0, 0.2, 0.8, 0.0):
