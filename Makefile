@@ -1,11 +1,12 @@
 # Vouta quantizer
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 COSIM = build/cosim
 RTL = rtl/vouta_calibration.sv
 
-.PHONY: all cosim convert test signoff pytest clean
+.PHONY: all cosim convert layout layout-plot test signoff pytest clean
 
 all: cosim
 
@@ -29,6 +30,15 @@ $(COSIM)/vouta_offset_fine.vvp: $(RTL) rtl/vouta_offset_top.sv
 convert: cosim
 	signoff sim signoff/vouta.toml convert --corner tt
 	$(PYTHON) scripts/plot_convert.py build/signoff/vouta.sim.convert/spec/convert/tt doc/convert_tt.png
+
+# drawn first-stage slice, never committed
+layout: build/gds/coarse_slice.gds
+
+build/gds/coarse_slice.gds: layout/coarse_slice.py
+	$(PYTHON_EXE) layout/coarse_slice.py
+
+layout-plot: build/gds/coarse_slice.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/coarse_slice_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

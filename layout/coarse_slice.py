@@ -122,7 +122,6 @@ ISLAND_GAP = 0.4
 WELL_GAP = 0.75
 RING_X = 12.4
 RING_WIDTH = 0.5
-VDD_X = 11.3
 
 # hold capacitors: left edge of each column's capm, 2 x 2, and the metal 3 kept clear of them
 CAP_COLUMNS = (-5.42, 0.42)
@@ -131,14 +130,25 @@ PLATE_MARGIN = 0.2
 
 # vertical wires on metal 3 (x in um), one for each net that leaves its row
 SPINES = {
-    "S1": [-2.45], "S2": [2.45], "PHI1": [0.0], "VALID": [0.7],
+    "S1": [-2.45], "S2": [2.45], "PHI1": [-0.7, 0.7], "VALID": [0.0],
     "LA": [-1.4], "LB": [1.4], "OUTP": [-2.1], "OUTN": [2.1], "XA": [-3.15], "XB": [3.15],
-    "GIP": [-7.1], "GRN": [-7.8], "GIN": [7.1], "GRP": [7.8],
-    "REFP": [-8.5], "REFN": [8.5], "VDD": [-VDD_X, VDD_X],
+    "GIP": [-7.1], "GRN": [-8.5], "GIN": [7.1], "GRP": [8.5],
+    "REFP": [-9.2], "REFN": [9.2], "VDD": [-7.8, 7.8],
     "TE0": [-0.35], "TRIM0": [-1.05], "TE1": [-1.75], "TRIM1": [-2.45], "TE2": [-3.15],
-    "TRIM2": [-3.85], "TE3": [-4.55], "TRIM3": [-5.25], "TE4": [-5.95], "TRIM4": [-8.5],
-    "TE5": [-9.2], "TRIM5": [-9.9],
-    "TD0": [0.35], "TD1": [1.75], "TD2": [3.15], "TD3": [4.55], "TD4": [5.95], "TD5": [9.2],
+    "TRIM2": [-3.85], "TE3": [-4.55], "TRIM3": [-5.25], "TE4": [-5.95], "TRIM4": [-9.2],
+    "TE5": [-9.9], "TRIM5": [-10.6],
+    "TD0": [0.35], "TD1": [1.75], "TD2": [3.15], "TD3": [4.55], "TD4": [5.95], "TD5": [9.9],
+}
+
+# Mirror partners share a lane height where their tracks allow, so that XA and XB
+# see the same neighbours.
+PARTNER = {"XB": "XA", "LB": "LA", "OUTN": "OUTP", "S2": "S1", "T2": "T1",
+           **{f"TD{b}": f"TE{b}" for b in range(6)}}
+LANE_ORDER = {
+    ("pair", "sd"): ["S1", "XA", "XB", "S2"],
+    ("latch_n", "sd"): ["VSS", "XA", "XB", "LA", "LB", "OUTP", "OUTN", "NV", "VALID"],
+    ("latch_p", "sd"): ["VDD", "XA", "XB", "LA", "LB", "OUTP", "OUTN", "VALID"],
+    ("latch_p", "gate"): ["PHI1", "LB", "LA"],
 }
 
 PORTS = ("VDD VSS VINP VINN REFP REFN SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 NBIAS "
@@ -206,8 +216,9 @@ def island_height(island):
 class Row:
     """Devices along one line, S/D lanes below and gate lanes above (mirrored when flipped)."""
 
-    def __init__(self, name, islands, positions, flip=False):
+    def __init__(self, name, islands, positions, flip=False, strap=True):
         self.name, self.islands, self.positions, self.flip = name, islands, positions, flip
+        self.strap = strap
         self.cell = layout.create_cell(name)
         self.height = max(island_height(i) for i in self.islands if not i["tap"])
         self.pad_y = self.height + PAD_OFFSET
@@ -258,6 +269,8 @@ class Row:
         bottom, top = licons[0] - 0.085, licons[-1] + 0.085
         self.box(LI, x - 0.085, bottom - 0.08, x + 0.085, top + 0.08)
         mcons = [bottom + y for y in centres(top - bottom, CONTACT, 0.36, 0.0)]
+        if not self.strap:
+            mcons = mcons[:1]
         for y in mcons:
             square(self.cell, MCON, x, y, CONTACT)
         self.box(MET1, x - STUB / 2, mcons[0] - 0.145, x + STUB / 2, mcons[-1] + 0.145)
@@ -285,7 +298,7 @@ def line_row(name, islands, start, flip=False):
     return Row(name, islands, positions, flip)
 
 
-def mirror_row(name, centre, right, swap, flip=False):
+def mirror_row(name, centre, right, swap, flip=False, strap=True):
     """Places `right` outward from the axis and its mirror image, nets swapped, on the left."""
     def rename(item):
         return swap.get(item, item)
@@ -306,7 +319,7 @@ def mirror_row(name, centre, right, swap, flip=False):
     for island in centre:
         centre_positions.append(x)
         x += island_width(island) + ISLAND_GAP
-    return Row(name, islands, left_positions + centre_positions + right_positions, flip)
+    return Row(name, islands, left_positions + centre_positions + right_positions, flip, strap)
 
 
 def swaps(*pairs):
@@ -329,7 +342,9 @@ pair_gates = "DUMMY XMIP XMRN XMIN XMRP XMRP XMIN XMRN XMIP XMRP XMIN XMRN XMIP 
 gate_nets = {"DUMMY": "S1", "XMIP": "GIP", "XMRP": "GRP", "XMIN": "GIN", "XMRN": "GRN"}
 for device in gate_nets:
     assert pair_gates.count(device) == (2 if device == "DUMMY" else SIZE[device][2])
-rows.append(mirror_row("pair", [mos(pair_contacts, [(d, gate_nets[d]) for d in pair_gates])], [], {}))
+# The contacts are strapped in met1 only at the stub end, because full-height met1
+# beside the tail contacts added about 5 fF to XA and XB and cut the trim span.
+rows.append(mirror_row("pair", [mos(pair_contacts, [(d, gate_nets[d]) for d in pair_gates])], [], {}, strap=False))
 
 # latch, output and VALID drivers
 latch_swap = swaps(("LA", "LB"), ("XA", "XB"), ("OUTP", "OUTN"), ("XMLA", "XMLB"), ("XMOPN", "XMONN"),
@@ -422,7 +437,9 @@ for row in rows:
         if row.name in CAPS_ABOVE and kind == "gate":
             spans.setdefault("VSS", [])
         occupied = []
-        for net in sorted(spans, key=lambda n: (n not in ("VSS", "VDD"), n)):
+        order = LANE_ORDER.get((row.name, kind)) or sorted(
+            spans, key=lambda n: (n not in ("VSS", "VDD"), PARTNER.get(n, n), n))
+        for net in order:
             xs = list(spans[net])
             if net == "VSS":
                 xs += [-RING_X, RING_X]
@@ -433,7 +450,7 @@ for row in rows:
                 xs += SPINES[net]
             low, high = min(xs) - 0.25, max(xs) + 0.25
             lane = 0
-            while any(l == lane and not (high + 0.3 < lo or low > hi + 0.3) for l, lo, hi in occupied):
+            while any(l == lane and not (high + 0.15 < lo or low > hi + 0.15) for l, lo, hi in occupied):
                 lane += 1
             occupied.append((lane, low, high))
             row.lanes.setdefault(kind, {})[net] = (lane, low, high, spans[net])
