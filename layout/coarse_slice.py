@@ -148,7 +148,7 @@ LANE_ORDER = {
     ("pair", "sd"): ["S1", "XA", "XB", "S2"],
     ("latch_n", "sd"): ["VSS", "XA", "XB", "LA", "LB", "OUTP", "OUTN", "NV", "VALID"],
     ("latch_p", "sd"): ["VDD", "XA", "XB", "LA", "LB", "OUTP", "OUTN", "VALID"],
-    ("latch_p", "gate"): ["PHI1", "LB", "LA"],
+    ("latch_p", "gate"): ["LA", "PHI1", "LB"],
 }
 
 PORTS = ("VDD VSS VINP VINN REFP REFN SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 NBIAS "
@@ -298,28 +298,32 @@ def line_row(name, islands, start, flip=False):
     return Row(name, islands, positions, flip)
 
 
-def mirror_row(name, centre, right, swap, flip=False, strap=True):
-    """Places `right` outward from the axis and its mirror image, nets swapped, on the left."""
+def mirror_row(name, centre, right, swap, flip=False, strap=True, tail=()):
+    """Places `right` outward from the axis and its mirror image, nets swapped, on the left.
+
+    The `tail` islands follow on the right without a mirror image."""
     def rename(item):
         return swap.get(item, item)
 
     left = [dict(island, contacts=[rename(n) for n in reversed(island["contacts"])],
                  gates=[(rename(d), rename(g)) for d, g in reversed(island["gates"])])
             for island in reversed(right)]
-    islands = left + centre + right
+    islands = left + centre + right + list(tail)
     centre_width = sum(island_width(i) for i in centre) + ISLAND_GAP * max(0, len(centre) - 1)
     half = ISLAND_GAP / 2 if not centre else centre_width / 2 + ISLAND_GAP
     positions, x = [], half
-    for island in right:
+    for island in list(right) + list(tail):
         positions.append(x)
         x += island_width(island) + ISLAND_GAP
-    right_positions = positions
+    right_positions = positions[:len(right)]
+    tail_positions = positions[len(right):]
     left_positions = [-p - island_width(i) for p, i in zip(right_positions, right)][::-1]
     centre_positions, x = [], -centre_width / 2
     for island in centre:
         centre_positions.append(x)
         x += island_width(island) + ISLAND_GAP
-    return Row(name, islands, left_positions + centre_positions + right_positions, flip, strap)
+    return Row(name, islands, left_positions + centre_positions + right_positions + tail_positions,
+               flip, strap)
 
 
 def swaps(*pairs):
@@ -349,9 +353,12 @@ rows.append(mirror_row("pair", [mos(pair_contacts, [(d, gate_nets[d]) for d in p
 # latch, output and VALID drivers
 latch_swap = swaps(("LA", "LB"), ("XA", "XB"), ("OUTP", "OUTN"), ("XMLA", "XMLB"), ("XMOPN", "XMONN"),
                    ("XMKA", "XMKB"), ("XMRA", "XMRB"), ("XMXA", "XMXB"), ("XMOPP", "XMONP"))
+# The VALID stack stands at the right end, because beside the axis its drain
+# coupled to LA alone and unbalanced the latch.
 rows.append(mirror_row(
-    "latch_n", [mos(["VALID", "NV", "VSS"], [("XMVN1", "LA"), ("XMVN2", "LB")])],
-    [mos(["LB", "XB"], [("XMLB", "LA")]), mos(["VSS", "OUTN"], [("XMONN", "LB")])], latch_swap))
+    "latch_n", [],
+    [mos(["LB", "XB"], [("XMLB", "LA")]), mos(["VSS", "OUTN"], [("XMONN", "LB")])], latch_swap,
+    tail=[mos(["VALID", "NV", "VSS"], [("XMVN1", "LA"), ("XMVN2", "LB")])]))
 rows.append(mirror_row(
     "latch_p", [mos(["VDD", "VALID", "VDD"], [("XMVP1", "LA"), ("XMVP2", "LB")], "p")],
     [mos(["XB", "VDD"], [("XMXB", "PHI1")], "p"), mos(["VDD", "LB"], [("XMRB", "PHI1")], "p"),
