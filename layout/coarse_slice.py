@@ -146,6 +146,7 @@ PARTNER = {"XB": "XA", "LB": "LA", "OUTN": "OUTP", "S2": "S1", "T2": "T1",
            **{f"TD{b}": f"TE{b}" for b in range(6)}}
 LANE_ORDER = {
     ("pair", "sd"): ["S1", "XA", "XB", "S2"],
+    ("pair", "gate"): ["GIP", "GRN", "GRP", "GIN"],
     ("latch_n", "sd"): ["VSS", "XA", "XB", "LA", "LB", "OUTP", "OUTN", "NV", "VALID"],
     ("latch_p", "sd"): ["VDD", "XA", "XB", "LA", "LB", "OUTP", "OUTN", "VALID"],
     ("latch_p", "gate"): ["LA", "PHI1", "LB"],
@@ -251,6 +252,7 @@ class Row:
 
         # contacts and gates, left to right
         x = x0 + DIFF_END
+        last = len(island["gates"]) - 1
         for index, net in enumerate(island["contacts"]):
             self.contact(x + CONTACT / 2, height, net)
             x += CONTACT
@@ -259,7 +261,12 @@ class Row:
             device, gate_net = island["gates"][index]
             length = finger(device)[1]
             x += CONTACT_TO_GATE
-            self.gate(x, length, gate_net)
+
+            # end dummies tie to their outer contact in li
+            tie = None
+            if device == "DUMMY" and index in (0, last):
+                tie = x - CONTACT_TO_GATE - CONTACT / 2 if index == 0 else x + length + CONTACT_TO_GATE + CONTACT / 2
+            self.gate(x, length, gate_net, tie)
             x += length + CONTACT_TO_GATE
 
     def contact(self, x, height, net):
@@ -276,13 +283,17 @@ class Row:
         self.box(MET1, x - STUB / 2, mcons[0] - 0.145, x + STUB / 2, mcons[-1] + 0.145)
         self.pins.append(("sd", net, x, mcons[0]))
 
-    def gate(self, x, length, net):
+    def gate(self, x, length, net, tie=None):
         centre, pad = x + length / 2, max(length, 0.27)
         self.box(POLY, x, -0.13, x + length, self.pad_y)
         self.box(POLY, centre - pad / 2, self.pad_y - 0.165, centre + pad / 2, self.pad_y + 0.165)
         square(self.cell, LICON, centre, self.pad_y, CONTACT)
         square(self.cell, NPC, centre, self.pad_y, 0.37)
         self.box(LI, centre - 0.085, self.pad_y - 0.165, centre + 0.085, self.pad_y + 0.165)
+        if tie is not None:
+            self.box(LI, tie - 0.085, self.height / 2, tie + 0.085, self.pad_y + 0.165)
+            self.box(LI, min(tie, centre) - 0.085, self.pad_y - 0.165, max(tie, centre) + 0.085, self.pad_y + 0.165)
+            return
         square(self.cell, MCON, centre, self.pad_y, CONTACT)
         self.box(MET1, centre - STUB / 2, self.pad_y - 0.145, centre + STUB / 2, self.pad_y + 0.145)
         self.pins.append(("gate", net, centre, self.pad_y))
@@ -548,9 +559,11 @@ for net, xs in SPINES.items():
     levels = [ly for ly, _, _ in track_y.get(net, [])]
     for x in xs:
         ends = list(levels)
+        # Every hold spine runs up to the top row of capacitors, so that the input and
+        # reference gates carry the same length of met3.
         for row_name, cap_nets in CAPS_ABOVE.items():
             if net in cap_nets:
-                ends.append(cap_bands[row_name] + CAP_SIDE / 2)
+                ends.append(max(cap_bands.values()) + CAP_SIDE / 2)
         if len(ends) < 2:
             continue
         low, high = min(ends) - 0.2, max(ends) + 0.2
