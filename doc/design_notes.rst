@@ -112,3 +112,114 @@ and the deck saves only what the post script reads, with a largest step of 100 p
 ramp is the critical path of CI: the three ramps start about 22 minutes into the run
 and end about 23 minutes later, after which the planted fault runs convert once more.
 CI's own time is given in the closing note of the change that lands this.
+
+Drawn first-stage slice
+-----------------------
+
+One coarse_slice is drawn by layout/coarse_slice.py, a klayout.db script that places
+plain shapes on the kit's GDS layers, because the kit's KLayout PCells cannot be loaded
+here. You build it with ``make layout`` (build/gds/coarse_slice.gds, never committed)
+and sign it off with ``signoff run signoff/coarse_slice.toml``. Every device size sits
+in the table at the top of the script, with its number of fingers, so a resize is an
+edit of that table. The script refuses a finger count whose drawn width is off by more
+than 0.5 %. ``make layout-plot`` renews doc/coarse_slice_layout.png.
+
+Floorplan
+~~~~~~~~~
+
+The slice is 25.55 um wide and 86.6 um tall, with the substrate ring on its outline.
+The rows are listed from the bottom. Each row has its S/D tracks on one side and its
+gate tracks on the other, in met2. Vertical wires between rows are in met3, at fixed
+places listed in the script, and the hold capacitors use met3 and met4.
+
+==================  ================================================================
+Row                 Devices
+==================  ================================================================
+tail                XMT1 and XMT2 (4 fingers each) with XMS1 and XMS2 next to the axis
+pair                XMIP, XMRP, XMIN, XMRN, 4 fingers each, in one diffusion
+latch_n             XMLA, XMLB, XMOPN, XMONN, and the VALID stack at the right end
+latch_p             XMKA, XMKB, reset devices, XMOPP, XMONP, XMVP1 and XMVP2 on the axis
+trim_bank           XMTA0 to XMTA5 left of the axis, XMTB0 to XMTB5 right of it
+driver_n, driver_p  TE drivers on the left, TD drivers on the right, bit by bit
+hold_input          switches of XCIP (left) and XCIN (right), capacitors above
+hold_reference      switches of XCRN (left) and XCRP (right), capacitors above
+==================  ================================================================
+
+Matching
+~~~~~~~~
+
+Every row but the VALID stack and the hold rows is a mirror image about the vertical
+axis, with XA, LA, OUTP and the TE nets on the left and their partners on the right.
+The input row holds 16 fingers of 3 um and a dummy at each end. Its contacts read
+S1 XA S2 XB S1 XB S2 XA S1 XB S2 XA S1 XA S2 XB S1, so that every device has its
+centroid on the axis and the XA contacts are the mirror images of the XB contacts.
+The trim banks are mirror images bit by bit, and each TE driver faces its TD driver.
+The four 5 um x 5 um capacitors form a 2 x 2 array with the input capacitors in the
+lower row, and XCIP and XCRP (as XCIN and XCRN) lie on a diagonal. Each has its four
+switches below it, drawn alike and in the same orientation. Mirror partners share a
+track height where their tracks allow, and all four hold spines run up to the top
+capacitor row, so that the input and reference gates carry the same length of met3.
+
+The extraction (parasitics "c") gives these figures, from the run of the commit that
+added this section.
+
+=============================  ===========
+Figure                         Value
+=============================  ===========
+coarse_slice.area_um2          2211.7
+coarse_slice.wiring_fF         263.66
+XA, XB wiring                  14.3 fF, 14.9 fF
+LA, LB wiring                  9.8 fF, 9.8 fF
+GIP, GRP, GIN, GRN wiring      19.9, 21.8, 21.3, 22.1 fF
+=============================  ===========
+
+The per-net values are sums of the extracted capacitors on each net.
+
+Trim span on the drawn slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn slice misses trim_coarse at ss. The schematic figures below come from
+``signoff sim signoff/vouta.toml trim_coarse --corner CORNER`` on the same commit,
+without the CW loads.
+
+======  ===========  ==============  ====================
+Corner  Schematic    Drawn slice     Shift of the drawn
+======  ===========  ==============  ====================
+tt      54.9 mV      39.1 mV         6.6 mV
+ss      41.9 mV      30.4 mV         7.1 mV
+ff      65.6 mV      48.1 mV         5.6 mV
+======  ===========  ==============  ====================
+
+Two causes were found with debug decks that kept only some of the extracted capacitors
+(bench trim_coarse reduced to codes 0 and 63, tt).
+
+* The wiring on XA and XB, about 14 fF against the 1 fF of the removed CWXA, narrows the
+  trim range by about 20 %. Only the XA and XB capacitors kept gave -46 mV and +45 mV at
+  position 4, against -58 mV and +58 mV with no wiring at all.
+* Unbalanced coupling shifted the trim range by 15 to 20 mV in the first drawing. PHI1
+  and VALID coupled 0.5 fF more into LB than into LA, which kicked LB as the reset
+  devices turned off. The latch, its PHI1 track and the VALID stack were rearranged,
+  and a dummy gate lane next to GRP was removed, which brought the shift to 6 to 7 mV.
+
+The remaining shift changes sign from position 1 to position 7, so it most likely
+comes from the hold gates, whose wiring still differs by up to 1.9 fF inside a pair.
+The span needs a wider trim array (or less XA load) before the row can be met at ss.
+Each attempt is in doc/attempts/trim_coarse.rst.
+
+DRC and LVS fixes
+~~~~~~~~~~~~~~~~~
+
+* The two capacitors of a row share one met3 bottom plate. Separate VSS plates must
+  stand 1.2 um apart (capm.2b in the KLayout deck), and Magic wants 1.34 um between a
+  capm and unrelated met3 (capm.11), so no met3 wire runs within 1.4 um of a capm.
+* The end dummies of the input row first had their gates on VSS. netgen then kept them
+  as a thirteenth nfet_01v8_lvt, because only a device with every terminal on one net
+  is dropped. Their gates now tie to the outer S1 contact in li, so the dummies carry
+  no current and need no gate track beside the hold gate tracks.
+* Contacts whose centres fell between grid points were written 5 nm narrow (licon.1,
+  mcon.1). The script now snaps each contact centre to the 5 nm grid.
+* The first trim bank drew bit 5 in eight fingers, reached the substrate ring and
+  shorted VDD to VSS through the diffusion. Its fingers are now about 3.1 um wide.
+
+The planted fault tests/faults/trim_bits_swapped.patch wires the capacitors of bits 4
+and 5 to each other's drivers, and the lvs check reports the swapped widths.

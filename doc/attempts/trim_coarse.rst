@@ -33,3 +33,26 @@ Attempt 3 is the slice in cells/coarse_slice.spice, and its row is the run
 decision with 12.5 mV overdrive from 0.94 ns to 0.99 ns. A lasting fix must narrow the
 spread of Id/gm across corners, for example with the input pair nearer moderate
 inversion, which has not been simulated.
+
+On the drawn slice
+------------------
+
+These figures are the row trim_coarse of ``signoff run signoff/coarse_slice.toml``,
+which simulates the extracted slice (parasitics "c"). The shift is the bench's
+sys_offset_mv, the largest centre of the trim range over the three positions.
+
+======  ===============================================  ======  ======  ======  =========
+Number  Drawn slice                                      tt      ss      ff      Shift, ss
+======  ===============================================  ======  ======  ======  =========
+1       first DRC-clean and matching drawing             26.1    20.6    30.9    15.4 mV
+2       mirror partners on one track height, input       27.6    21.6    33.6    15.4 mV
+        contacts strapped in met1 at the stub only
+3       PHI1 track between LA and LB, PHI1 spines on     36.9    28.9    44.9    8.1 mV
+        both sides, VALID stack moved to the row end
+4       end dummies tied in li, hold gate lanes in       39.1    30.4    48.1    7.1 mV
+        mirror order, hold spines of equal length
+======  ===============================================  ======  ======  ======  =========
+
+Attempt 4 is the drawing in layout/coarse_slice.py. Its trim range at ss is 75 mV at
+position 1 and 69 mV at position 4, so it would miss 40 mV at ss even with no shift.
+The XA and XB wiring (about 14 fF each) must be matched by a wider trim array.
