@@ -144,6 +144,7 @@ SPINES = {
 # see the same neighbours.
 PARTNER = {"XB": "XA", "LB": "LA", "OUTN": "OUTP", "S2": "S1", "T2": "T1",
            **{f"TD{b}": f"TE{b}" for b in range(6)}}
+LANE_PITCHES = {("pair", "sd"): 1.0}
 LANE_ORDER = {
     ("pair", "sd"): ["S1", "XA", "XB", "S2"],
     ("pair", "gate"): ["GIP", "GRN", "GRP", "GIN"],
@@ -217,9 +218,9 @@ def island_height(island):
 class Row:
     """Devices along one line, S/D lanes below and gate lanes above (mirrored when flipped)."""
 
-    def __init__(self, name, islands, positions, flip=False, strap=True):
+    def __init__(self, name, islands, positions, flip=False, strap=True, align_top=False):
         self.name, self.islands, self.positions, self.flip = name, islands, positions, flip
-        self.strap = strap
+        self.strap, self.align_top, self.dy = strap, align_top, 0.0
         self.cell = layout.create_cell(name)
         self.height = max(island_height(i) for i in self.islands if not i["tap"])
         self.pad_y = self.height + PAD_OFFSET
@@ -243,12 +244,13 @@ class Row:
 
         # diffusion, implants and wells
         height = island_height(island)
-        self.box(DIFF, x0, 0, x0 + width, height)
-        self.box(NSDM if kind == "n" else PSDM, x0 - 0.125, -0.125, x0 + width + 0.125, height + 0.125)
+        self.dy = dy = self.height - height if self.align_top else 0.0
+        self.box(DIFF, x0, dy, x0 + width, dy + height)
+        self.box(NSDM if kind == "n" else PSDM, x0 - 0.125, dy - 0.125, x0 + width + 0.125, dy + height + 0.125)
         if kind == "p":
-            self.box(NWELL, x0 - 0.2, -0.2, x0 + width + 0.2, height + 0.2)
+            self.box(NWELL, x0 - 0.2, dy - 0.2, x0 + width + 0.2, dy + height + 0.2)
         if island["gates"][0][0] in LVT:
-            self.box(LVTN, x0 - 0.18, -0.18, x0 + width + 0.18, height + 0.18)
+            self.box(LVTN, x0 - 0.18, dy - 0.18, x0 + width + 0.18, dy + height + 0.18)
 
         # contacts and gates, left to right
         x = x0 + DIFF_END
@@ -270,7 +272,7 @@ class Row:
             x += length + CONTACT_TO_GATE
 
     def contact(self, x, height, net):
-        licons = centres(height, CONTACT, 0.34, 0.06)
+        licons = [self.dy + y for y in centres(height, CONTACT, 0.34, 0.06)]
         for y in licons:
             square(self.cell, LICON, x, y, CONTACT)
         bottom, top = licons[0] - 0.085, licons[-1] + 0.085
@@ -285,13 +287,13 @@ class Row:
 
     def gate(self, x, length, net, tie=None):
         centre, pad = x + length / 2, max(length, 0.27)
-        self.box(POLY, x, -0.13, x + length, self.pad_y)
+        self.box(POLY, x, self.dy - 0.13, x + length, self.pad_y)
         self.box(POLY, centre - pad / 2, self.pad_y - 0.165, centre + pad / 2, self.pad_y + 0.165)
         square(self.cell, LICON, centre, self.pad_y, CONTACT)
         square(self.cell, NPC, centre, self.pad_y, 0.37)
         self.box(LI, centre - 0.085, self.pad_y - 0.165, centre + 0.085, self.pad_y + 0.165)
         if tie is not None:
-            self.box(LI, tie - 0.085, self.height / 2, tie + 0.085, self.pad_y + 0.165)
+            self.box(LI, tie - 0.085, self.dy + self.height / 2, tie + 0.085, self.pad_y + 0.165)
             self.box(LI, min(tie, centre) - 0.085, self.pad_y - 0.165, max(tie, centre) + 0.085, self.pad_y + 0.165)
             return
         square(self.cell, MCON, centre, self.pad_y, CONTACT)
@@ -309,7 +311,7 @@ def line_row(name, islands, start, flip=False):
     return Row(name, islands, positions, flip)
 
 
-def mirror_row(name, centre, right, swap, flip=False, strap=True, tail=()):
+def mirror_row(name, centre, right, swap, flip=False, strap=True, tail=(), align_top=False):
     """Places `right` outward from the axis and its mirror image, nets swapped, on the left.
 
     The `tail` islands follow on the right without a mirror image."""
@@ -334,7 +336,7 @@ def mirror_row(name, centre, right, swap, flip=False, strap=True, tail=()):
         centre_positions.append(x)
         x += island_width(island) + ISLAND_GAP
     return Row(name, islands, left_positions + centre_positions + right_positions + tail_positions,
-               flip, strap)
+               flip, strap, align_top)
 
 
 def swaps(*pairs):
@@ -376,12 +378,13 @@ rows.append(mirror_row(
      mos(["LB", "VDD"], [("XMKB", "LA")], "p"), mos(["VDD", "OUTN"], [("XMONP", "LB")], "p"),
      tap("VDD", "p")], latch_swap, flip=True))
 
-# trim capacitors, bit 0 next to the axis, XB bank on the right
+# Trim capacitors, bit 0 next to the axis, XB bank on the right. Their diffusions line
+# up on the gate side, so the XA and XB poly runs no further over field than it must.
 trim_swap = swaps(("XA", "XB"), *[(f"TE{b}", f"TD{b}") for b in BITS], *[(f"XMTA{b}", f"XMTB{b}") for b in BITS])
 rows.append(mirror_row(
     "trim_bank", [],
     [mos([f"TD{b}"] * (SIZE[f"XMTB{b}"][2] + 1), [(f"XMTB{b}", "XB")] * SIZE[f"XMTB{b}"][2]) for b in BITS],
-    trim_swap, flip=True))
+    trim_swap, flip=True, align_top=True))
 
 
 def inverter(device, supply, gate, out, kind):
@@ -433,6 +436,10 @@ rows.append(hold_row(
 CAPS_ABOVE = {"hold_input": ("GIP", "GIN"), "hold_reference": ("GRN", "GRP")}
 
 
+def pitch(row, kind):
+    return LANE_PITCHES.get((row.name, kind), LANE_PITCH)
+
+
 # lanes: each net in a channel gets a met2 track at the first free height
 def lane_spans(row, kind):
     spans = {}
@@ -481,10 +488,8 @@ cap_bands = {}
 for row in rows:
     sd_count = 1 + max([lane for lane, *_ in row.lanes["sd"].values()] or [-1])
     gate_count = 1 + max([lane for lane, *_ in row.lanes["gate"].values()] or [-1])
-    below = (gate_count if row.flip else sd_count) * LANE_PITCH + 0.3
-    above = (sd_count if row.flip else gate_count) * LANE_PITCH + 0.3
-    local_low = -0.3 - sd_count * LANE_PITCH
-    local_high = row.pad_y + 0.3 + gate_count * LANE_PITCH
+    local_low = -0.9 - max(0, sd_count - 1) * pitch(row, "sd")
+    local_high = row.pad_y + 0.9 + max(0, gate_count - 1) * pitch(row, "gate")
     base = round((y - local_low if not row.flip else y + local_high) / GRID) * GRID
     row.base, row.sign = base, (-1 if row.flip else 1)
     y += local_high - local_low + 0.3
@@ -499,9 +504,9 @@ height_top = y + 1.0
 
 def lane_y(row, kind, lane):
     if kind == "sd":
-        local = -0.6 - lane * LANE_PITCH
+        local = -0.6 - lane * pitch(row, kind)
     else:
-        local = row.pad_y + 0.6 + lane * LANE_PITCH
+        local = row.pad_y + 0.6 + lane * pitch(row, kind)
     return row.base + row.sign * local
 
 
