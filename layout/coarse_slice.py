@@ -131,7 +131,7 @@ PLATE_MARGIN = 0.2
 # vertical wires on metal 3 (x in um), one for each net that leaves its row
 SPINES = {
     "S1": [-2.45], "S2": [2.45], "PHI1": [-0.7, 0.7], "VALID": [0.0],
-    "LA": [-1.4], "LB": [1.4], "OUTP": [-2.1], "OUTN": [2.1], "XA": [-3.15], "XB": [3.15],
+    "LA": [-1.4], "LB": [1.4], "OUTP": [-4.55], "OUTN": [4.55], "XA": [-3.15], "XB": [3.15],
     "GIP": [-7.1], "GRN": [-8.5], "GIN": [7.1], "GRP": [8.5],
     "REFP": [-11.3], "REFN": [11.3], "VDD": [-7.8, 7.8],
     "TE0": [-0.35], "TRIM0": [-1.05], "TE1": [-1.75], "TRIM1": [-2.45], "TE2": [-3.15],
