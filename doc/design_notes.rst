@@ -127,7 +127,7 @@ than 0.5 %. ``make layout-plot`` renews doc/coarse_slice_layout.png.
 Floorplan
 ~~~~~~~~~
 
-The slice is 25.55 um wide and 86.6 um tall, with the substrate ring on its outline.
+The slice is 25.55 um wide and 87.2 um tall, with the substrate ring on its outline.
 The rows are listed from the bottom. Each row has its S/D tracks on one side and its
 gate tracks on the other, in met2. Vertical wires between rows are in met3, at fixed
 places listed in the script, and the hold capacitors use met3 and met4.
@@ -166,11 +166,11 @@ added this section.
 =============================  ===========
 Figure                         Value
 =============================  ===========
-coarse_slice.area_um2          2211.7
-coarse_slice.wiring_fF         263.66
-XA, XB wiring                  14.3 fF, 14.9 fF
-LA, LB wiring                  9.8 fF, 9.8 fF
-GIP, GRP, GIN, GRN wiring      19.9, 21.8, 21.3, 22.1 fF
+coarse_slice.area_um2          2227.1
+coarse_slice.wiring_fF         261.19
+XA, XB wiring                  13.4 fF, 14.2 fF
+LA, LB wiring                  9.1 fF, 9.1 fF
+GIP, GRP, GIN, GRN wiring      19.9, 20.5, 21.3, 20.7 fF
 =============================  ===========
 
 The per-net values are sums of the extracted capacitors on each net.
@@ -185,25 +185,30 @@ without the CW loads.
 ======  ===========  ==============  ====================
 Corner  Schematic    Drawn slice     Shift of the drawn
 ======  ===========  ==============  ====================
-tt      54.9 mV      39.1 mV         6.6 mV
-ss      41.9 mV      30.4 mV         7.1 mV
-ff      65.6 mV      48.1 mV         5.6 mV
+tt      54.9 mV      42.6 mV         3.1 mV
+ss      41.9 mV      32.6 mV         2.9 mV
+ff      65.6 mV      51.1 mV         3.4 mV
 ======  ===========  ==============  ====================
 
 Two causes were found with debug decks that kept only some of the extracted capacitors
 (bench trim_coarse reduced to codes 0 and 63, tt).
 
 * The wiring on XA and XB, about 14 fF against the 1 fF of the removed CWXA, narrows the
-  trim range by about 20 %. Only the XA and XB capacitors kept gave -46 mV and +45 mV at
+  trim range by about 20 %. Of that, the full-height met1 on the input contacts gave
+  about 5 fF and the field poly of the narrow trim devices about 1 fF, and both were
+  cut. Only the XA and XB capacitors kept gave -46 mV and +45 mV at
   position 4, against -58 mV and +58 mV with no wiring at all.
 * Unbalanced coupling shifted the trim range by 15 to 20 mV in the first drawing. PHI1
   and VALID coupled 0.5 fF more into LB than into LA, which kicked LB as the reset
   devices turned off. The latch, its PHI1 track and the VALID stack were rearranged,
-  and a dummy gate lane next to GRP was removed, which brought the shift to 6 to 7 mV.
+  and a dummy gate lane next to GRP was removed. The reference spines and the output
+  spines were moved away from the hold gate spines and from XA and XB, which brought
+  the shift to about 3 mV.
 
-The remaining shift changes sign from position 1 to position 7, so it most likely
-comes from the hold gates, whose wiring still differs by up to 1.9 fF inside a pair.
-The span needs a wider trim array (or less XA load) before the row can be met at ss.
+The remaining shift most likely comes from the hold gates, whose wiring still differs
+by up to 0.6 fF inside a pair because the four switch units share one orientation.
+With a trim range of 69 mV at ss (position 4), the row cannot be met at ss even with no
+shift. It needs a wider trim array, or less load on XA and XB.
 Each attempt is in doc/attempts/trim_coarse.rst.
 
 DRC and LVS fixes

@@ -51,8 +51,13 @@ Number  Drawn slice                                      tt      ss      ff     
         both sides, VALID stack moved to the row end
 4       end dummies tied in li, hold gate lanes in       39.1    30.4    48.1    7.1 mV
         mirror order, hold spines of equal length
+5       trim diffusions lined up on the gate side,       39.9    31.6    48.9    6.4 mV
+        input S/D tracks 1 um apart
+6       reference spines moved off the hold gate         40.9    32.6    49.4    5.6 mV
+        spines
+7       output spines moved away from XA and XB          42.6    32.6    51.1    2.9 mV
 ======  ===============================================  ======  ======  ======  =========
 
-Attempt 4 is the drawing in layout/coarse_slice.py. Its trim range at ss is 75 mV at
+Attempt 7 is the drawing in layout/coarse_slice.py. Its trim range at ss is 75 mV at
 position 1 and 69 mV at position 4, so it would miss 40 mV at ss even with no shift.
 The XA and XB wiring (about 14 fF each) must be matched by a wider trim array.
