@@ -1,8 +1,6 @@
 # Coarse comparator slice layout
 
-import math
 import os
-import sys
 
 import klayout.db as db
 
@@ -301,16 +299,6 @@ class Row:
         self.pins.append(("gate", net, centre, self.pad_y))
 
 
-def line_row(name, islands, start, flip=False):
-    positions, x = [], start
-    for index, island in enumerate(islands):
-        if index:
-            x += WELL_GAP if islands[index - 1]["kind"] != island["kind"] else ISLAND_GAP
-        positions.append(x)
-        x += island_width(island)
-    return Row(name, islands, positions, flip)
-
-
 def mirror_row(name, centre, right, swap, flip=False, strap=True, tail=(), align_top=False):
     """Places `right` outward from the axis and its mirror image, nets swapped, on the left.
 
@@ -436,6 +424,12 @@ rows.append(hold_row(
 CAPS_ABOVE = {"hold_input": ("GIP", "GIN"), "hold_reference": ("GRN", "GRP")}
 
 
+# keep every row inside the substrate ring
+for row in rows:
+    right = max(x + island_width(i) for x, i in zip(row.positions, row.islands))
+    assert min(row.positions) > -RING_X + 1.0 and right < RING_X - 1.0, f"{row.name} reaches the ring"
+
+
 def pitch(row, kind):
     return LANE_PITCHES.get((row.name, kind), LANE_PITCH)
 
@@ -483,7 +477,6 @@ for row in rows:
 
 # stack the rows, each with its S/D lanes and gate lanes
 y = 2.0
-placed = []
 cap_bands = {}
 for row in rows:
     sd_count = 1 + max([lane for lane, *_ in row.lanes["sd"].values()] or [-1])
@@ -496,7 +489,6 @@ for row in rows:
     if row.name in CAPS_ABOVE:
         cap_bands[row.name] = y + PLATE_MARGIN
         y += CAP_SIDE + 2 * PLATE_MARGIN + 1.0
-    placed.append(row)
     transform = db.Trans(db.Trans.M0, 0, snap(base)) if row.flip else db.Trans(0, snap(base))
     top.insert(db.CellInstArray(row.cell.cell_index(), transform))
 height_top = y + 1.0
@@ -518,8 +510,6 @@ for row in rows:
             ly = lane_y(row, kind, lane)
             track_y.setdefault(net, []).append((ly, low, high))
             rect(top, MET2, low, ly - TRACK / 2, high, ly + TRACK / 2)
-            for x in xs:
-                pass
     for pin_kind, net, x, local in row.pins:
         lane, *_ = row.lanes[pin_kind][net]
         ly = lane_y(row, pin_kind, lane)
