@@ -36,15 +36,15 @@ XCRP GRP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCRN GRN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * input pairs, VINP and REFN pull XA, REFP and VINN pull XB
-XMIP XA GIP S1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ large gm/I keeps the trim step flat across positions
-XMRP XB GRP S1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMIN XB GIN S2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMRN XA GRN S2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMIP XA GIP S1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.225 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nearer moderate inversion for a flatter trim gain over corners, same gate area for the same mismatch
+XMRP XB GRP S1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.225 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMIN XB GIN S2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.225 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRN XA GRN S2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.225 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Each pair has its own tail. At the end positions one pair sits at 0.6 V and the
 * other at 1.2 V, and a shared tail would be taken entirely by the upper pair.
-XMT1 T1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 120 uA from the 10 uA bias diode
-XMT2 T2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMT1 T1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 uA from the 10 uA bias diode; less tail current raised the trim span at ss more than the step at ff
+XMT2 T2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS1 S1 PHI1 T1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switch above the mirror keeps the kick off NBIAS
 XMS2 S2 PHI1 T2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -89,18 +89,18 @@ XMDP5 TD5 TE5 VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 
 * Trim capacitors. A plate at VSS inverts the channel under XA or XB and loads the
 * node, a plate at VDD leaves it depleted. Bit i loads XA when set and XB when
 * clear, so the imbalance is (2 x code - 63) units and code 63 is most positive.
-XMTA0 TE0 XA TE0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit; l=0.21 raises the span at ss, where the pair's Id/gm is least
-XMTB0 TD0 XB TD0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTA1 TE1 XA TE1 VSS sky130_fd_pr__nfet_01v8 w=0.805 l=0.21 ad=0.2334 as=0.2334 pd=2.19 ps=2.19 $ 0.035 um less a unit, for the narrow-width loss of the unit
-XMTB1 TD1 XB TD1 VSS sky130_fd_pr__nfet_01v8 w=0.805 l=0.21 ad=0.2334 as=0.2334 pd=2.19 ps=2.19
-XMTA2 TE2 XA TE2 VSS sky130_fd_pr__nfet_01v8 w=1.575 l=0.21 ad=0.4567 as=0.4567 pd=3.73 ps=3.73
-XMTB2 TD2 XB TD2 VSS sky130_fd_pr__nfet_01v8 w=1.575 l=0.21 ad=0.4567 as=0.4567 pd=3.73 ps=3.73
-XMTA3 TE3 XA TE3 VSS sky130_fd_pr__nfet_01v8 w=3.115 l=0.21 ad=0.9033 as=0.9033 pd=6.81 ps=6.81
-XMTB3 TD3 XB TD3 VSS sky130_fd_pr__nfet_01v8 w=3.115 l=0.21 ad=0.9033 as=0.9033 pd=6.81 ps=6.81
-XMTA4 TE4 XA TE4 VSS sky130_fd_pr__nfet_01v8 w=6.195 l=0.21 ad=1.7965 as=1.7965 pd=12.97 ps=12.97
-XMTB4 TD4 XB TD4 VSS sky130_fd_pr__nfet_01v8 w=6.195 l=0.21 ad=1.7965 as=1.7965 pd=12.97 ps=12.97
-XMTA5 TE5 XA TE5 VSS sky130_fd_pr__nfet_01v8 w=12.355 l=0.21 ad=3.5829 as=3.5829 pd=25.29 ps=25.29
-XMTB5 TD5 XB TD5 VSS sky130_fd_pr__nfet_01v8 w=12.355 l=0.21 ad=3.5829 as=3.5829 pd=25.29 ps=25.29
+XMTA0 TE0 XA TE0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit; l=0.16 sets the ff step under 2.2 mV with the narrower input pair
+XMTB0 TD0 XB TD0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTA1 TE1 XA TE1 VSS sky130_fd_pr__nfet_01v8 w=0.805 l=0.16 ad=0.2334 as=0.2334 pd=2.19 ps=2.19 $ 0.035 um less a unit, for the narrow-width loss of the unit
+XMTB1 TD1 XB TD1 VSS sky130_fd_pr__nfet_01v8 w=0.805 l=0.16 ad=0.2334 as=0.2334 pd=2.19 ps=2.19
+XMTA2 TE2 XA TE2 VSS sky130_fd_pr__nfet_01v8 w=1.575 l=0.16 ad=0.4567 as=0.4567 pd=3.73 ps=3.73
+XMTB2 TD2 XB TD2 VSS sky130_fd_pr__nfet_01v8 w=1.575 l=0.16 ad=0.4567 as=0.4567 pd=3.73 ps=3.73
+XMTA3 TE3 XA TE3 VSS sky130_fd_pr__nfet_01v8 w=3.115 l=0.16 ad=0.9033 as=0.9033 pd=6.81 ps=6.81
+XMTB3 TD3 XB TD3 VSS sky130_fd_pr__nfet_01v8 w=3.115 l=0.16 ad=0.9033 as=0.9033 pd=6.81 ps=6.81
+XMTA4 TE4 XA TE4 VSS sky130_fd_pr__nfet_01v8 w=6.195 l=0.16 ad=1.7965 as=1.7965 pd=12.97 ps=12.97
+XMTB4 TD4 XB TD4 VSS sky130_fd_pr__nfet_01v8 w=6.195 l=0.16 ad=1.7965 as=1.7965 pd=12.97 ps=12.97
+XMTA5 TE5 XA TE5 VSS sky130_fd_pr__nfet_01v8 w=12.355 l=0.16 ad=3.5829 as=3.5829 pd=25.29 ps=25.29
+XMTB5 TD5 XB TD5 VSS sky130_fd_pr__nfet_01v8 w=12.355 l=0.16 ad=3.5829 as=3.5829 pd=25.29 ps=25.29
 
 * outputs, low in reset
 XMOPN OUTP LA VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives 10 fF of flop gates
