@@ -1,5 +1,6 @@
 # Coarse comparator slice layout
 
+import math
 import os
 
 import klayout.db as db
@@ -284,7 +285,9 @@ class Row:
         self.pins.append(("sd", net, x, mcons[0]))
 
     def gate(self, x, length, net, tie=None):
-        centre, pad = x + length / 2, max(length, 0.27)
+        # Round the pad centre down to the grid, because an l=0.225 gate puts it between
+        # grid points and the contacts would be written a grid step narrow.
+        centre, pad = math.floor((x + length / 2) / GRID + 1e-6) * GRID, max(length, 0.27)
         self.box(POLY, x, self.dy - 0.13, x + length, self.pad_y)
         self.box(POLY, centre - pad / 2, self.pad_y - 0.165, centre + pad / 2, self.pad_y + 0.165)
         square(self.cell, LICON, centre, self.pad_y, CONTACT)
