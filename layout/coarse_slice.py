@@ -117,6 +117,7 @@ LANE_PITCH = 0.6
 TRACK = 0.3
 SPINE = 0.4
 STUB = 0.26
+NECK = 0.14
 ISLAND_GAP = 0.4
 WELL_GAP = 0.75
 RING_X = 12.4
@@ -138,6 +139,10 @@ SPINES = {
     "TE5": [-10.6], "TRIM5": [-11.3],
     "TD0": [0.35], "TD1": [1.75], "TD2": [3.15], "TD3": [4.55], "TD4": [5.95], "TD5": [10.6],
 }
+
+# XA and XB rise on met4 and touch met3 only at their vias, to keep their load low.
+HIGH_SPINES = {"XA", "XB"}
+HIGH_SPINE = 0.3
 
 # Mirror partners share a lane height where their tracks allow, so that XA and XB
 # see the same neighbours.
@@ -517,8 +522,8 @@ for row in rows:
         lane, *_ = row.lanes[pin_kind][net]
         ly = lane_y(row, pin_kind, lane)
         start = row.base + row.sign * local
-        reach = 0.16 if ly > start else -0.16
-        rect(top, MET1, x - STUB / 2, start, x + STUB / 2, ly + reach)
+        rect(top, MET1, x - NECK / 2, start, x + NECK / 2, ly)
+        rect(top, MET1, x - STUB / 2, ly - 0.16, x + STUB / 2, ly + 0.16)
         square(top, VIA1, x, ly, 0.15)
 
 # substrate ring on tap, li and met1, with the VSS tracks landing on it
@@ -565,6 +570,15 @@ for net, xs in SPINES.items():
         if len(ends) < 2:
             continue
         low, high = min(ends) - 0.2, max(ends) + 0.2
+        if net in HIGH_SPINES:
+            rect(top, MET4, x - HIGH_SPINE / 2, low, x + HIGH_SPINE / 2, high)
+            for ly in levels:
+                rect(top, MET3, x - SPINE / 2, ly - 0.35, x + SPINE / 2, ly + 0.35)
+                square(top, MET4, x, ly, SPINE)
+                square(top, VIA2, x, ly, 0.2)
+                square(top, VIA3, x, ly, 0.2)
+            spine_ranges.extend((net, x, ly - 0.35, ly + 0.35) for ly in levels)
+            continue
         rect(top, MET3, x - SPINE / 2, low, x + SPINE / 2, high)
         for ly in levels:
             square(top, VIA2, x, ly, 0.2)
