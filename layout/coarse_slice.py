@@ -140,7 +140,8 @@ SPINES = {
     "TD0": [0.35], "TD1": [1.75], "TD2": [3.15], "TD3": [4.55], "TD4": [5.95], "TD5": [10.6],
 }
 
-# XA and XB rise on met4 and touch met3 only at their vias, to keep their load low.
+# XA and XB rise on met4 and touch met3 only at their vias, and their met2 tracks
+# narrow between vias, to keep their load low.
 HIGH_SPINES = {"XA", "XB"}
 HIGH_SPINE = 0.3
 
@@ -517,12 +518,28 @@ for row in rows:
         for net, (lane, low, high, xs) in lanes.items():
             ly = lane_y(row, kind, lane)
             track_y.setdefault(net, []).append((ly, low, high))
+            if net in HIGH_SPINES:
+                rect(top, MET2, low, ly - NECK / 2, high, ly + NECK / 2)
+                pads = []
+                for x in sorted(list(xs) + SPINES[net]):
+                    if pads and x - 0.2 < pads[-1][1] + 0.3:
+                        pads[-1][1] = x + 0.2
+                    else:
+                        pads.append([x - 0.2, x + 0.2])
+                for left, right in pads:
+                    rect(top, MET2, left, ly - TRACK / 2, right, ly + TRACK / 2)
+                continue
             rect(top, MET2, low, ly - TRACK / 2, high, ly + TRACK / 2)
+    # Run the XA stubs of the input row down to the XB lane, so that XA carries the
+    # same stub length and crossings as XB.
     for pin_kind, net, x, local in row.pins:
         lane, *_ = row.lanes[pin_kind][net]
         ly = lane_y(row, pin_kind, lane)
         start = row.base + row.sign * local
-        rect(top, MET1, x - NECK / 2, start, x + NECK / 2, ly)
+        end = ly
+        if row.name == "pair" and net == "XA":
+            end = lane_y(row, pin_kind, row.lanes[pin_kind]["XB"][0])
+        rect(top, MET1, x - NECK / 2, start, x + NECK / 2, end)
         rect(top, MET1, x - STUB / 2, ly - 0.16, x + STUB / 2, ly + 0.16)
         square(top, VIA1, x, ly, 0.15)
 
@@ -562,6 +579,8 @@ for net, xs in SPINES.items():
     levels = [ly for ly, _, _ in track_y.get(net, [])]
     for x in xs:
         ends = list(levels)
+        if net == "XA":
+            ends.append(min(ly for ly, _, _ in track_y["XB"]))
         # Every hold spine runs up to the top row of capacitors, so that the input and
         # reference gates carry the same length of met3.
         for row_name, cap_nets in CAPS_ABOVE.items():
