@@ -89,7 +89,7 @@ XMDP5 TD5 TE5 VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 
 * Trim capacitors. A plate at VSS inverts the channel under XA or XB and loads the
 * node, a plate at VDD leaves it depleted. Bit i loads XA when set and XB when
 * clear, so the imbalance is (2 x code - 63) units and code 63 is most positive.
-XMTA0 TE0 XA TE0 VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.16 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ unit; l=0.16 sets the ff step under 2.2 mV with the narrower input pair
+XMTA0 TE0 XA TE0 VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.16 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ unit; w=0.52 makes up for the 12 fF of drawn wiring on XA, l=0.16 keeps the ff step under 2.2 mV
 XMTB0 TD0 XB TD0 VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.16 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 XMTA1 TE1 XA TE1 VSS sky130_fd_pr__nfet_01v8 w=1.005 l=0.16 ad=0.2914 as=0.2914 pd=2.59 ps=2.59 $ 0.035 um less a unit, for the narrow-width loss of the unit
 XMTB1 TD1 XB TD1 VSS sky130_fd_pr__nfet_01v8 w=1.005 l=0.16 ad=0.2914 as=0.2914 pd=2.59 ps=2.59

@@ -127,10 +127,12 @@ than 0.5 %. ``make layout-plot`` renews doc/coarse_slice_layout.png.
 Floorplan
 ~~~~~~~~~
 
-The slice is 25.55 um wide and 87.2 um tall, with the substrate ring on its outline.
+The slice is 25.55 um wide and 87.6 um tall, with the substrate ring on its outline.
 The rows are listed from the bottom. Each row has its S/D tracks on one side and its
 gate tracks on the other, in met2. Vertical wires between rows are in met3, at fixed
-places listed in the script, and the hold capacitors use met3 and met4.
+places listed in the script, and the hold capacitors use met3 and met4. XA and XB rise
+on met4 instead and touch met3 only at their via stacks, and their met2 tracks narrow
+to 0.14 um between vias.
 
 ==================  ================================================================
 Row                 Devices
@@ -150,7 +152,7 @@ Matching
 
 Every row but the VALID stack and the hold rows is a mirror image about the vertical
 axis, with XA, LA, OUTP and the TE nets on the left and their partners on the right.
-The input row holds 16 fingers of 3 um and a dummy at each end. Its contacts read
+The input row holds 16 fingers of 2 um (l=0.225) and a dummy at each end. Its contacts read
 S1 XA S2 XB S1 XB S2 XA S1 XB S2 XA S1 XA S2 XB S1, so that every device has its
 centroid on the axis and the XA contacts are the mirror images of the XB contacts.
 The trim banks are mirror images bit by bit, and each TE driver faces its TD driver.
@@ -160,56 +162,70 @@ switches below it, drawn alike and in the same orientation. Mirror partners shar
 track height where their tracks allow, and all four hold spines run up to the top
 capacitor row, so that the input and reference gates carry the same length of met3.
 
-The extraction (parasitics "c") gives these figures, from the run of the commit that
-added this section.
+The extraction (parasitics "c") gives these figures, from
+``signoff run signoff/coarse_slice.toml -j 2`` on the commit that set the 0.52 um trim
+unit. The per-net values are sums of the extracted capacitors on each net in
+build/extracted/coarse_slice.spice. The first column is the drawing of the earlier
+routing with the present device sizes.
 
-=============================  ===========
-Figure                         Value
-=============================  ===========
-coarse_slice.area_um2          2227.1
-coarse_slice.wiring_fF         261.19
-XA, XB wiring                  13.4 fF, 14.2 fF
-LA, LB wiring                  9.1 fF, 9.1 fF
-GIP, GRP, GIN, GRN wiring      19.9, 20.5, 21.3, 20.7 fF
-=============================  ===========
+=============================  ==================  ==================
+Figure                         Earlier routing     Present routing
+=============================  ==================  ==================
+coarse_slice.area_um2          2216.8              2237.3
+coarse_slice.wiring_fF         260.27              257.74
+XA, XB wiring                  12.45, 13.24 fF     11.74, 11.85 fF
+LA, LB wiring                  9.06, 9.15 fF       8.60, 8.65 fF
+GIP, GRP, GIN, GRN wiring      20.0, 20.6, 21.3,   19.9, 20.4, 21.0,
+                               20.7 fF             20.5 fF
+=============================  ==================  ==================
 
-The per-net values are sums of the extracted capacitors on each net.
+The XA and XB load was cut in three steps: the met3 spines became met4 spines, every
+met1 stub narrows to 0.14 um between its contact and its via, and the XA and XB met2
+tracks narrow between vias. The XA stubs of the input row run on down to the XB lane,
+because the XB lane lies one pitch further from the devices and XB carried 0.8 fF more
+than XA. What remains is mostly the input row itself (tracks between the S1 and S2
+tracks, 1.5 fF to each tail node), the trim bank gate track and the latch tracks next
+to LA and LB.
 
 Trim span on the drawn slice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drawn slice misses trim_coarse at ss. The schematic figures below come from
-``signoff sim signoff/vouta.toml trim_coarse --corner CORNER`` on the same commit,
-without the CW loads.
+The trim unit is 0.52 um wide (bit i is 2^i x 0.52 um less (2^i - 1) x 0.035 um), which
+is wider than the schematic alone would need, to make up for the drawn XA and XB load.
+The figures below are the bench trim_coarse on the extracted slice
+(``signoff run signoff/coarse_slice.toml -j 2``) and on the schematic
+(``signoff sim signoff/vouta.toml trim_coarse --corner tt,ss,ff -j 2``), both on the
+same commit.
 
-======  ===========  ==============  ====================
-Corner  Schematic    Drawn slice     Shift of the drawn
-======  ===========  ==============  ====================
-tt      54.9 mV      42.6 mV         3.1 mV
-ss      41.9 mV      32.6 mV         2.9 mV
-ff      65.6 mV      51.1 mV         3.4 mV
-======  ===========  ==============  ====================
+======  ===============  ===============  ==============  ==============  ===============
+Corner  Span, drawn      Span, schematic  Step, drawn     Step, schem.    Offset, drawn
+======  ===============  ===============  ==============  ==============  ===============
+tt      49.4 mV          62.1 mV          1.77 mV         2.15 mV         2.9 mV
+ss      41.4 mV          51.4 mV          3.50 mV         2.00 mV         2.6 mV
+ff      55.9 mV          70.4 mV          1.93 mV         2.38 mV         2.9 mV
+======  ===============  ===============  ==============  ==============  ===============
 
-Two causes were found with debug decks that kept only some of the extracted capacitors
-(bench trim_coarse reduced to codes 0 and 63, tt).
+The drawn slice meets the row (40 mV) at every corner, but not the 46 mV at ss that
+was aimed for. A wider unit cannot give it, because the ss decision slows down.
 
-* The wiring on XA and XB, about 14 fF against the 1 fF of the removed CWXA, narrows the
-  trim range by about 20 %. Of that, the full-height met1 on the input contacts gave
-  about 5 fF and the field poly of the narrow trim devices about 1 fF, and both were
-  cut. Only the XA and XB capacitors kept gave -46 mV and +45 mV at
-  position 4, against -58 mV and +58 mV with no wiring at all.
-* Unbalanced coupling shifted the trim range by 15 to 20 mV in the first drawing. PHI1
-  and VALID coupled 0.5 fF more into LB than into LA, which kicked LB as the reset
-  devices turned off. The latch, its PHI1 track and the VALID stack were rearranged,
-  and a dummy gate lane next to GRP was removed. The reference spines and the output
-  spines were moved away from the hold gate spines and from XA and XB, which brought
-  the shift to about 3 mV.
+Decision at ss limits the trim array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The remaining shift most likely comes from the hold gates, whose wiring still differs
-by up to 0.6 fF inside a pair because the four switch units share one orientation.
-With a trim range of 69 mV at ss (position 4), the row cannot be met at ss even with no
-shift. It needs a wider trim array, or less load on XA and XB.
-Each attempt is in doc/attempts/trim_coarse.rst.
+At ss, -40 C and 1.71 V, positions 1 and 7 (one pair at 0.6 V, the other at 1.2 V) leave
+OUTP - OUTN short of full swing when the bench reads it 1.8 ns after PHI1. With the
+0.42 um unit and 64 mV overdrive the output reached 1.6 V. With a 0.61 um unit it
+reached only 0.8 V, and 0.5 V at 23 mV, so the bisection read a slow decision and the
+carries at positions 1 and 7 reversed (3 reversals, step_max 5.75 mV). The 0.52 um unit
+is the widest that kept every code monotonic at ss, and its carries at position 7 are
+still 3.5 mV. The extra trim capacitance loads XA and XB during integration, so the
+array cannot grow further until the latch or the pair decides faster at ss with the
+pair at 0.6 V. The run was a copy of the ss deck of
+``signoff sim signoff/coarse_slice.toml trim_coarse --corner ss,ff`` that echoed
+OUTP - OUTN after every transient.
+
+The span at ss is set by position 4, whose range (-41.4 to +44.4 mV) is narrower than
+at positions 1 and 7, and the whole characteristic sits about 1.5 mV positive at every
+corner and position. Each attempt is in doc/attempts/trim_coarse.rst.
 
 DRC and LVS fixes
 ~~~~~~~~~~~~~~~~~
@@ -224,7 +240,10 @@ DRC and LVS fixes
 * Contacts whose centres fell between grid points were written 5 nm narrow (licon.1,
   mcon.1). The script now snaps each contact centre to the 5 nm grid.
 * The first trim bank drew bit 5 in eight fingers, reached the substrate ring and
-  shorted VDD to VSS through the diffusion. Its fingers are now about 3.1 um wide.
+  shorted VDD to VSS through the diffusion. Its fingers are now about 3.9 um wide.
+* With l=0.225 the input gates put their contact centres between grid points, and
+  the contacts were written 5 nm narrow (licon.1, li.1, via.4a). The script rounds
+  every gate contact centre down to the grid.
 
 The planted fault tests/faults/trim_bits_swapped.patch wires the capacitors of bits 4
 and 5 to each other's drivers, and the lvs check reports the swapped widths.

@@ -61,3 +61,39 @@ Number  Drawn slice                                      tt      ss      ff     
 Attempt 7 is the drawing in layout/coarse_slice.py. Its trim range at ss is 75 mV at
 position 1 and 69 mV at position 4, so it would miss 40 mV at ss even with no shift.
 The XA and XB wiring (about 14 fF each) must be matched by a wider trim array.
+
+With the narrowed input pair
+----------------------------
+
+These attempts start from the input pair w=8 l=0.225, tails w=20 and trim l=0.16. The
+figures are the span, the largest step (step_max_mv) and the shift (sys_offset_mv) of
+the bench on the extracted slice. Attempt 8 is ``signoff run signoff/coarse_slice.toml
+-j 2``, attempts 9 to 11 are ``signoff sim signoff/coarse_slice.toml trim_coarse
+--corner tt,ss,ff`` (ss and ff only for 10 and 11), and attempt 12 is the full run again.
+
+======  ==============================  ============  ============  ============  ========
+Number  Drawn slice                     tt            ss            ff            XA, XB
+======  ==============================  ============  ============  ============  ========
+8       new sizes, earlier routing,     43.1 / 1.55   35.4 / 1.50   48.6 / 1.70   12.5,
+        0.42 um unit                    / 2.6         / 1.9         / 2.9         13.2 fF
+9       XA and XB spines on met4,       44.6 / 1.60   37.1 / 1.40   50.9 / 1.75   11.4,
+        stubs narrowed to 0.14 um       / 1.6         / 1.6         / 1.9         11.9 fF
+10      XA stubs run to the XB lane,    not run       44.9 / 5.75   59.9 / 2.05   11.9,
+        narrow XA and XB tracks,                      / 4.6         / 3.1         12.0 fF
+        0.61 um unit
+11      as 10, 0.55 um unit             not run       42.6 / 4.25   57.4 / 1.97   11.8,
+                                                      / 3.1         / 3.1         11.9 fF
+12      as 10, 0.50 um unit             not run       40.4 / 2.75   54.9 / 1.90   11.7,
+                                                      / 2.9         / 2.9         11.8 fF
+13      as 10, 0.52 um unit             49.4 / 1.77   41.4 / 3.50   55.9 / 1.93   11.7,
+                                        / 2.9         / 2.6         / 2.9         11.9 fF
+======  ==============================  ============  ============  ============  ========
+
+Each cell reads span / step_max / shift in mV. Attempt 10 had 3 reversed carries at ss,
+attempts 11 and 12 one each, and attempt 13 none. At ss the decision at positions 1 and
+7 is still settling when the bench reads it, so a wider unit buys span at position 4
+and loses monotonic carries at the end positions (see the design notes). Attempt 13 is
+the drawing in layout/coarse_slice.py. It meets the 40 mV row at every corner and the
+2.2 mV step at ff, and misses the 46 mV aimed for at ss by 4.6 mV. Its schematic gives
+62.1, 51.4 and 70.4 mV at tt, ss and ff.
+
