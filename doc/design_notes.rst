@@ -227,6 +227,12 @@ The span at ss is set by position 4, whose range (-41.4 to +44.4 mV) is narrower
 at positions 1 and 7, and the whole characteristic sits about 1.5 mV positive at every
 corner and position. Each attempt is in doc/attempts/trim_coarse.rst.
 
+The schematic row offset_coarse misses at ff with the narrowed pair, whatever the trim
+unit. ``signoff sim signoff/vouta.toml offset_coarse --corner ff -j 2`` gave a residual
+of 5.875 mV at sample 4 (limit 4 mV) with the 0.52 um unit and the same 5.875 mV with
+the 0.42 um unit of the earlier sizes, and 1.875 to 3.625 mV at ss with the 0.52 um unit.
+Its cause has not been looked into.
+
 DRC and LVS fixes
 ~~~~~~~~~~~~~~~~~
 
