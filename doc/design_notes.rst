@@ -143,7 +143,7 @@ threshold 4 at ff, 1.71 V, 85 C from +7.1 mV to +4.9 mV and threshold 28 from -5
 to -2.6 mV, and the held differential of comparator 1 from 3.6 mV to 2.3 mV. With
 those drivers the deck gives:
 
-==========================  ============  =============  =============
+==========================  ============  =============  ======
 Corner                      Threshold 4   Threshold 28   Threshold 16
 ==========================  ============  =============  =============
 tt, 1.8 V, 27 C             +2.6          -1.9           +0.4
@@ -221,3 +221,144 @@ logic reads the comparator outputs directly. Their D and CLK pins stay as capaci
 The whole-quantizer check of calibration against conversion, where the seven input
 switches kick the shared VINP, has not been run. It needs the ramp bench or a deck
 that calibrates the whole quantizer first.
+=======
+Drawn first-stage slice
+-----------------------
+
+One coarse_slice is drawn by layout/coarse_slice.py, a klayout.db script that places
+plain shapes on the kit's GDS layers, because the kit's KLayout PCells cannot be loaded
+here. You build it with ``make layout`` (build/gds/coarse_slice.gds, never committed)
+and sign it off with ``signoff run signoff/coarse_slice.toml``. Every device size sits
+in the table at the top of the script, with its number of fingers, so a resize is an
+edit of that table. The script refuses a finger count whose drawn width is off by more
+than 0.5 %. ``make layout-plot`` renews doc/coarse_slice_layout.png.
+
+Floorplan
+~~~~~~~~~
+
+The slice is 25.55 um wide and 87.6 um tall, with the substrate ring on its outline.
+The rows are listed from the bottom. Each row has its S/D tracks on one side and its
+gate tracks on the other, in met2. Vertical wires between rows are in met3, at fixed
+places listed in the script, and the hold capacitors use met3 and met4. XA and XB rise
+on met4 instead and touch met3 only at their via stacks, and their met2 tracks narrow
+to 0.14 um between vias.
+
+==================  ================================================================
+Row                 Devices
+==================  ================================================================
+tail                XMT1 and XMT2 (4 fingers each) with XMS1 and XMS2 next to the axis
+pair                XMIP, XMRP, XMIN, XMRN, 4 fingers each, in one diffusion
+latch_n             XMLA, XMLB, XMOPN, XMONN, and the VALID stack at the right end
+latch_p             XMKA, XMKB, reset devices, XMOPP, XMONP, XMVP1 and XMVP2 on the axis
+trim_bank           XMTA0 to XMTA5 left of the axis, XMTB0 to XMTB5 right of it
+driver_n, driver_p  TE drivers on the left, TD drivers on the right, bit by bit
+hold_input          switches of XCIP (left) and XCIN (right), capacitors above
+hold_reference      switches of XCRN (left) and XCRP (right), capacitors above
+==================  ================================================================
+
+Matching
+~~~~~~~~
+
+Every row but the VALID stack and the hold rows is a mirror image about the vertical
+axis, with XA, LA, OUTP and the TE nets on the left and their partners on the right.
+The input row holds 16 fingers of 2 um (l=0.225) and a dummy at each end. Its contacts read
+S1 XA S2 XB S1 XB S2 XA S1 XB S2 XA S1 XA S2 XB S1, so that every device has its
+centroid on the axis and the XA contacts are the mirror images of the XB contacts.
+The trim banks are mirror images bit by bit, and each TE driver faces its TD driver.
+The four 5 um x 5 um capacitors form a 2 x 2 array with the input capacitors in the
+lower row, and XCIP and XCRP (as XCIN and XCRN) lie on a diagonal. Each has its four
+switches below it, drawn alike and in the same orientation. Mirror partners share a
+track height where their tracks allow, and all four hold spines run up to the top
+capacitor row, so that the input and reference gates carry the same length of met3.
+
+The extraction (parasitics "c") gives these figures, from
+``signoff run signoff/coarse_slice.toml -j 2`` on the commit that set the 0.52 um trim
+unit. The per-net values are sums of the extracted capacitors on each net in
+build/extracted/coarse_slice.spice. The first column is the drawing of the earlier
+routing with the present device sizes.
+
+=============================  ==================  ==================
+Figure                         Earlier routing     Present routing
+=============================  ==================  ==================
+coarse_slice.area_um2          2216.8              2237.3
+coarse_slice.wiring_fF         260.27              257.74
+XA, XB wiring                  12.45, 13.24 fF     11.74, 11.85 fF
+LA, LB wiring                  9.06, 9.15 fF       8.60, 8.65 fF
+GIP, GRP, GIN, GRN wiring      20.0, 20.6, 21.3,   19.9, 20.4, 21.0,
+                               20.7 fF             20.5 fF
+=============================  ==================  ==================
+
+The XA and XB load was cut in three steps: the met3 spines became met4 spines, every
+met1 stub narrows to 0.14 um between its contact and its via, and the XA and XB met2
+tracks narrow between vias. The XA stubs of the input row run on down to the XB lane,
+because the XB lane lies one pitch further from the devices and XB carried 0.8 fF more
+than XA. What remains is mostly the input row itself (tracks between the S1 and S2
+tracks, 1.5 fF to each tail node), the trim bank gate track and the latch tracks next
+to LA and LB.
+
+Trim span on the drawn slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim unit is 0.52 um wide (bit i is 2^i x 0.52 um less (2^i - 1) x 0.035 um), which
+is wider than the schematic alone would need, to make up for the drawn XA and XB load.
+The figures below are the bench trim_coarse on the extracted slice
+(``signoff run signoff/coarse_slice.toml -j 2``) and on the schematic
+(``signoff sim signoff/vouta.toml trim_coarse --corner tt,ss,ff -j 2``), both on the
+same commit.
+
+======  ===============  ===============  ==============  ==============  ===============
+Corner  Span, drawn      Span, schematic  Step, drawn     Step, schem.    Offset, drawn
+======  ===============  ===============  ==============  ==============  ===============
+tt      49.4 mV          62.1 mV          1.77 mV         2.15 mV         2.9 mV
+ss      41.4 mV          51.4 mV          3.50 mV         2.00 mV         2.6 mV
+ff      55.9 mV          70.4 mV          1.93 mV         2.38 mV         2.9 mV
+======  ===============  ===============  ==============  ==============  ===============
+
+The drawn slice meets the row (40 mV) at every corner, but not the 46 mV at ss that
+was aimed for. A wider unit cannot give it, because the ss decision slows down.
+
+Decision at ss limits the trim array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, -40 C and 1.71 V, positions 1 and 7 (one pair at 0.6 V, the other at 1.2 V) leave
+OUTP - OUTN short of full swing when the bench reads it 1.8 ns after PHI1. With the
+0.42 um unit and 64 mV overdrive the output reached 1.6 V. With a 0.61 um unit it
+reached only 0.8 V, and 0.5 V at 23 mV, so the bisection read a slow decision and the
+carries at positions 1 and 7 reversed (3 reversals, step_max 5.75 mV). The 0.52 um unit
+is the widest that kept every code monotonic at ss, and its carries at position 7 are
+still 3.5 mV. The extra trim capacitance loads XA and XB during integration, so the
+array cannot grow further until the latch or the pair decides faster at ss with the
+pair at 0.6 V. The run was a copy of the ss deck of
+``signoff sim signoff/coarse_slice.toml trim_coarse --corner ss,ff`` that echoed
+OUTP - OUTN after every transient.
+
+The span at ss is set by position 4, whose range (-41.4 to +44.4 mV) is narrower than
+at positions 1 and 7, and the whole characteristic sits about 1.5 mV positive at every
+corner and position. Each attempt is in doc/attempts/trim_coarse.rst.
+
+The schematic row offset_coarse misses at ff with the narrowed pair, whatever the trim
+unit. ``signoff sim signoff/vouta.toml offset_coarse --corner ff -j 2`` gave a residual
+of 5.875 mV at sample 4 (limit 4 mV) with the 0.52 um unit and the same 5.875 mV with
+the 0.42 um unit of the earlier sizes, and 1.875 to 3.625 mV at ss with the 0.52 um unit.
+Its cause has not been looked into.
+
+DRC and LVS fixes
+~~~~~~~~~~~~~~~~~
+
+* The two capacitors of a row share one met3 bottom plate. Separate VSS plates must
+  stand 1.2 um apart (capm.2b in the KLayout deck), and Magic wants 1.34 um between a
+  capm and unrelated met3 (capm.11), so no met3 wire runs within 1.4 um of a capm.
+* The end dummies of the input row first had their gates on VSS. netgen then kept them
+  as a thirteenth nfet_01v8_lvt, because only a device with every terminal on one net
+  is dropped. Their gates now tie to the outer S1 contact in li, so the dummies carry
+  no current and need no gate track beside the hold gate tracks.
+* Contacts whose centres fell between grid points were written 5 nm narrow (licon.1,
+  mcon.1). The script now snaps each contact centre to the 5 nm grid.
+* The first trim bank drew bit 5 in eight fingers, reached the substrate ring and
+  shorted VDD to VSS through the diffusion. Its fingers are now about 3.9 um wide.
+* With l=0.225 the input gates put their contact centres between grid points, and
+  the contacts were written 5 nm narrow (licon.1, li.1, via.4a). The script rounds
+  every gate contact centre down to the grid.
+
+The planted fault tests/faults/trim_bits_swapped.patch wires the capacitors of bits 4
+and 5 to each other's drivers, and the lvs check reports the swapped widths.
