@@ -221,6 +221,7 @@ logic reads the comparator outputs directly. Their D and CLK pins stay as capaci
 The whole-quantizer check of calibration against conversion, where the seven input
 switches kick the shared VINP, has not been run. It needs the ramp bench or a deck
 that calibrates the whole quantizer first.
+
 Drawn first-stage slice
 -----------------------
 
