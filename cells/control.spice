@@ -71,11 +71,12 @@ XDSC VDD VSS SMPCBI SMPC ctl_inv wn=3 wp=6
 XDSCB VDD VSS SMPC SMPCB ctl_inv wn=3 wp=6
 
 * fine reference clock
-* REFON rises only once SMPIB is high, so no input switch of any slice is still on when
-* the bottom plates pull the input and the taps, and it falls on the early track request.
+* REFON closes on DONE1, once the range gates have switched, so the bottom plates never
+* join lines that still hold the previous range. It opens on the early track request.
+* In calibration it stays closed, because range 4 is forced and the lines never move.
 XR1 VDD VSS SMPIBI TRK ctl_inv wn=1 wp=2
-XR2 VDD VSS SMPIB SMPIBN ctl_inv wn=1 wp=2
-XR3 VDD VSS TRK SMPIBN REFON ctl_nor2
+XR2 VDD VSS DONE1 CAL REFWAIT ctl_nor2
+XR3 VDD VSS TRK REFWAIT REFON ctl_nor2
 XR4 VDD VSS REFON REFONB ctl_inv wn=1 wp=2
 
 * first-stage strobe
@@ -107,10 +108,12 @@ XD3 VDD VSS DN1 DN2 DONE1 ctl_nor2
 * second-stage strobe delay
 * The falling edge of STARVE is starved by an NBIAS mirror (20 uA), so the delay follows
 * the bias current that also sets the preamplifier's bandwidth. Reset is not starved.
+* It starts on DONE1 with REFON, and its 1.1 ns at ss, -40 C covers the reference lines
+* moving at most four ranges from their park on range 4.
 XSP STARVE DONE1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN STARVE DONE1 SX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSM SX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS STARVE VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS STARVE VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ about 16 fF with 4 fF of gates
 XQ1 VDD VSS STARVE Q1 ctl_inv
 XQ2 VDD VSS Q1 Q2 ctl_inv wn=1 wp=2
 XQ3 VDD VSS Q2 PHI2 ctl_inv wn=2 wp=4

@@ -22,13 +22,32 @@ XNB NX B NY VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=
 XNC NY C VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 .ends rs_nand3
 
-* reference switch
+.subckt rs_nor2 VDD VSS A B Y
+XPA Y A PX VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB PX B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends rs_nor2
+
+* reference switches
 * Bodies go to the rails, not to the tap. A body on the tap forward-biases the drain
 * junctions of the off switches of ranges five or more away (0.5 to 0.7 V), and their
 * current pulled the ladder taps 10 to 13 mV.
-.subckt rs_switch VDD VSS TAP REF SEL SELB
-XN TAP SEL REF VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP TAP SELB REF VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Each tap passes one fixed level, so a tap below 0.8 V gets an nfet alone, one above
+* 1.0 V a pfet alone, and only ranges 3 and 4 a gate of both. The reference lines then
+* carry no device that never conducts at its own level. Ron at ss, -40 C, 1.71 V is
+* 1.3 to 3.3 kohm, with the weakest at T15 and T17.
+.subckt rs_nswitch VDD VSS TAP REF SEL SELB wn=1
+XN TAP SEL REF VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends rs_nswitch
+
+.subckt rs_pswitch VDD VSS TAP REF SEL SELB wp=3
+XP TAP SELB REF VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends rs_pswitch
+
+.subckt rs_switch VDD VSS TAP REF SEL SELB wn=3 wp=5
+XN TAP SEL REF VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XP TAP SELB REF VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends rs_switch
 
 .subckt range_select VDD VSS CAL C1 C2 C3 C4 C5 C6 C7 CB1 CB2 CB3 CB4 CB5 CB6 CB7 T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31 REFP1 REFP2 REFP3 REFN1 REFN2 REFN3
@@ -45,7 +64,13 @@ XG5 VDD VSS C5 CB6 CALB SELB5 rs_nand3
 XG6 VDD VSS C6 CB7 CALB SELB6 rs_nand3
 XG7 VDD VSS C7 CALB SELB7 rs_nand2
 XG4A VDD VSS C4 CB5 HIT4B rs_nand2
-XG4 VDD VSS HIT4B CALB SEL4 rs_nand2
+XG4 VDD VSS HIT4B CALB PARKB SEL4 rs_nand3
+
+* park on range 4 until comparator 4 resolves
+* While the first stage resets, the lines sit on the middle taps, so that any later
+* range is at most four ranges (0.4 V) away. The force acts on the switch gates only.
+XPK VDD VSS C4 CB4 PARK rs_nor2
+XPKB VDD VSS PARK PARKB rs_inv
 XI4 VDD VSS SEL4 SELB4 rs_inv
 XI0 VDD VSS SELB0 SEL0 rs_inv
 XI1 VDD VSS SELB1 SEL1 rs_inv
@@ -74,54 +99,54 @@ CWS7 SEL7 VSS 3f
 CWSB7 SELB7 VSS 3f
 
 * switches, REFPj to T(4r+j) and REFNj to T(32-4r-j)
-XSP01 VDD VSS T1 REFP1 SEL0 SELB0 rs_switch
-XSN01 VDD VSS T31 REFN1 SEL0 SELB0 rs_switch
-XSP02 VDD VSS T2 REFP2 SEL0 SELB0 rs_switch
-XSN02 VDD VSS T30 REFN2 SEL0 SELB0 rs_switch
-XSP03 VDD VSS T3 REFP3 SEL0 SELB0 rs_switch
-XSN03 VDD VSS T29 REFN3 SEL0 SELB0 rs_switch
-XSP11 VDD VSS T5 REFP1 SEL1 SELB1 rs_switch
-XSN11 VDD VSS T27 REFN1 SEL1 SELB1 rs_switch
-XSP12 VDD VSS T6 REFP2 SEL1 SELB1 rs_switch
-XSN12 VDD VSS T26 REFN2 SEL1 SELB1 rs_switch
-XSP13 VDD VSS T7 REFP3 SEL1 SELB1 rs_switch
-XSN13 VDD VSS T25 REFN3 SEL1 SELB1 rs_switch
-XSP21 VDD VSS T9 REFP1 SEL2 SELB2 rs_switch
-XSN21 VDD VSS T23 REFN1 SEL2 SELB2 rs_switch
-XSP22 VDD VSS T10 REFP2 SEL2 SELB2 rs_switch
-XSN22 VDD VSS T22 REFN2 SEL2 SELB2 rs_switch
-XSP23 VDD VSS T11 REFP3 SEL2 SELB2 rs_switch
-XSN23 VDD VSS T21 REFN3 SEL2 SELB2 rs_switch
-XSP31 VDD VSS T13 REFP1 SEL3 SELB3 rs_switch
-XSN31 VDD VSS T19 REFN1 SEL3 SELB3 rs_switch
-XSP32 VDD VSS T14 REFP2 SEL3 SELB3 rs_switch
-XSN32 VDD VSS T18 REFN2 SEL3 SELB3 rs_switch
-XSP33 VDD VSS T15 REFP3 SEL3 SELB3 rs_switch
-XSN33 VDD VSS T17 REFN3 SEL3 SELB3 rs_switch
-XSP41 VDD VSS T17 REFP1 SEL4 SELB4 rs_switch
-XSN41 VDD VSS T15 REFN1 SEL4 SELB4 rs_switch
-XSP42 VDD VSS T18 REFP2 SEL4 SELB4 rs_switch
-XSN42 VDD VSS T14 REFN2 SEL4 SELB4 rs_switch
-XSP43 VDD VSS T19 REFP3 SEL4 SELB4 rs_switch
-XSN43 VDD VSS T13 REFN3 SEL4 SELB4 rs_switch
-XSP51 VDD VSS T21 REFP1 SEL5 SELB5 rs_switch
-XSN51 VDD VSS T11 REFN1 SEL5 SELB5 rs_switch
-XSP52 VDD VSS T22 REFP2 SEL5 SELB5 rs_switch
-XSN52 VDD VSS T10 REFN2 SEL5 SELB5 rs_switch
-XSP53 VDD VSS T23 REFP3 SEL5 SELB5 rs_switch
-XSN53 VDD VSS T9 REFN3 SEL5 SELB5 rs_switch
-XSP61 VDD VSS T25 REFP1 SEL6 SELB6 rs_switch
-XSN61 VDD VSS T7 REFN1 SEL6 SELB6 rs_switch
-XSP62 VDD VSS T26 REFP2 SEL6 SELB6 rs_switch
-XSN62 VDD VSS T6 REFN2 SEL6 SELB6 rs_switch
-XSP63 VDD VSS T27 REFP3 SEL6 SELB6 rs_switch
-XSN63 VDD VSS T5 REFN3 SEL6 SELB6 rs_switch
-XSP71 VDD VSS T29 REFP1 SEL7 SELB7 rs_switch
-XSN71 VDD VSS T3 REFN1 SEL7 SELB7 rs_switch
-XSP72 VDD VSS T30 REFP2 SEL7 SELB7 rs_switch
-XSN72 VDD VSS T2 REFN2 SEL7 SELB7 rs_switch
-XSP73 VDD VSS T31 REFP3 SEL7 SELB7 rs_switch
-XSN73 VDD VSS T1 REFN3 SEL7 SELB7 rs_switch
+XSP01 VDD VSS T1 REFP1 SEL0 SELB0 rs_nswitch wn=1
+XSN01 VDD VSS T31 REFN1 SEL0 SELB0 rs_pswitch wp=3
+XSP02 VDD VSS T2 REFP2 SEL0 SELB0 rs_nswitch wn=1
+XSN02 VDD VSS T30 REFN2 SEL0 SELB0 rs_pswitch wp=3
+XSP03 VDD VSS T3 REFP3 SEL0 SELB0 rs_nswitch wn=1
+XSN03 VDD VSS T29 REFN3 SEL0 SELB0 rs_pswitch wp=3
+XSP11 VDD VSS T5 REFP1 SEL1 SELB1 rs_nswitch wn=1.5
+XSN11 VDD VSS T27 REFN1 SEL1 SELB1 rs_pswitch wp=4
+XSP12 VDD VSS T6 REFP2 SEL1 SELB1 rs_nswitch wn=1.5
+XSN12 VDD VSS T26 REFN2 SEL1 SELB1 rs_pswitch wp=4
+XSP13 VDD VSS T7 REFP3 SEL1 SELB1 rs_nswitch wn=1.5
+XSN13 VDD VSS T25 REFN3 SEL1 SELB1 rs_pswitch wp=4
+XSP21 VDD VSS T9 REFP1 SEL2 SELB2 rs_nswitch wn=2.5
+XSN21 VDD VSS T23 REFN1 SEL2 SELB2 rs_pswitch wp=6
+XSP22 VDD VSS T10 REFP2 SEL2 SELB2 rs_nswitch wn=2.5
+XSN22 VDD VSS T22 REFN2 SEL2 SELB2 rs_pswitch wp=6
+XSP23 VDD VSS T11 REFP3 SEL2 SELB2 rs_nswitch wn=2.5
+XSN23 VDD VSS T21 REFN3 SEL2 SELB2 rs_pswitch wp=6
+XSP31 VDD VSS T13 REFP1 SEL3 SELB3 rs_switch wn=3 wp=6
+XSN31 VDD VSS T19 REFN1 SEL3 SELB3 rs_pswitch wp=10
+XSP32 VDD VSS T14 REFP2 SEL3 SELB3 rs_switch wn=3 wp=6
+XSN32 VDD VSS T18 REFN2 SEL3 SELB3 rs_pswitch wp=10
+XSP33 VDD VSS T15 REFP3 SEL3 SELB3 rs_switch wn=3 wp=6
+XSN33 VDD VSS T17 REFN3 SEL3 SELB3 rs_pswitch wp=10
+XSP41 VDD VSS T17 REFP1 SEL4 SELB4 rs_pswitch wp=10
+XSN41 VDD VSS T15 REFN1 SEL4 SELB4 rs_switch wn=3 wp=6
+XSP42 VDD VSS T18 REFP2 SEL4 SELB4 rs_pswitch wp=10
+XSN42 VDD VSS T14 REFN2 SEL4 SELB4 rs_switch wn=3 wp=6
+XSP43 VDD VSS T19 REFP3 SEL4 SELB4 rs_pswitch wp=10
+XSN43 VDD VSS T13 REFN3 SEL4 SELB4 rs_switch wn=3 wp=6
+XSP51 VDD VSS T21 REFP1 SEL5 SELB5 rs_pswitch wp=6
+XSN51 VDD VSS T11 REFN1 SEL5 SELB5 rs_nswitch wn=2.5
+XSP52 VDD VSS T22 REFP2 SEL5 SELB5 rs_pswitch wp=6
+XSN52 VDD VSS T10 REFN2 SEL5 SELB5 rs_nswitch wn=2.5
+XSP53 VDD VSS T23 REFP3 SEL5 SELB5 rs_pswitch wp=6
+XSN53 VDD VSS T9 REFN3 SEL5 SELB5 rs_nswitch wn=2.5
+XSP61 VDD VSS T25 REFP1 SEL6 SELB6 rs_pswitch wp=4
+XSN61 VDD VSS T7 REFN1 SEL6 SELB6 rs_nswitch wn=1.5
+XSP62 VDD VSS T26 REFP2 SEL6 SELB6 rs_pswitch wp=4
+XSN62 VDD VSS T6 REFN2 SEL6 SELB6 rs_nswitch wn=1.5
+XSP63 VDD VSS T27 REFP3 SEL6 SELB6 rs_pswitch wp=4
+XSN63 VDD VSS T5 REFN3 SEL6 SELB6 rs_nswitch wn=1.5
+XSP71 VDD VSS T29 REFP1 SEL7 SELB7 rs_pswitch wp=3
+XSN71 VDD VSS T3 REFN1 SEL7 SELB7 rs_nswitch wn=1
+XSP72 VDD VSS T30 REFP2 SEL7 SELB7 rs_pswitch wp=3
+XSN72 VDD VSS T2 REFN2 SEL7 SELB7 rs_nswitch wn=1
+XSP73 VDD VSS T31 REFP3 SEL7 SELB7 rs_pswitch wp=3
+XSN73 VDD VSS T1 REFN3 SEL7 SELB7 rs_nswitch wn=1
 
 * reference wiring, 60 um of met2 to the fine slice each
 CWP1 REFP1 VSS 6f

@@ -105,7 +105,7 @@ def logic(sense, slots, build, fine):
     out.append(".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p")
     return out
 
-def control(slots, kind, stop_ns, cycles):
+def control(slots, kind, stop_ns, cycles, usage=False):
     saves = ["VDD", "DONE"] + [f"TRIM{m}_{b}" for m in slots for b in range(6)]
     out = [".option klu", ".control", "set num_threads=1"]
     out += wrap("save ", saves)
@@ -131,8 +131,10 @@ def control(slots, kind, stop_ns, cycles):
             "    let weight = 2 * weight",
             "  end",
             "  echo offset_trim_node slot=$m code=$&code",
-            "end",
-            ".endc",
+            "end"]
+    if usage:
+        out.append("rusage cputime totiter accept rejected")
+    out += [".endc",
             "",
             ".end"]
     return out
@@ -218,7 +220,7 @@ def fine():
         "* reach them only afterwards, so they are copied directly and follow every range."]) + [""]
     out += logic(["CLK", "RST_SRC", "VSS", "VSS", "VSS", "VSS", "F3", "F2", "F1"], slots,
                  "vouta_offset_fine.vvp", True)
-    out += [""] + control(slots, "fine", 1600, 125)
+    out += [""] + control(slots, "fine", 1600, 125, usage=True)
     return out
 
 
