@@ -41,9 +41,9 @@ VINN VINN_SRC 0 PWL(
 .control
 set num_threads=1
 save v(CLK) v(DONE2) v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
-* 13 cycles at 80 MS/s, 16 at 100 MS/s
+* 13 cycles at 80 MS/s and the last capture
 tran 10p 170n
 wrdata delay.dat v(CLK) v(DONE2) v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
-rusage cputime totiter accept rejected
+rusage time elapsed totiter accept rejected
 .endc
 .end

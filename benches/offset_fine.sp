@@ -229,7 +229,7 @@ foreach m 1 2 3
   end
   echo offset_trim_node slot=$m code=$&code
 end
-rusage cputime totiter accept rejected
+rusage time elapsed totiter accept rejected
 .endc
 
 .end

@@ -200,6 +200,6 @@ echo "step_max_mv = $&step_max"
 echo "sys_offset_mv = $&sys_offset"
 echo "decision_ps = $decision_ps"
 echo "reversals = $&reversals"
-rusage cputime totiter accept rejected
+rusage time elapsed totiter accept rejected
 .endc
 .end

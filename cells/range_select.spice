@@ -35,8 +35,9 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 * current pulled the ladder taps 10 to 13 mV.
 * Each tap passes one fixed level, so a tap below 0.8 V gets an nfet alone, one above
 * 1.0 V a pfet alone, and only ranges 3 and 4 a gate of both. The reference lines then
-* carry no device that never conducts at its own level. Ron at ss, -40 C, 1.71 V is
-* 1.3 to 3.3 kohm, with the weakest at T15 and T17.
+* carry no device that never conducts at its own level. The REFP and REFN switches of a
+* range are sized to the same Ron within 10 % (1.6 to 2.8 kohm at ss, -40 C, 1.71 V), so a
+* common kick from the fine slices settles alike on both lines and leaves no difference.
 .subckt rs_nswitch VDD VSS TAP REF SEL SELB wn=1
 XN TAP SEL REF VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends rs_nswitch
@@ -99,54 +100,54 @@ CWS7 SEL7 VSS 3f
 CWSB7 SELB7 VSS 3f
 
 * switches, REFPj to T(4r+j) and REFNj to T(32-4r-j)
-XSP01 VDD VSS T1 REFP1 SEL0 SELB0 rs_nswitch wn=1
+XSP01 VDD VSS T1 REFP1 SEL0 SELB0 rs_nswitch wn=0.65
 XSN01 VDD VSS T31 REFN1 SEL0 SELB0 rs_pswitch wp=3
-XSP02 VDD VSS T2 REFP2 SEL0 SELB0 rs_nswitch wn=1
+XSP02 VDD VSS T2 REFP2 SEL0 SELB0 rs_nswitch wn=0.65
 XSN02 VDD VSS T30 REFN2 SEL0 SELB0 rs_pswitch wp=3
-XSP03 VDD VSS T3 REFP3 SEL0 SELB0 rs_nswitch wn=1
+XSP03 VDD VSS T3 REFP3 SEL0 SELB0 rs_nswitch wn=0.65
 XSN03 VDD VSS T29 REFN3 SEL0 SELB0 rs_pswitch wp=3
-XSP11 VDD VSS T5 REFP1 SEL1 SELB1 rs_nswitch wn=1.5
+XSP11 VDD VSS T5 REFP1 SEL1 SELB1 rs_nswitch wn=0.95
 XSN11 VDD VSS T27 REFN1 SEL1 SELB1 rs_pswitch wp=4
-XSP12 VDD VSS T6 REFP2 SEL1 SELB1 rs_nswitch wn=1.5
+XSP12 VDD VSS T6 REFP2 SEL1 SELB1 rs_nswitch wn=0.95
 XSN12 VDD VSS T26 REFN2 SEL1 SELB1 rs_pswitch wp=4
-XSP13 VDD VSS T7 REFP3 SEL1 SELB1 rs_nswitch wn=1.5
+XSP13 VDD VSS T7 REFP3 SEL1 SELB1 rs_nswitch wn=0.95
 XSN13 VDD VSS T25 REFN3 SEL1 SELB1 rs_pswitch wp=4
-XSP21 VDD VSS T9 REFP1 SEL2 SELB2 rs_nswitch wn=2.5
+XSP21 VDD VSS T9 REFP1 SEL2 SELB2 rs_nswitch wn=1.7
 XSN21 VDD VSS T23 REFN1 SEL2 SELB2 rs_pswitch wp=6
-XSP22 VDD VSS T10 REFP2 SEL2 SELB2 rs_nswitch wn=2.5
+XSP22 VDD VSS T10 REFP2 SEL2 SELB2 rs_nswitch wn=1.7
 XSN22 VDD VSS T22 REFN2 SEL2 SELB2 rs_pswitch wp=6
-XSP23 VDD VSS T11 REFP3 SEL2 SELB2 rs_nswitch wn=2.5
+XSP23 VDD VSS T11 REFP3 SEL2 SELB2 rs_nswitch wn=1.7
 XSN23 VDD VSS T21 REFN3 SEL2 SELB2 rs_pswitch wp=6
-XSP31 VDD VSS T13 REFP1 SEL3 SELB3 rs_switch wn=3 wp=6
+XSP31 VDD VSS T13 REFP1 SEL3 SELB3 rs_switch wn=3 wp=7
 XSN31 VDD VSS T19 REFN1 SEL3 SELB3 rs_pswitch wp=10
-XSP32 VDD VSS T14 REFP2 SEL3 SELB3 rs_switch wn=3 wp=6
+XSP32 VDD VSS T14 REFP2 SEL3 SELB3 rs_switch wn=3 wp=7
 XSN32 VDD VSS T18 REFN2 SEL3 SELB3 rs_pswitch wp=10
-XSP33 VDD VSS T15 REFP3 SEL3 SELB3 rs_switch wn=3 wp=6
+XSP33 VDD VSS T15 REFP3 SEL3 SELB3 rs_switch wn=3 wp=7
 XSN33 VDD VSS T17 REFN3 SEL3 SELB3 rs_pswitch wp=10
 XSP41 VDD VSS T17 REFP1 SEL4 SELB4 rs_pswitch wp=10
-XSN41 VDD VSS T15 REFN1 SEL4 SELB4 rs_switch wn=3 wp=6
+XSN41 VDD VSS T15 REFN1 SEL4 SELB4 rs_switch wn=3 wp=7
 XSP42 VDD VSS T18 REFP2 SEL4 SELB4 rs_pswitch wp=10
-XSN42 VDD VSS T14 REFN2 SEL4 SELB4 rs_switch wn=3 wp=6
+XSN42 VDD VSS T14 REFN2 SEL4 SELB4 rs_switch wn=3 wp=7
 XSP43 VDD VSS T19 REFP3 SEL4 SELB4 rs_pswitch wp=10
-XSN43 VDD VSS T13 REFN3 SEL4 SELB4 rs_switch wn=3 wp=6
+XSN43 VDD VSS T13 REFN3 SEL4 SELB4 rs_switch wn=3 wp=7
 XSP51 VDD VSS T21 REFP1 SEL5 SELB5 rs_pswitch wp=6
-XSN51 VDD VSS T11 REFN1 SEL5 SELB5 rs_nswitch wn=2.5
+XSN51 VDD VSS T11 REFN1 SEL5 SELB5 rs_nswitch wn=1.7
 XSP52 VDD VSS T22 REFP2 SEL5 SELB5 rs_pswitch wp=6
-XSN52 VDD VSS T10 REFN2 SEL5 SELB5 rs_nswitch wn=2.5
+XSN52 VDD VSS T10 REFN2 SEL5 SELB5 rs_nswitch wn=1.7
 XSP53 VDD VSS T23 REFP3 SEL5 SELB5 rs_pswitch wp=6
-XSN53 VDD VSS T9 REFN3 SEL5 SELB5 rs_nswitch wn=2.5
+XSN53 VDD VSS T9 REFN3 SEL5 SELB5 rs_nswitch wn=1.7
 XSP61 VDD VSS T25 REFP1 SEL6 SELB6 rs_pswitch wp=4
-XSN61 VDD VSS T7 REFN1 SEL6 SELB6 rs_nswitch wn=1.5
+XSN61 VDD VSS T7 REFN1 SEL6 SELB6 rs_nswitch wn=0.95
 XSP62 VDD VSS T26 REFP2 SEL6 SELB6 rs_pswitch wp=4
-XSN62 VDD VSS T6 REFN2 SEL6 SELB6 rs_nswitch wn=1.5
+XSN62 VDD VSS T6 REFN2 SEL6 SELB6 rs_nswitch wn=0.95
 XSP63 VDD VSS T27 REFP3 SEL6 SELB6 rs_pswitch wp=4
-XSN63 VDD VSS T5 REFN3 SEL6 SELB6 rs_nswitch wn=1.5
+XSN63 VDD VSS T5 REFN3 SEL6 SELB6 rs_nswitch wn=0.95
 XSP71 VDD VSS T29 REFP1 SEL7 SELB7 rs_pswitch wp=3
-XSN71 VDD VSS T3 REFN1 SEL7 SELB7 rs_nswitch wn=1
+XSN71 VDD VSS T3 REFN1 SEL7 SELB7 rs_nswitch wn=0.65
 XSP72 VDD VSS T30 REFP2 SEL7 SELB7 rs_pswitch wp=3
-XSN72 VDD VSS T2 REFN2 SEL7 SELB7 rs_nswitch wn=1
+XSN72 VDD VSS T2 REFN2 SEL7 SELB7 rs_nswitch wn=0.65
 XSP73 VDD VSS T31 REFP3 SEL7 SELB7 rs_pswitch wp=3
-XSN73 VDD VSS T1 REFN3 SEL7 SELB7 rs_nswitch wn=1
+XSN73 VDD VSS T1 REFN3 SEL7 SELB7 rs_nswitch wn=0.65
 
 * reference wiring, 60 um of met2 to the fine slice each
 CWP1 REFP1 VSS 6f

@@ -112,3 +112,149 @@ and the deck saves only what the post script reads, with a largest step of 100 p
 ramp is the critical path of CI: the three ramps start about 22 minutes into the run
 and end about 23 minutes later, after which the planted fault runs convert once more.
 CI's own time is given in the closing note of the change that lands this.
+
+Fine references joined before the range was selected
+----------------------------------------------------
+
+REFON used to close as soon as tracking ended, while no range was selected, so the fine
+bottom plates joined reference lines that still held the previous range, up to 0.75 V
+away. The preamplifiers saturated, and the fixed 2.3 ns PHI2 delay paid for that swing
+in every conversion (4.84 ns at ss, 1.71 V, -40 C). REFON now closes on DONE1, which
+rises once in every conversion and every calibration cycle, and opens on the early
+track request as before. The range gates switch about two gates ahead of DONE1, so the
+lines are already moving to their new taps when the plates join them. In calibration
+REFON stays closed, because CAL forces range 4 and the lines never move. The bottom
+plates float between the opening of the input switches and DONE1, which is harmless
+because the top plates are open by then.
+
+The lines are parked on range 4 until comparator 4 resolves (PARK is the NOR of C4 and
+CB4, applied to the range-4 switch gates only), so that a new range is never more than
+0.4 V away on either line. Between the release of the park and the new selection the
+lines float at the range-4 levels. A short overlap of the park and another range can
+occur when comparator 4 resolves late, and it only loads the ladder after the
+first-stage sample.
+
+A debug deck made from the delay bench (ss, 1.71 V, -40 C, inner nodes saved) showed
+how far the plates still were from their taps when PHI2 rose.
+
+=====================================================  ===============  =============
+Circuit                                                DONE1 to PHI2    Worst delay
+=====================================================  ===============  =============
+REFON on DONE1, PHI2 delay unchanged, no park          2.07 ns          4.71 ns
+park, fine switches on the rails, reference pfet w=10  1.27 ns          4.16 ns
+reference pfet w=5                                     1.27 ns          4.18 ns
+=====================================================  ===============  =============
+
+With the first two circuits the lines settled with a time constant of 0.5 to 0.6 ns,
+and the plates were still 10 mV (differential) from their taps at PHI2. The range
+switches then had 5 to 6 kohm at the middle taps, and the lines carried 48 fF of
+switch junctions alone. A reference pfet of w=10 put another 32 fF of channel and
+junction on each line through the plates, more than its lower resistance returned.
+With the pfet at w=5 the plates were within 2 mV of their final level at PHI2, so the
+starving capacitor was cut from 4 x 4 um to 2.6 x 2.6 um. The PHI2 delay tracks the
+bias as before.
+
+Reference line load
+-------------------
+
+Each reference line carries eight range switches, the wire and one fine slice. A tap
+passes a single level, so the range switches are now an nfet alone below 0.8 V, a pfet
+alone above 1.0 V, and a transmission gate only at ranges 3 and 4 (the REFN lines use
+the mirror image). The widths grow toward the middle taps, where both devices are
+weakest. The capacitance of REFP1 was measured by an AC current at 100 MHz with no
+range selected, at ss, 1.71 V, -40 C.
+
+=====================================================  ==============  ==============
+Circuit                                                REFON open      REFON closed
+=====================================================  ==============  ==============
+range switches n w=3 and p w=3 everywhere, old fine    48 fF           67 fF
+specialized range switches, reference pfet w=10        30 fF           81 fF
+specialized range switches, reference pfet w=5         28 fF           65 fF
+=====================================================  ==============  ==============
+
+The line meets the 40 fF of the plan alone, but not with the plates joined, where the
+series path through the sampling capacitor (about 37 fF with its bottom-plate
+junctions and the reference gate's own channel) comes on top. The selected range
+switch adds part of its channel when it conducts.
+
+Fine switch bodies on the rails
+-------------------------------
+
+The fine input and reference switches had their bodies on the driving side, so an
+open switch forward-biased its junction by up to 0.8 V whenever the input and the
+reference lay apart. Every body is now on a rail. Body effect at the middle of the
+range leaves the nfet almost off, so the pfet carries 0.95 V. The deck
+benches/ron_fine.sp (``ngspice -b benches/ron_fine.sp``) gives, at ss, 1.71 V, -40 C:
+
+==========================================  ========  ========  ========
+Switch                                      0.5 V     0.95 V    1.3 V
+==========================================  ========  ========  ========
+n w=2, p w=5, bodies on the driving side    543       1876      1232
+n w=2, p w=5, bodies on the rails           605       3693      1320
+n w=2, p w=10, bodies on the rails          605       1846      637
+==========================================  ========  ========  ========
+
+The input gates use the last row. The reference gates keep p w=5 (3.7 kohm at 0.95 V),
+because their resistance matters less than the capacitance they put on the line (see
+above).
+
+The wider input pfet returns twice the charge into VINP when it opens, while the
+first-stage switches still conduct. The delay bench at ss, 1.71 V, 85 C then gave codes
+28 and 3 for the inputs 12.5 mV inside thresholds 28 and 4. Two scratch runs of the same
+deck gave every code right: with the input pfet at w=5 (worst delay 3.47 ns), and with
+w=10 on a fine input clock that opens four gates after SMPI (3.41 ns). The fine input
+switches must therefore open after every first-stage switch, as the plan has it.
+
+Range switches of unequal strength
+----------------------------------
+
+The first offset_fine run with the circuits above (``signoff sim signoff/vouta.toml
+offset_fine --corner ss``) gave a residual of 4.375 mV (sample 4). Every counter stopped
+inside its range and none set its error bit. The residual at range 4, where the
+comparators are calibrated, averaged +1.5 mV over the twelve comparators, and range 7
+read 2 to 2.5 mV below range 4 in every sample. In calibration REFON stays closed and
+the input switches stay open, but in conversion both switch every cycle, and their
+charge reaches the two lines of a slice alike. The REFP and REFN switches of a range
+had Ron up to 1.7 times apart (T17 through a pfet of w=10 against T15 through a gate of
+n w=3 and p w=6, and T29 against T3), so the common kick settled at different rates and
+left a difference at PHI2. The switches were resized so that the two of every pair
+are within 10 % of each other.
+
+Fine trim written as multiplied units
+-------------------------------------
+
+Each fine slice carried 126 trim devices (63 units of two w=1, l=12.5 devices in
+series), a quarter of the quantizer's MOSFETs. Bit i is now one series pair with m and
+mult set to 2^i, 12 devices a slice. The units stay long, so their current keeps
+tracking the NBIAS diode and the preamplifier gm over corners, and the mismatch draw of
+the kit model is divided by the square root of mult, as for 2^i separate units. Note
+that the kit's own m= is honoured, unlike an m= on a subcircuit of this project. The
+drawn array is unchanged. One offset_fine sample at ss took 185 to 220 s of wall time
+instead of about 300 s.
+
+Delay after these changes
+-------------------------
+
+The delay bench now puts a conversion at the far end of full scale (+/-775 mV) before
+each of its six near-threshold conversions, so every measured conversion moves the
+lines the longest way. It checks all twelve codes and takes the delay from the six near
+ones. The figures below come from the bench deck run with ``ngspice -b`` at 1.71 V and
+80 MS/s on this branch (the scratch variant with the late fine input clock is marked).
+
+==========================================  ==========  ==================================
+Corner                                      Worst       Codes
+==========================================  ==========  ==================================
+ss, -40 C                                   4.028 ns    all right
+ss, 85 C                                    3.555 ns    28 and 3 for +/-587.5 mV
+ss, 85 C, fine input clock four gates late  3.455 ns    all right
+ff, -40 C                                   2.646 ns    28 and 3 for +/-587.5 mV
+ff, 85 C                                    2.433 ns    28 and 3 for +/-587.5 mV
+ff, 85 C, high-resistance passives          2.670 ns    28 and 3 for +/-587.5 mV
+tt, -40 C                                   3.254 ns    28 and 3 for +/-587.5 mV
+tt, 85 C                                    2.892 ns    28 and 3 for +/-587.5 mV
+==========================================  ==========  ==================================
+
+Every wrong code is a first-stage decision at an end threshold. The fine bits are right
+in every run, so the fine references and PHI2 are in time at every corner. The end
+thresholds move inward because the wider fine input pfets open together with the
+first-stage switches, and the late fine input clock removes it.

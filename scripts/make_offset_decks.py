@@ -133,7 +133,7 @@ def control(slots, kind, stop_ns, cycles, usage=False):
             "  echo offset_trim_node slot=$m code=$&code",
             "end"]
     if usage:
-        out.append("rusage cputime totiter accept rejected")
+        out.append("rusage time elapsed totiter accept rejected")
     out += [".endc",
             "",
             ".end"]
