@@ -258,3 +258,16 @@ Every wrong code is a first-stage decision at an end threshold. The fine bits ar
 in every run, so the fine references and PHI2 are in time at every corner. The end
 thresholds move inward because the wider fine input pfets open together with the
 first-stage switches, and the late fine input clock removes it.
+
+Run time with the fine bodies on the rails
+------------------------------------------
+
+Earlier, an 8-sample ramp with the fine bodies on the rails ran about three times
+slower. The delay deck was run at tt for 170 ns with the ramp's step limit of 100 ps,
+once with the present fine slice and once with its bodies moved back to the driving
+side. It took 2328 accepted and 277 rejected points with the bodies on the rails, and
+2316 and 271 with them on the driving side. Every 12.5 ns cycle took 167 to 173 points
+in both runs. The slowdown is therefore not in the present circuit. The ramp itself has
+not been run again, and its run time is the check. In offset_fine at ss, about one step
+in five is rejected (6191 rejected against 25895 accepted in sample 1), which is where
+to look if the ramp is slow again.
