@@ -43,24 +43,26 @@ layout-plot: build/gds/coarse_slice.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+# the quantizer's rows simulate the drawn slice, so the GDS comes first
+signoff: cosim layout
+	signoff run signoff/coarse_slice.toml
 	signoff run signoff/vouta.toml
 
-test: cosim pytest signoff
+test: cosim layout pytest signoff
 
 # Sweeps outside CI, each recorded in doc/design_notes.rst with its run
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS = ss_hot,ff_cold,ff_hot,ss_low_rc,ff_high_rc
-crossings: cosim
+crossings: cosim layout
 	signoff sim benches/crossings.toml trim_coarse trim_fine delay --corner $(CROSSINGS) --out build/signoff/crossings
 
 # the ramp with the input common mode 10 mV high and low
-common_mode: cosim
+common_mode: cosim layout
 	signoff sim signoff/vouta.toml ramp --corner ss,ff --at cm_error=-0.01,0.01 --out build/signoff/common_mode
 
 # sixteen mismatch samples of both offset benches
-offset_sweep: cosim
+offset_sweep: cosim layout
 	signoff sim signoff/vouta.toml offset_coarse offset_fine --corner ss,ff --samples 16 --out build/signoff/offset_sweep
 
 clean:

@@ -118,3 +118,100 @@ notes give the waveforms behind each.
        10 ps and 50 ps edges, and the sequencer's outputs change 200 ps after its clock
        edge, well inside the 12.5 ns cycle.
      - ramp, offset_coarse and offset_fine
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed as built, and the changed plan with it, by a reviewer
+who had no part in either. Each finding below is carried by the circuits now, and the
+last column names the run that covers it. Figures are given in the design notes with
+the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - REFON joined the fine bottom plates to lines that still held the previous
+       range, and a fixed 2.3 ns PHI2 delay paid for that swing (4.84 ns at ss,
+       1.71 V, -40 C).
+     - major
+     - REFON closes on DONE1, the lines are parked on range 4 until comparator 4
+       resolves, and the starved PHI2 delay is cut to what the settling needs.
+     - delay and delay_100m at every corner on the drawn slice; the delay bench puts
+       a full-scale conversion of the opposite sign before each near-threshold one
+   * - R11
+     - The fine input switches opened on SMPI with the first-stage ones, so their
+       charge reached first-stage holds that still conducted, and calibration (SMPI
+       low) saw none of it.
+     - critical
+     - The fine input switches have their own clock (SMPF) that opens once every
+       first-stage switch is off. The input, reference and CAL lines carry the same
+       gates, driver and wire.
+     - offset_coarse at every corner; a debug deck of the held gates (design notes,
+       "Fine input switches on the first-stage holds")
+   * - R12
+     - Uncalibrated thresholds 4 and 28 lay more than 12.5 mV inward at ff, 1.71 V,
+       85 C, so the delay bench gave wrong codes and no figure.
+     - critical
+     - R11, and sampling drivers of twice the strength. The debug deck gives 4.9 mV
+       or less at tt, ss and ff on the schematic.
+     - delay at ff, 1.71 V, 85 C; the crossings
+   * - R13
+     - The first-stage trim span at ss had 1.5 % margin, and extraction narrows it.
+     - critical
+     - Input pair w=8 l=0.225 and 100 uA tails narrow the trim gain spread, then the
+       trim array is sized for the drawn XA and XB wiring (0.52 um unit).
+     - trim_coarse in signoff/vouta.toml and signoff/coarse_slice.toml, both on the
+       drawn slice; doc/attempts/trim_coarse.rst
+   * - R14
+     - The fine switches kept their bodies on the driving side, so open junctions
+       were forward biased by up to 0.8 V.
+     - major
+     - Every fine switch body is on a rail, the input pfet is w=10, and the range
+       switches are specialised by tap level. The slow ramp seen before was traced
+       on a short deck and did not recur.
+     - benches/ron_fine.sp; offset_fine and the ramp at every corner
+   * - R15
+     - No bench applied the 10 mV common-mode error that the specification allows.
+     - major
+     - The ramp bench takes a common-mode offset (cm_error), run at -10 and +10 mV.
+     - ``make common_mode`` (ss and ff), recorded in the design notes
+   * - R16
+     - An event taken from SEL or REFON never fires when the range stays at 4 or in
+       calibration.
+     - critical
+     - REFON and PHI2 both start from DONE1, which rises in every conversion and
+       every calibration cycle. The park acts on switch gates only.
+     - convert at every corner (codes 16 to 19); offset_fine, where every fine
+       counter stops inside its range
+   * - R17
+     - TOP led the first-stage switch edges by about 140 ps at ss, -40 C.
+     - minor
+     - TOP comes from its own copy of the sampling NAND. It still leads SMPI by 61 ps
+       at ss, -40 C and 40 ps at ff, 85 C, which the datasheet must state.
+     - design notes, "Top-plate clock skew"
+   * - R19
+     - The three ramps started 22 minutes into CI.
+     - minor
+     - The ramp rows stand first in the locked limits, and the power average and the
+       offset decks were shortened.
+     - CI's own run time
+   * - Case 1 of the second plan review
+     - Switch bodies on the driving side forward-bias the junctions of open switches.
+     - major
+     - Every switch body of the quantizer is on a rail (first stage, range select
+       and, with R14, the fine slices).
+     - as R14
+   * - Case 3 of the second plan review
+     - A 10 mV common-mode error moves the end thresholds when one pair takes the
+       whole tail.
+     - major
+     - Each input pair of a first-stage comparator has its own tail, and the ramp is
+       run with the common mode 10 mV high and low.
+     - as R15

@@ -67,6 +67,7 @@ The codes of the convert bench at tt, from the same run:
 | cells/range_select.spice | range decode and the 48 reference switches |
 | cells/control.spice | clocks, bias reference, DONE1, PHI2 delay and DONE2 |
 | cells/vouta.spice | top subcircuit vouta |
+| layout/coarse_slice.py | drawn first-stage slice (klayout.db script, writes build/gds/coarse_slice.gds) |
 | rtl/vouta_calibration.sv | calibration sequencer |
 | rtl/vouta_cosim_top.sv, rtl/vouta_offset_top.sv | d_cosim tops for the ramp and offset benches |
 
@@ -87,5 +88,16 @@ Run the tests and the sign-off, as CI does (.ci/run installs the packages and ca
 
     python3 -m pip install numpy pytest && make test
 
-`make test` builds the co-simulation libraries, runs the measurement tests with
-pytest, and runs `signoff run signoff/vouta.toml`.
+`make test` builds the co-simulation libraries and the slice's GDS, runs the
+measurement tests with pytest, and runs `signoff run` on signoff/coarse_slice.toml
+(the drawn slice: DRC, LVS, extraction and its trim row) and on signoff/vouta.toml
+(every row of the quantizer, with the extracted slice in place of its schematic).
+
+Three longer sweeps stay outside CI, and their results are kept in
+doc/design_notes.rst with the run that made them:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | trim_coarse, trim_fine and delay at ss 1.71 V 85 C, ff 1.71 V -40 C and 85 C, and with the passives against the transistors (benches/crossings.toml) |
+| `make common_mode` | the ramp at ss and ff with the input common mode 10 mV low and high |
+| `make offset_sweep` | offset_coarse and offset_fine over 16 mismatch samples at ss and ff |
