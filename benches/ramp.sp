@@ -13,8 +13,8 @@ CRAMP RAMP 0 1p
 RRAMP RAMP 0 1T
 
 * differential input about 0.90 V plus cm_error, held at the ends of full scale
-BVINP VINP_SRC 0 V = 0.9 + cm_error + 0.5*(min(max(v(RAMP), 0), 1.6) - 0.8)
-BVINN VINN_SRC 0 V = 0.9 + cm_error - 0.5*(min(max(v(RAMP), 0), 1.6) - 0.8)
+BVINP VINP_SRC 0 V = 0.9 + {cm_error} + 0.5*(min(max(v(RAMP), 0), 1.6) - 0.8)
+BVINN VINN_SRC 0 V = 0.9 + {cm_error} - 0.5*(min(max(v(RAMP), 0), 1.6) - 0.8)
 
 .option klu
 .control

@@ -123,12 +123,12 @@ XD3 VDD VSS DN1 DN2 DONE1 ctl_nor2
 * second-stage strobe delay
 * The falling edge of STARVE is starved by an NBIAS mirror (20 uA), so the delay follows
 * the bias current that also sets the preamplifier's bandwidth. Reset is not starved.
-* It starts on DONE1 with REFON, and its 1.1 ns at ss, -40 C covers the reference lines
+* It starts on DONE1 with REFON, and its 1.3 ns at ss, -40 C covers the reference lines
 * moving at most four ranges from their park on range 4.
 XSP STARVE DONE1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN STARVE DONE1 SX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSM SX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS STARVE VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ about 16 fF with 4 fF of gates
+XCS STARVE VSS sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9  $ about 21 fF with 4 fF of gates; 2.6 x 2.6 left the lines short of their taps at PHI2
 XQ1 VDD VSS STARVE Q1 ctl_inv
 XQ2 VDD VSS Q1 Q2 ctl_inv wn=1 wp=2
 XQ3 VDD VSS Q2 PHI2 ctl_inv wn=2 wp=4

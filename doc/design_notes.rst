@@ -113,6 +113,30 @@ ramp is the critical path of CI: the three ramps start about 22 minutes into the
 and end about 23 minutes later, after which the planted fault runs convert once more.
 CI's own time is given in the closing note of the change that lands this.
 
+With the drawn slice in every row, the fine bodies on the rails and the fine trim cut
+to 12 devices a slice, ``.ci/run`` on a clean clone of acb53c1 took 64 min 55 s of
+wall time and 305 CPU-minutes (``time`` of the run). The coarse_slice configuration
+took about one minute of it. For about half an hour of that run, the three sweeps of
+the next sections ran beside it on the same cores, so the wall times below are longer
+than the runs alone would take. Each is the time from deck to last output of each run.
+
+=============  ====  =================  ================
+Bench          Runs  Sum of wall time   Longest run
+=============  ====  =================  ================
+ramp           3     121.9 min          41.9 min
+offset_fine    12    87.4 min           8.4 min
+offset_coarse  12    82.5 min           11.6 min
+delay          12    85.3 min           9.2 min
+convert        3     20.9 min           7.0 min
+power          1     6.9 min            6.9 min
+trim_coarse    3     2.7 min            0.9 min
+trim_fine      3     1.6 min            0.6 min
+=============  ====  =================  ================
+
+ngspice reported 2409, 2500 and 2359 s of analysis time for the ramps at tt, ss and ff,
+against the 45-minute limit of the bench, while they shared the cores. The planted
+fault took 549 s more.
+
 Fine input switches on the first-stage holds
 --------------------------------------------
 
@@ -507,8 +531,29 @@ tt, 85 C                                    2.892 ns    28 and 3 for +/-587.5 mV
 
 Every wrong code is a first-stage decision at an end threshold. The fine bits are right
 in every run, so the fine references and PHI2 are in time at every corner. The end
-thresholds move inward because the wider fine input pfets open together with the
-first-stage switches, and the late fine input clock removes it.
+thresholds moved inward because the wider fine input pfets opened together with the
+first-stage switches. On this branch alone, a late fine input clock was tried only at
+ss, 85 C, where it gave every code right.
+
+With the fine input clock of its own (SMPF) and the drawn slice merged in, the delay
+bench (``signoff sim signoff/vouta.toml delay --corner ss`` and ``--corner ff``) gives
+every code right at 80 MS/s at both corners:
+
+==========  ==========  ==========
+Corner      -40 C       85 C
+==========  ==========  ==========
+ss, 1.71 V  4.563 ns    4.067 ns
+ff, 1.71 V  3.346 ns    3.071 ns
+==========  ==========  ==========
+
+The worst, 4.56 ns at ss, -40 C, meets the 5.0 ns limit with 9 % margin, short of the
+4.0 ns aimed for. Even the far conversions take 4.16 to 4.20 ns there, so the fixed
+path (clock to PHI1, the first-stage decision on the drawn slice with its 12 fF on XA
+and XB, the PHI2 delay and DONE2) sets it, not the reference swing. At 100 MS/s and
+ss, -40 C, comparator 4 decided wrong for both inputs 12.5 mV from threshold 16 after a
+far jump, so delay_100m (a stretch row) prints no figure there. The likely cause, not
+probed, is the 5 ns tracking half period, which leaves the first-stage holds short of
+the new input after a 775 mV step.
 
 Run time with the fine bodies on the rails
 ------------------------------------------
@@ -522,3 +567,31 @@ in both runs. The slowdown is therefore not in the present circuit. The ramp its
 not been run again, and its run time is the check. In offset_fine at ss, about one step
 in five is rejected (6191 rejected against 25895 accepted in sample 1), which is where
 to look if the ramp is slow again.
+
+PHI2 too early for the fine lines
+---------------------------------
+
+The first sign-off run of the merged design (``.ci/run`` on a clean clone of the commit
+that first simulated the drawn slice in every row) failed convert at ff with one code
+error: the level of code 7 (-425 mV, 25 mV above threshold 7) read 6, so fine
+comparator 3 at range 1 decided wrong with trims at 32. The same run gave offset_fine
+residuals of up to 7.625 mV at tt. Both point at the reference lines, which had not
+reached their taps when PHI2 fired after the starving capacitor was cut to 2.6 x 2.6 um.
+In calibration REFON stays closed and the lines never move, so the trim cannot take out
+what is left of the step in conversion.
+
+The 2.6 um figures are the clean-clone run. The two larger capacitors were run by
+``signoff sim`` on copies of the tree:
+
+==================  =============  ==================  ===================================
+Starving capacitor  convert at ff  delay at ss, -40 C  offset_fine residual, 4 samples
+==================  =============  ==================  ===================================
+2.6 x 2.6 um        1 error        4.563 ns            7.625 (tt), 5.625 (ss), 6.375 (ff)
+2.9 x 2.9 um        0 errors       4.767 ns            4.375 (ff; tt and ss not run)
+3.3 x 3.3 um        0 errors       5.065 ns            3.625 (tt), 4.125 (ss), 4.625 (ff)
+==================  =============  ==================  ===================================
+
+The 3.3 um capacitor meets convert and almost meets offset_fine, but it takes the delay
+over 5.0 ns at ss, -40 C. The 2.9 um capacitor is in the circuit now. The delay path
+outside the PHI2 delay (the far conversions take 4.2 ns at ss, -40 C) has to shrink
+before the PHI2 delay can grow to what offset_fine needs.

@@ -34,3 +34,17 @@ calibration the input switches never move, so the trim cannot take it out. The n
 steps are a debug deck of the plates and lines in calibration and in conversion at
 ranges 0, 4 and 7, then either dummy switches on the bottom plates or a PHI2 delay that
 scales with the range step.
+
+With the first-stage changes and the drawn slice merged (the commit that lists this
+row with its figures in signoff/pending), ``signoff sim signoff/vouta.toml offset_fine
+--corner ff`` gave 4.125 to 6.375 mV over the four samples (6.375 mV in sample 4), with
+raw offsets of 14.9 to 37.4 mV. Every ff sample misses 4 mV, so the difference between
+calibration and conversion grows at ff, as the charge of the wider input pfet would.
+The row stays in signoff/pending.
+
+Attempt 3 lengthened the PHI2 delay, whose starving capacitor attempt 1 had cut to
+2.6 x 2.6 um (see the design notes, "PHI2 too early for the fine lines"). With
+3.3 x 3.3 um the residual fell to 3.625 mV at tt, 4.125 mV at ss and 4.625 mV at ff,
+but the delay at ss, -40 C rose to 5.065 ns. The circuit keeps 2.9 x 2.9 um, which
+gives 4.375 mV at ff (sample 4) and a delay of 4.767 ns. Every figure of this attempt
+is ``signoff sim`` on a copy of the tree with that capacitor.

@@ -1,0 +1,30 @@
+First-stage residual offset
+===========================
+
+The row offset_coarse asks for a residual of at most 4 mV after calibration for every
+first-stage comparator at every corner over 4 mismatch samples, with 3.2 mV as the
+working aim before extraction. Every figure is the worst residual of
+``signoff sim signoff/vouta.toml offset_coarse --corner CORNER`` over the four samples.
+
+======  ===================================================  ==========  ==========  ==========
+Number  Circuit                                              tt          ss          ff
+======  ===================================================  ==========  ==========  ==========
+0       first circuit, fine input switches on SMPI,          not kept    4.375 (4)   4.875 (4)
+        schematic slice (the sign-off run of that commit)
+1       fine input switches on their own late clock,         4.125 (2)   2.875       2.875
+        input, reference and CAL lines equal, sampling
+        drivers doubled, input pair w=8 l=0.225, tails
+        100 uA, schematic slice
+2       as 1 with the drawn slice (trim unit 0.52 um,        2.875       4.375 (1)   2.875
+        extracted) and a 1 Tohm shunt on every node
+======  ===================================================  ==========  ==========  ==========
+
+Each cell gives the residual in mV and, where it misses 4 mV, the sample in brackets.
+Attempt 1 moved the miss from ff to tt, where comparator 1 of sample 2 stopped two tt
+steps from its threshold. Attempt 2 meets the row at tt and ff on the extracted slice.
+At ss it misses in samples 1 and 2, where the trim array sized for the drawn wiring has
+irregular carries (a largest step of 3.5 mV at position 7 in trim_coarse at ss, against
+1.5 to 2.0 mV on the schematic), so the counter can stop up to one such step from the
+threshold. The array must keep its ss span of 40 mV and regain regular carries at ss,
+which needs a faster ss decision at the end positions (see the design notes, "Decision
+at ss limits the trim array"). The row stays in signoff/pending.

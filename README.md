@@ -27,33 +27,45 @@ The code is 4 x (first-stage outputs high) + (second-stage outputs high). Thresh
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads),
-from the run `signoff run signoff/vouta.toml` of this commit (its report is
-build/signoff/vouta/report.json). No layout is drawn and the real-number model is not
-built yet. `signoff/pending` lists every row that is not met or not built, with its
-reason. Each figure is the worst over the corners and mismatch samples that the row
-names.
+The first-stage slice is drawn (layout/coarse_slice.py) and every quantizer row
+simulates its extracted netlist (capacitance only), with the other blocks as
+schematics with estimated wire loads. The real-number model is not built yet.
+`signoff/pending` lists every row that is not met or not built, with its reason.
 
-| Row | Limit | Figure | Worst at | Met |
-|---|---|---|---|---|
-| convert_typical | at most 0 errors | 0 | tt | yes |
-| convert | at most 0 errors | 0 | tt, ss, ff | yes |
-| delay | at most 5.0 ns | 4.84 ns where printed; no value at ff, 85 C (two wrong codes) | ss, -40 C; ff, 85 C | no |
-| delay_100m (stretch) | at most 4.0 ns | 4.84 ns | ss, -40 C | no |
-| offset_coarse | at most 4.0 mV | 4.875 mV | ff, sample 4 | no |
-| offset_coarse_raw (reported) | | 20.6 mV | ff, sample 2 | |
-| offset_fine | at most 4.0 mV | 4.875 mV | ss, sample 3 | no |
-| offset_fine_raw (reported) | | 22.6 mV | ss, sample 4 | |
-| trim_coarse | at least 40 mV | 40.6 mV | ss | yes |
-| trim_fine | at least 40 mV | 41.9 mV | ss | yes |
-| ramp_hits_min | at least 2 | 3 | tt, ss, ff | yes |
-| ramp_hits_max | at most 6 | 5 | tt, ss, ff | yes |
-| ramp_reversals | at most 0 | 0 | tt, ss, ff | yes |
-| power | at most 2.0 mW | 1.05 mW | tt | yes |
-| power_stretch (stretch) | at most 1.2 mW | 1.05 mW | tt | yes |
-| sndr, model_delay, logic_*, flow_* | | not built | | no |
+The figures come from `.ci/run` on a clean clone of the commit that first ran the drawn
+slice in every row (acb53c1), except where a row names another run. That run judged
+every row on the second-stage strobe with a 2.6 x 2.6 um starving capacitor. This
+commit uses 2.9 x 2.9 um, and the rows that it moves were run again with
+`signoff sim` on it: their figures are marked (2.9 um). Each figure is the worst over
+the corners and mismatch samples that the row names.
 
-The codes of the convert bench at tt, from the same run:
+| Row | Limit | Figure | Worst at | Met | Netlist |
+|---|---|---|---|---|---|
+| convert_typical | at most 0 errors | 0 (2.9 um: 0 at tt and ff) | tt | yes | drawn slice |
+| convert | at most 0 errors | 1 with 2.6 um; 0 at ff (2.9 um) | ff | yes | drawn slice |
+| delay | at most 5.0 ns | 4.563 ns with 2.6 um; 4.767 ns (2.9 um) | ss, -40 C | yes | drawn slice |
+| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (threshold 16 read wrong after a far jump); 4.11 ns at ss, 85 C | ss | no | drawn slice |
+| offset_coarse | at most 4.0 mV | 4.375 mV | ss, samples 1 and 4 | no | drawn slice |
+| offset_coarse_raw (reported) | | 32.1 mV | ss | | drawn slice |
+| offset_fine | at most 4.0 mV | 7.625 mV with 2.6 um; 4.375 mV at ff, sample 4 (2.9 um) | tt, sample 4 | no | schematic |
+| offset_fine_raw (reported) | | 37.6 mV | tt, sample 3 | | schematic |
+| trim_coarse | at least 40 mV | 41.375 mV | ss | yes | drawn slice |
+| trim_fine | at least 40 mV | 41.875 mV | ss | yes | schematic |
+| ramp_hits_min | at least 2 | 2 | tt, ff | yes | drawn slice |
+| ramp_hits_max | at most 6 | 5 | tt, ss, ff | yes | drawn slice |
+| ramp_reversals | at most 0 | 0 | tt, ss, ff | yes | drawn slice |
+| power | at most 2.0 mW | 1.178 mW | tt | yes | drawn slice |
+| power_stretch (stretch) | at most 1.2 mW | 1.178 mW | tt | yes | drawn slice |
+| sndr, model_delay, logic_*, flow_* | | not built | | no | |
+
+The drawn slice's own configuration (signoff/coarse_slice.toml) passed whole in the same
+run: DRC clean in the kit's KLayout deck and in Magic, LVS match, 2237 um2, 258 fF of
+wiring, trim_coarse 49.4, 41.4 and 55.9 mV at tt, ss and ff on the extracted slice, and
+its planted layout fault caught. The schematic of the slice gives 62.1, 51.4 and 70.4 mV.
+
+![the drawn first-stage slice](doc/coarse_slice_layout.png)
+
+The codes of the convert bench at tt, as plotted by `make convert` on the first circuit (schematic slice), before the changes above:
 
 ![codes of the convert bench at tt](doc/convert_tt.png)
 
