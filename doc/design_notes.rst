@@ -595,3 +595,24 @@ The 3.3 um capacitor meets convert and almost meets offset_fine, but it takes th
 over 5.0 ns at ss, -40 C. The 2.9 um capacitor is in the circuit now. The delay path
 outside the PHI2 delay (the far conversions take 4.2 ns at ss, -40 C) has to shrink
 before the PHI2 delay can grow to what offset_fine needs.
+
+Sweeps outside CI
+-----------------
+
+Three make targets hold the longer sweeps: ``make crossings`` (benches/crossings.toml,
+which adds the crossing corners ss_hot, ff_cold, ff_hot, ss_low_rc and ff_high_rc to
+the quantizer's configuration), ``make common_mode`` (the ramp with cm_error at -10 and
++10 mV, at ss and ff) and ``make offset_sweep`` (16 mismatch samples of both offset
+benches at ss and ff).
+
+None of the three has a complete result on the present circuit yet. All three were
+started beside the clean-clone run of acb53c1 and stopped after half an hour, because
+they took half of every core from it and its ramps neared their 45-minute limit. Their
+partial results were on the 2.6 um PHI2 capacitor and were not kept. ``make
+crossings`` was started again on the present circuit, at the lowest priority beside a
+second clean-clone run; what it finished is in the table below. The common-mode ramps
+(about 28 CPU-minutes each) and the 16-sample offset sweep (64 runs of 3 to 5
+CPU-minutes) have not been run on the present circuit, and both stand in
+signoff/pending.
+
+CROSSINGS_TABLE

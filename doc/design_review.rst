@@ -142,7 +142,8 @@ the run that made them.
        1.71 V, -40 C).
      - major
      - REFON closes on DONE1, the lines are parked on range 4 until comparator 4
-       resolves, and the starved PHI2 delay is cut to what the settling needs.
+       resolves, and the starved PHI2 delay is sized for the line settling (4.77 ns at
+       ss, -40 C on the drawn slice).
      - delay and delay_100m at every corner on the drawn slice; the delay bench puts
        a full-scale conversion of the opposite sign before each near-threshold one
    * - R11
@@ -174,14 +175,16 @@ the run that made them.
        were forward biased by up to 0.8 V.
      - major
      - Every fine switch body is on a rail, the input pfet is w=10, and the range
-       switches are specialised by tap level. The slow ramp seen before was traced
-       on a short deck and did not recur.
+       switches are specialised by tap level. A short deck showed no slowdown from the
+       rail bodies, and the ramps took 2359 to 2500 s in CI. Each reference line is
+       28 fF alone but 65 fF with the plates joined, over the 40 fF budget.
      - benches/ron_fine.sp; offset_fine and the ramp at every corner
    * - R15
      - No bench applied the 10 mV common-mode error that the specification allows.
      - major
      - The ramp bench takes a common-mode offset (cm_error), run at -10 and +10 mV.
-     - ``make common_mode`` (ss and ff), recorded in the design notes
+     - ``make common_mode`` (ss and ff), not yet run on the present circuit and listed
+       in signoff/pending
    * - R16
      - An event taken from SEL or REFON never fires when the range stays at 4 or in
        calibration.
@@ -212,6 +215,6 @@ the run that made them.
      - A 10 mV common-mode error moves the end thresholds when one pair takes the
        whole tail.
      - major
-     - Each input pair of a first-stage comparator has its own tail, and the ramp is
-       run with the common mode 10 mV high and low.
+     - Each input pair of a first-stage comparator has its own tail. The ramp with the
+       common mode 10 mV high and low is a make target.
      - as R15
