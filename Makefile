@@ -53,9 +53,11 @@ test: cosim layout pytest signoff
 # Sweeps outside CI, each recorded in doc/design_notes.rst with its run
 
 # each block's shortest bench at the crossings of the specification's ranges
-CROSSINGS = ss_hot,ff_cold,ff_hot,ss_low_rc,ff_high_rc
+# The delay row already runs both temperature ends at 1.71 V, so it adds only the
+# passives set against the transistors.
 crossings: cosim layout
-	signoff sim benches/crossings.toml trim_coarse trim_fine delay --corner $(CROSSINGS) --out build/signoff/crossings
+	signoff sim benches/crossings.toml trim_coarse trim_fine --corner ss_hot,ff_cold,ff_hot,ss_low_rc,ff_high_rc --out build/signoff/crossings_trim
+	signoff sim benches/crossings.toml delay --corner ss_low_rc,ff_high_rc --out build/signoff/crossings_delay
 
 # the ramp with the input common mode 10 mV high and low
 common_mode: cosim layout

@@ -615,4 +615,25 @@ second clean-clone run; what it finished is in the table below. The common-mode 
 CPU-minutes) have not been run on the present circuit, and both stand in
 signoff/pending.
 
-CROSSINGS_TABLE
+``make crossings`` on commit 9ea779f (the present circuit) gave these trim figures,
+each the row's figure over positions 1, 4 and 7 or the three fine slices, with the
+largest step and the largest systematic offset. trim_coarse simulates the drawn slice.
+Every run is at 1.71 V.
+
+=============================  ==================  ==================
+Crossing                       trim_coarse         trim_fine
+=============================  ==================  ==================
+ss, 85 C, high RC              53.4 / 1.97 / 2.4   53.1 / 1.75 / 1.1
+ff, -40 C, low RC              41.6 / 1.50 / 2.6   51.9 / 2.00 / 1.4
+ff, 85 C, low RC               53.6 / 1.88 / 2.6   64.1 / 2.25 / 1.9
+ss, -40 C, low RC              40.9 / 3.50 / 2.9   44.1 / 1.50 / 0.9
+ff, 85 C, high RC              53.9 / 1.87 / 2.1   61.1 / 2.25 / 1.9
+=============================  ==================  ==================
+
+Each cell reads span / largest step / systematic offset, in mV. Every crossing meets
+the 40 mV rows, with no reversed carry. Two cases are close to the limits: the first
+stage at ff, -40 C (41.6 mV, where the pair's gain is lowest) and at ss with low RC
+(40.9 mV, with the 3.5 mV carry of the ss corner). The fine step reaches 2.25 mV at ff,
+85 C. The delay at ss and ff with the passives against the transistors (the second
+command of the target) was still running when this was written, so it has no figure
+yet.

@@ -110,7 +110,7 @@ doc/design_notes.rst with the run that made them:
 
 | Target | What it runs |
 |---|---|
-| `make crossings` | trim_coarse, trim_fine and delay at ss 1.71 V 85 C, ff 1.71 V -40 C and 85 C, and with the passives against the transistors (benches/crossings.toml) |
+| `make crossings` | trim_coarse and trim_fine at ss 1.71 V 85 C, ff 1.71 V -40 C and 85 C and with the passives against the transistors, and delay with the passives against the transistors (benches/crossings.toml) |
 | `make common_mode` | the ramp at ss and ff with the input common mode 10 mV low and high |
 | `make offset_sweep` | offset_coarse and offset_fine over 16 mismatch samples at ss and ff |
 
