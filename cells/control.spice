@@ -123,7 +123,8 @@ XD3 VDD VSS DN1 DN2 DONE1 ctl_nor2
 * second-stage strobe delay
 * The falling edge of STARVE is starved by an NBIAS mirror (20 uA), so the delay follows
 * the bias current that also sets the preamplifier's bandwidth. Reset is not starved.
-* It starts on DONE1 with REFON, and its 1.3 ns at ss, -40 C covers the reference lines
+* It starts on DONE1 with REFON, and its delay (about 1.3 ns at ss, -40 C, inferred from the
+* 0.2 ns that the delay bench gained over the 2.6 um capacitor) covers the reference lines
 * moving at most four ranges from their park on range 4.
 XSP STARVE DONE1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN STARVE DONE1 SX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
