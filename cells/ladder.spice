@@ -38,11 +38,21 @@ XR30 T30 T29 VSS sky130_fd_pr__res_high_po w=5.73 l=3.1
 XR31 T31 T30 VSS sky130_fd_pr__res_high_po w=5.73 l=3.1
 XR32 VREFP T31 VSS sky130_fd_pr__res_high_po w=5.73 l=3.1
 
-* mid tap decoupling
-* T16 is VCM and the fine top-plate bias VB, and no comparator reads it as a threshold,
-* so it alone is decoupled. The fine taps stay bare, since a capacitor there would hold
-* the charge that the fine capacitors dump.
+* tap decoupling
+* T16 is VCM and the fine top-plate bias VB. The first-stage taps T4 to T28 feed only
+* the first-stage reference and calibration switches, whose turn-off charge kicks them
+* at every sampling edge. In a conversion that kick lands on the reference capacitor
+* alone and in calibration on both capacitors of a pair, so it is a difference that the
+* trim cannot take out, largest at positions 2, 3, 5 and 6 and at ss (design notes,
+* "First-stage taps kicked at sampling"). The fine taps T(4r+1) to T(4r+3) stay bare,
+* since a capacitor there would hold the charge that the fine capacitors dump.
 XCD T16 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCD4 T4 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF; in trial runs half of it left half of the kick
+XCD8 T8 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD12 T12 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD20 T20 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD24 T24 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD28 T28 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * tap wiring, 40 um of met2 to the comparators each
 CW1 T1 VSS 4f

@@ -596,6 +596,65 @@ over 5.0 ns at ss, -40 C. The 2.9 um capacitor is in the circuit now. The delay 
 outside the PHI2 delay (the far conversions take 4.2 ns at ss, -40 C) has to shrink
 before the PHI2 delay can grow to what offset_fine needs.
 
+First-stage taps kicked at sampling
+-----------------------------------
+
+On the drawn slice, offset_coarse left 4.375 mV at ss in samples 1 and 4 (the
+clean-clone run of acb53c1). The residuals had a pattern by position that no mismatch
+sample changed: positions 5 and 6 stopped +2.4 to +4.4 mV high and positions 2 and 3
+-1.4 to -1.9 mV low, while positions 1, 4 and 7 stayed within 2.4 mV
+(``signoff sim signoff/vouta.toml offset_coarse --corner ss`` on the same first-stage
+circuit). A pattern that follows the tap levels and flips sign between mirrored
+positions points at the taps, not at the comparators.
+
+The cause is the turn-off charge of the first-stage switches on their taps. T4 to T28
+feed only the first-stage reference and calibration switches, and they were bare, with
+the ladder's 0.9 to 1.9 kohm behind them. In a conversion the reference capacitor
+samples a tap that its own switch and the mirrored slice's switch kick as they open,
+while the input capacitor samples VINP. In calibration both capacitors of a pair sample
+the same kicked tap at the same instant, so the kick is common to the pair and the
+trim never sees it. The kick is mostly the pfet's charge at a tap above mid-scale and
+the nfet's below, so it has opposite signs at T24 and T8, adds at positions 2 and 6,
+and cancels at position 4, where T16 was already decoupled.
+
+Four kinds of run narrowed it down, each at ss and sample 1 unless named:
+
+* The bench's input source impedance, 50 ohm and 1.5 kohm in place of 500 ohm
+  (``signoff sim ... offset_coarse --corner ss`` on copies of the deck, samples 1 and
+  2), moved no residual by more than 0.75 mV, so the input side is not the cause.
+* SMP and SMPC, measured in the calibration cycles, fall within 1 ps of each other, so
+  the two switches on a tap open together.
+* Ideal capacitors of 0.5, 1 and 2 pF on T4 to T28 cut the worst residual from 3.4 mV
+  to 2.9, 2.1 and 0.9 mV. The same 2 pF behind 1 kohm, which would keep the capacitor
+  away from the fine taps, gave 1.1 mV.
+
+The runs of the second and third points were copies of the sign-off's ss deck run by
+ngspice directly, without the sign-off's ngspice settings (``ngbehavior=hsa``), so only
+their differences count, not their figures.
+
+The ladder now has a MIM capacitor of about 2 pF (w=32 l=32) on each first-stage tap.
+The fine taps stay bare: the fine offset bench, which has no first-stage slices, also
+improved, probably because the decoupled neighbours lower the impedance that the fine
+lines see; that has not been probed.
+``signoff sim signoff/vouta.toml offset_coarse offset_fine --corner CORNER`` on this
+circuit gave:
+
+======  ==================  ==================  ==================
+Corner  offset_coarse       offset_fine         Raw, coarse / fine
+======  ==================  ==================  ==================
+tt      0.875 to 2.125 mV   2.625 to 3.375 mV   40.1 / 19.4 mV
+ss      0.625 to 1.375 mV   1.625 to 2.875 mV   48.1 / 19.4 mV
+ff      1.125 to 2.625 mV   2.875 to 3.625 mV   32.1 / 23.6 mV
+======  ==================  ==================  ==================
+
+Both rows meet 4 mV at every corner. offset_fine keeps less than 0.4 mV of margin at
+ff, and neither row reaches the 3.2 mV aim at every corner. The kit's capacitors draw
+from the same random sequence as the transistors, so sample n of this circuit is not
+the same draw as sample n before it; the raw offsets differ for that reason. The
+pattern by position is the evidence: at ss no first-stage position now stops more than
+1.4 mV from its threshold. The six capacitors take about 6100 um2 of MIM, which the
+ladder, once drawn, could place above its resistors and the range switches.
+
 Sweeps outside CI
 -----------------
 

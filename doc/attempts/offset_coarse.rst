@@ -17,6 +17,8 @@ Number  Circuit                                              tt          ss     
         100 uA, schematic slice
 2       as 1 with the drawn slice (trim unit 0.52 um,        2.875       4.375 (1)   2.875
         extracted) and a 1 Tohm shunt on every node
+3       as 2 with about 2 pF of MIM on each first-stage      2.125       1.375       2.625
+        tap, T4 to T28
 ======  ===================================================  ==========  ==========  ==========
 
 Each cell gives the residual in mV and, where it misses 4 mV, the sample in brackets.
@@ -27,4 +29,16 @@ irregular carries (a largest step of 3.5 mV at position 7 in trim_coarse at ss, 
 1.5 to 2.0 mV on the schematic), so the counter can stop up to one such step from the
 threshold. The array must keep its ss span of 40 mV and regain regular carries at ss,
 which needs a faster ss decision at the end positions (see the design notes, "Decision
-at ss limits the trim array"). The row stays in signoff/pending.
+at ss limits the trim array"). The row stayed in signoff/pending.
+
+The residuals of attempt 2 at ss had a pattern by position that the carries do not
+explain: positions 5 and 6 high by 2.4 to 4.4 mV in every sample, positions 2 and 3
+low, positions 1, 4 and 7 near zero. It came from the first-stage taps, which the
+reference and calibration switches kick as they open, and which calibration and
+conversion sample differently (see the design notes, "First-stage taps kicked at
+sampling"). Attempt 3 decouples those taps. It meets the row at every corner, with the
+worst residual 2.625 mV at ff, sample 1. The figures of attempt 3 come from
+``signoff sim signoff/vouta.toml offset_coarse --corner tt,ff`` and ``--corner ss`` on
+the commit that adds the capacitors, with the drawn slice; its mismatch samples are new
+draws, since the capacitors take numbers from the same random sequence. The row leaves
+signoff/pending. The 3.2 mV aim is met at every corner.

@@ -48,3 +48,17 @@ Attempt 3 lengthened the PHI2 delay, whose starving capacitor attempt 1 had cut 
 but the delay at ss, -40 C rose to 5.065 ns. The circuit keeps 2.9 x 2.9 um, which
 gives 4.375 mV at ff (sample 4) and a delay of 4.767 ns. Every figure of this attempt
 is ``signoff sim`` on a copy of the tree with that capacitor.
+
+Attempt 4 came from the first stage: about 2 pF of MIM on each first-stage tap, T4 to
+T28, which took out a difference between calibration and conversion in the first
+stage (see the design notes, "First-stage taps kicked at sampling"). The fine bench has
+no first-stage slices, and its residual fell all the same, probably because each fine
+tap now has decoupled taps one to three segments away, which lowers the impedance that
+the fine lines see while they settle before PHI2. That has not been probed. With the
+2.9 x 2.9 um starving capacitor, ``signoff sim signoff/vouta.toml offset_fine --corner
+CORNER`` on the commit that adds the capacitors gave 2.625 to 3.375 mV at tt, 1.625
+to 2.875 mV at ss and 2.875 to 3.625 mV at ff (worst in samples 1, 2 and 4 at ff).
+Every corner meets 4 mV, with less than 0.4 mV of margin at ff, and the 3.2 mV aim is
+missed at tt and ff. Its mismatch samples are new draws, since the capacitors take
+numbers from the same random sequence as the transistors. The row leaves
+signoff/pending.

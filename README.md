@@ -73,7 +73,7 @@ The codes of the convert bench at tt, as plotted by `make convert` on the first 
 
 | File | Block |
 |---|---|
-| cells/ladder.spice | 32 res_high_po segments of 250 ohm, 100 uA |
+| cells/ladder.spice | 32 res_high_po segments of 250 ohm, 100 uA, with the mid tap and the first-stage taps decoupled |
 | cells/coarse_slice.spice | first-stage comparator with its four sampling switches and capacitors and its trim |
 | cells/fine_slice.spice | second-stage comparator with bottom-plate sampling, preamplifier, latch and current trim |
 | cells/range_select.spice | range decode and the 48 reference switches |
