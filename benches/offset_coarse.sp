@@ -73,12 +73,11 @@ CLCB7 CB7 VSS 10f
 * search inputs
 * Each comparator has its own input, 0.25 mV a search code about its own references,
 * so that every search runs alone. The resistor DAC gives VDD x code / 512.
-* The taps are copied through a 50 ns filter, because the reference switches kick
-* them at the sampling edge and a direct copy would carry that kick onto the input.
-* The filters follow the taps directly until 10 ns, in a conversion, so that the start-up
-* charging of the hold capacitors leaves nothing on them before the first search sample.
-VPRESET PRESET 0 PWL(0 {vdd} 10n {vdd} 10.05n 0)
-.model preset sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
+* The input is centred on the ideal division of the ladder ends at each tap, so a
+* threshold is measured against the tap that an unloaded ladder would give. A copy of
+* the tap itself would carry the kick of the reference switches onto the input, and a
+* filtered copy lagged the tap by several millivolts for four cycles after every change
+* between calibration and conversion, which the bisection then read as offset.
 VHALF HALF 0 {vdd/2}
 RSD1_0 S1_0 SD1 256k
 RSD1_1 S1_1 SD1 128k
@@ -90,14 +89,8 @@ RSD1_6 S1_6 SD1 4k
 RSD1_7 S1_7 SD1 2k
 RSD1_8 S1_8 SD1 1k
 RSD1_G SD1 0 256k
-EREFP1 RPX1 0 T4 0 1
-RREFP1 RPX1 RP1 100k
-SREFP1 RPX1 RP1 PRESET 0 preset
-CREFP1 RP1 0 0.5p
-EREFN1 RNX1 0 T28 0 1
-RREFN1 RNX1 RN1 100k
-SREFN1 RNX1 RN1 PRESET 0 preset
-CREFN1 RN1 0 0.5p
+BREFP1 RP1 0 V={v(VREFN) + 4/32 * (v(VREFP) - v(VREFN))}
+BREFN1 RN1 0 V={v(VREFN) + 28/32 * (v(VREFP) - v(VREFN))}
 EINP1 INP_SRC1 RP1 SD1 HALF {0.064/vdd}
 EINN1 INN_SRC1 RN1 HALF SD1 {0.064/vdd}
 RINP1 INP_SRC1 VINP1 500
@@ -114,14 +107,8 @@ RSD2_6 S2_6 SD2 4k
 RSD2_7 S2_7 SD2 2k
 RSD2_8 S2_8 SD2 1k
 RSD2_G SD2 0 256k
-EREFP2 RPX2 0 T8 0 1
-RREFP2 RPX2 RP2 100k
-SREFP2 RPX2 RP2 PRESET 0 preset
-CREFP2 RP2 0 0.5p
-EREFN2 RNX2 0 T24 0 1
-RREFN2 RNX2 RN2 100k
-SREFN2 RNX2 RN2 PRESET 0 preset
-CREFN2 RN2 0 0.5p
+BREFP2 RP2 0 V={v(VREFN) + 8/32 * (v(VREFP) - v(VREFN))}
+BREFN2 RN2 0 V={v(VREFN) + 24/32 * (v(VREFP) - v(VREFN))}
 EINP2 INP_SRC2 RP2 SD2 HALF {0.064/vdd}
 EINN2 INN_SRC2 RN2 HALF SD2 {0.064/vdd}
 RINP2 INP_SRC2 VINP2 500
@@ -138,14 +125,8 @@ RSD3_6 S3_6 SD3 4k
 RSD3_7 S3_7 SD3 2k
 RSD3_8 S3_8 SD3 1k
 RSD3_G SD3 0 256k
-EREFP3 RPX3 0 T12 0 1
-RREFP3 RPX3 RP3 100k
-SREFP3 RPX3 RP3 PRESET 0 preset
-CREFP3 RP3 0 0.5p
-EREFN3 RNX3 0 T20 0 1
-RREFN3 RNX3 RN3 100k
-SREFN3 RNX3 RN3 PRESET 0 preset
-CREFN3 RN3 0 0.5p
+BREFP3 RP3 0 V={v(VREFN) + 12/32 * (v(VREFP) - v(VREFN))}
+BREFN3 RN3 0 V={v(VREFN) + 20/32 * (v(VREFP) - v(VREFN))}
 EINP3 INP_SRC3 RP3 SD3 HALF {0.064/vdd}
 EINN3 INN_SRC3 RN3 HALF SD3 {0.064/vdd}
 RINP3 INP_SRC3 VINP3 500
@@ -162,14 +143,8 @@ RSD4_6 S4_6 SD4 4k
 RSD4_7 S4_7 SD4 2k
 RSD4_8 S4_8 SD4 1k
 RSD4_G SD4 0 256k
-EREFP4 RPX4 0 T16 0 1
-RREFP4 RPX4 RP4 100k
-SREFP4 RPX4 RP4 PRESET 0 preset
-CREFP4 RP4 0 0.5p
-EREFN4 RNX4 0 T16 0 1
-RREFN4 RNX4 RN4 100k
-SREFN4 RNX4 RN4 PRESET 0 preset
-CREFN4 RN4 0 0.5p
+BREFP4 RP4 0 V={v(VREFN) + 16/32 * (v(VREFP) - v(VREFN))}
+BREFN4 RN4 0 V={v(VREFN) + 16/32 * (v(VREFP) - v(VREFN))}
 EINP4 INP_SRC4 RP4 SD4 HALF {0.064/vdd}
 EINN4 INN_SRC4 RN4 HALF SD4 {0.064/vdd}
 RINP4 INP_SRC4 VINP4 500
@@ -186,14 +161,8 @@ RSD5_6 S5_6 SD5 4k
 RSD5_7 S5_7 SD5 2k
 RSD5_8 S5_8 SD5 1k
 RSD5_G SD5 0 256k
-EREFP5 RPX5 0 T20 0 1
-RREFP5 RPX5 RP5 100k
-SREFP5 RPX5 RP5 PRESET 0 preset
-CREFP5 RP5 0 0.5p
-EREFN5 RNX5 0 T12 0 1
-RREFN5 RNX5 RN5 100k
-SREFN5 RNX5 RN5 PRESET 0 preset
-CREFN5 RN5 0 0.5p
+BREFP5 RP5 0 V={v(VREFN) + 20/32 * (v(VREFP) - v(VREFN))}
+BREFN5 RN5 0 V={v(VREFN) + 12/32 * (v(VREFP) - v(VREFN))}
 EINP5 INP_SRC5 RP5 SD5 HALF {0.064/vdd}
 EINN5 INN_SRC5 RN5 HALF SD5 {0.064/vdd}
 RINP5 INP_SRC5 VINP5 500
@@ -210,14 +179,8 @@ RSD6_6 S6_6 SD6 4k
 RSD6_7 S6_7 SD6 2k
 RSD6_8 S6_8 SD6 1k
 RSD6_G SD6 0 256k
-EREFP6 RPX6 0 T24 0 1
-RREFP6 RPX6 RP6 100k
-SREFP6 RPX6 RP6 PRESET 0 preset
-CREFP6 RP6 0 0.5p
-EREFN6 RNX6 0 T8 0 1
-RREFN6 RNX6 RN6 100k
-SREFN6 RNX6 RN6 PRESET 0 preset
-CREFN6 RN6 0 0.5p
+BREFP6 RP6 0 V={v(VREFN) + 24/32 * (v(VREFP) - v(VREFN))}
+BREFN6 RN6 0 V={v(VREFN) + 8/32 * (v(VREFP) - v(VREFN))}
 EINP6 INP_SRC6 RP6 SD6 HALF {0.064/vdd}
 EINN6 INN_SRC6 RN6 HALF SD6 {0.064/vdd}
 RINP6 INP_SRC6 VINP6 500
@@ -234,14 +197,8 @@ RSD7_6 S7_6 SD7 4k
 RSD7_7 S7_7 SD7 2k
 RSD7_8 S7_8 SD7 1k
 RSD7_G SD7 0 256k
-EREFP7 RPX7 0 T28 0 1
-RREFP7 RPX7 RP7 100k
-SREFP7 RPX7 RP7 PRESET 0 preset
-CREFP7 RP7 0 0.5p
-EREFN7 RNX7 0 T4 0 1
-RREFN7 RNX7 RN7 100k
-SREFN7 RNX7 RN7 PRESET 0 preset
-CREFN7 RN7 0 0.5p
+BREFP7 RP7 0 V={v(VREFN) + 28/32 * (v(VREFP) - v(VREFN))}
+BREFN7 RN7 0 V={v(VREFN) + 4/32 * (v(VREFP) - v(VREFN))}
 EINP7 INP_SRC7 RP7 SD7 HALF {0.064/vdd}
 EINN7 INN_SRC7 RN7 HALF SD7 {0.064/vdd}
 RINP7 INP_SRC7 VINP7 500
@@ -250,7 +207,7 @@ CWINP7 VINP7 VSS 30f
 CWINN7 VINN7 VSS 30f
 
 * reset of the search logic
-VRST RST_SRC 0 PWL(0 0 20n 0 20.05n {vdd})
+VRST RST_SRC 0 PWL(0 0 80n 0 80.05n {vdd})
 
 * bridges into the search logic
 ASENSE [CLK RST_SRC C7 C6 C5 C4 C3 C2 C1]

@@ -92,18 +92,18 @@ offset run and 75 minutes for CI on 8 cores. Every figure here is wall time of o
 ngspice thread, from the ``signoff run signoff/vouta.toml`` of the commit that added
 this section, with up to eight runs sharing the machine.
 
-=====================================================  =========  ==========
-Run                                                    Time       Budget
-=====================================================  =========  ==========
-convert at ss, 35.6 cycles of the whole quantizer      341 s      (9.6 s a cycle)
+=====================================================  ===========  ===============
+Run                                                    Time         Budget
+=====================================================  ===========  ===============
+convert at ss, 35.6 cycles of the whole quantizer      341 s        (9.6 s a cycle)
 16 cycles of the whole quantizer at ss, scaled         about 150 s
-offset_coarse at ss, one sample                        145 s      6 min
-offset_fine at ss, one sample                          299 s      6 min
-ramp at tt, 33 calibration reads and 128 samples       1285 s     45 min
-ramp at ss                                             1351 s     45 min
-ramp at ff                                             1252 s     45 min
+offset_coarse at ss, one sample                        145 s        6 min
+offset_fine at ss, one sample                          299 s        6 min
+ramp at tt, 33 calibration reads and 128 samples       1285 s       45 min
+ramp at ss                                             1351 s       45 min
+ramp at ff                                             1252 s       45 min
 spec check of the whole sign-off run                   2356 s
-=====================================================  =========  ==========
+=====================================================  ===========  ===============
 
 No separate 16-cycle run was made; the figure above is the convert run scaled by its
 cycles. The ramp fits its budget because calibration ends when every counter has
@@ -600,8 +600,8 @@ First-stage taps kicked at sampling
 -----------------------------------
 
 On the drawn slice, offset_coarse left 4.375 mV at ss in samples 1 and 4 (the
-clean-clone run of acb53c1). The residuals had a pattern by position that no mismatch
-sample changed: positions 5 and 6 stopped +2.4 to +4.4 mV high and positions 2 and 3
+clean-clone run of acb53c1, with the search that the next section corrects). The
+residuals had a pattern by position that no mismatch sample changed: positions 5 and 6 stopped +2.4 to +4.4 mV high and positions 2 and 3
 -1.4 to -1.9 mV low, while positions 1, 4 and 7 stayed within 2.4 mV
 (``signoff sim signoff/vouta.toml offset_coarse --corner ss`` on the same first-stage
 circuit). A pattern that follows the tap levels and flips sign between mirrored
@@ -629,31 +629,77 @@ Four kinds of run narrowed it down, each at ss and sample 1 unless named:
   away from the fine taps, gave 1.1 mV.
 
 The runs of the second and third points were copies of the sign-off's ss deck run by
-ngspice directly, without the sign-off's ngspice settings (``ngbehavior=hsa``), so only
-their differences count, not their figures.
+ngspice directly, without the sign-off's ngspice settings (``ngbehavior=hsa``), and
+every run of this list used the search that the next section corrects, so only the
+direction of each result counts, not its figure.
 
 The ladder now has a MIM capacitor of about 2 pF (w=32 l=32) on each first-stage tap.
 The fine taps stay bare: the fine offset bench, which has no first-stage slices, also
 improved, probably because the decoupled neighbours lower the impedance that the fine
 lines see; that has not been probed.
-``signoff sim signoff/vouta.toml offset_coarse offset_fine --corner CORNER`` on this
-circuit gave:
+``signoff sim signoff/vouta.toml offset_coarse offset_fine --corner CORNER`` on 91cb8e9
+gave the figures below. The offset_coarse figures are those of the corrected search of
+the next section (the first search gave 0.875 to 2.625 mV on the same circuit, which
+was its lag, not the comparators):
 
 ======  ==================  ==================  ==================
 Corner  offset_coarse       offset_fine         Raw, coarse / fine
 ======  ==================  ==================  ==================
-tt      0.875 to 2.125 mV   2.625 to 3.375 mV   40.1 / 19.4 mV
-ss      0.625 to 1.375 mV   1.625 to 2.875 mV   48.1 / 19.4 mV
-ff      1.125 to 2.625 mV   2.875 to 3.625 mV   32.1 / 23.6 mV
+tt      2.375 to 2.875 mV   2.625 to 3.375 mV   27.6 / 19.4 mV
+ss      2.125 to 3.625 mV   1.625 to 2.875 mV   29.6 / 19.4 mV
+ff      2.375 to 3.125 mV   2.875 to 3.625 mV   25.6 / 23.6 mV
 ======  ==================  ==================  ==================
 
-Both rows meet 4 mV at every corner. offset_fine keeps less than 0.4 mV of margin at
-ff, and neither row reaches the 3.2 mV aim at every corner. The kit's capacitors draw
-from the same random sequence as the transistors, so sample n of this circuit is not
-the same draw as sample n before it; the raw offsets differ for that reason. The
-pattern by position is the evidence: at ss no first-stage position now stops more than
-1.4 mV from its threshold. The six capacitors take about 6100 um2 of MIM, which the
-ladder, once drawn, could place above its resistors and the range switches.
+Both rows meet 4 mV at every corner over the four samples of the row, but neither
+reaches the 3.2 mV aim at every corner. The kit's capacitors draw from the same random
+sequence as the transistors (the MIM model carries its own mismatch term), so sample n
+of this circuit is not the same draw as sample n before it. With the corrected search,
+the circuit before the capacitors gives up to 6.375 mV at ss, so the capacitors halve
+the pattern by position but do not remove it: comparators 5 to 7 still stop 1.5 to
+3.6 mV high at ss. What is left may be the kick that the taps still take, or the
+difference between the input and reference sources that the first of the runs above
+found small; it has not been probed. The six capacitors take about 6100 um2 of MIM,
+which the ladder, once drawn, could place above its resistors and the range switches.
+
+Coarse offset search read a lagging copy of the taps
+----------------------------------------------------
+
+The coarse offset bench centred each comparator's input on a copy of its two taps
+through a 50 ns filter, so that the kick of the reference switches would not reach the
+input. The taps move by about 1 mV when the slices change between calibration and
+conversion, and the filtered copy then lagged them by up to 4.5 mV for four cycles,
+while the nine-step bisection ran. A debug run (tt, sample 1, on 91cb8e9, with every
+decision and the input at each sampling edge printed) showed comparator 1 flipping at
++2.3 mV against its taps while the search reported +0.125 mV. Over the 16-sample sweep
+of 91cb8e9, 157 of 224 raw searches and 129 of 224 residual searches ended on five or
+more equal decisions, against about 14 for a comparator whose threshold stays put. The
+search was reading the copy's drift, and the figures it gave were too small and
+clustered on codes 255 and 256. Every offset_coarse figure before this section came
+from that bench.
+
+The bench now centres the input on the ideal division of the ladder ends at each tap
+(a behavioural source on VREFP and VREFN), and releases the search logic at 80 ns
+instead of 20 ns, so that the decoupled taps have settled before the first raw search.
+A threshold is thus measured against the tap that an unloaded ladder would give, which
+also counts the ladder's own loading and mismatch at that tap. The fine bench copies its
+reference lines directly and is unchanged. With the corrected bench, 7 of 252 raw
+searches ended on five or more equal decisions (about 15 expected), over the 16-sample
+sweep and the tt run below. One bias is left: residual searches end on code 255 in 35
+of 252 runs, against 1 and 14 at its neighbours. The first residual decision comes one
+conversion after calibration ends, while the decoupled taps still settle from their
+calibration level, so a comparator very close to its threshold can read that step
+wrong and end on 255. That can only happen to a comparator nearer its threshold than
+the settling error, so it cannot raise the worst residual, which comes from comparators
+2 to 4 mV away. A search that waits a few conversions after calibration would remove
+it; the logic is shared with the fine bench and has not been changed.
+
+The corrected bench on the circuit before the tap capacitors (4fb63fe,
+``signoff sim signoff/vouta.toml offset_coarse --corner ss``) gives 3.625 to 6.375 mV,
+with comparator 6 at +6.4 mV and comparator 2 at -3.4 mV in sample 1: the pattern by
+position of the previous section is real and larger than the old bench showed. On
+91cb8e9 with the tap capacitors it gives 2.375 to 2.875 mV at tt; the ss and ff
+figures are in "Sweeps outside CI". Comparators 5 to 7 still stop 1.5 to 3.6 mV high at
+ss, so part of the pattern remains.
 
 Sweeps outside CI
 -----------------
@@ -664,17 +710,17 @@ the quantizer's configuration), ``make common_mode`` (the ramp with cm_error at 
 +10 mV, at ss and ff) and ``make offset_sweep`` (16 mismatch samples of both offset
 benches at ss and ff).
 
-None of the three has a complete result on the present circuit yet. All three were
-started beside the clean-clone run of acb53c1 and stopped after half an hour, because
-they took half of every core from it and its ramps neared their 45-minute limit. Their
-partial results were on the 2.6 um PHI2 capacitor and were not kept. ``make
-crossings`` was started again on the present circuit, at the lowest priority beside a
-second clean-clone run; what it finished is in the table below. The common-mode ramps
-(about 28 CPU-minutes each) and the 16-sample offset sweep (64 runs of 3 to 5
-CPU-minutes) have not been run on the present circuit, and both stand in
-signoff/pending.
+The first attempts at all three were started beside the clean-clone run of acb53c1
+and stopped after half an hour, because they took half of every core from it and its
+ramps neared their 45-minute limit; their partial results were not kept. A second
+start, on 4fb63fe, was stopped when the first-stage taps were decoupled (see
+"First-stage taps kicked at sampling"). Every figure below is on commit 91cb8e9, the
+circuit with the decoupled taps, except the trim crossings: the trim benches hold no
+ladder, so the tap capacitors do not reach them, and their figures from 9ea779f stand.
+Each command ran with ``-j`` set so that no more than eight ngspice runs shared the
+eight cores.
 
-``make crossings`` on commit 9ea779f (the present circuit) gave these trim figures,
+``make crossings`` on commit 9ea779f gave these trim figures,
 each the row's figure over positions 1, 4 and 7 or the three fine slices, with the
 largest step and the largest systematic offset. trim_coarse simulates the drawn slice.
 Every run is at 1.71 V.
@@ -693,6 +739,72 @@ Each cell reads span / largest step / systematic offset, in mV. Every crossing m
 the 40 mV rows, with no reversed carry. Two cases are close to the limits: the first
 stage at ff, -40 C (41.6 mV, where the pair's gain is lowest) and at ss with low RC
 (40.9 mV, with the 3.5 mV carry of the ss corner). The fine step reaches 2.25 mV at ff,
-85 C. The delay at ss and ff with the passives against the transistors (the second
-command of the target) was still running when this was written, so it has no figure
-yet.
+85 C.
+
+The second command of ``make crossings`` (``signoff sim benches/crossings.toml delay
+--corner ss_low_rc,ff_high_rc``, 2779 s of wall time on one core) gave the delay with
+the passives against the transistors:
+
+=========================  ===========  ===========  ======================
+Crossing                   -40 C        85 C         At 100 MS/s, -40 C
+=========================  ===========  ===========  ======================
+ss, 1.71 V, low RC         4.467 ns     3.995 ns     4.472 ns
+ff, 1.71 V, high RC        3.760 ns     3.420 ns     3.751 ns
+=========================  ===========  ===========  ======================
+
+Both meet 5.0 ns. The ss corner with high RC, which the delay row runs, stays the worst
+(4.774 ns). With low RC at ss the stretch figure at 100 MS/s (4.0 ns) is missed, but
+it has a value, unlike the high-RC corner.
+
+``make offset_sweep`` ran in two parts on 91cb8e9: offset_fine with the bench as it
+stands (``signoff sim signoff/vouta.toml offset_coarse offset_fine --corner ss,ff
+--samples 16``, 2060 s; its offset_coarse half used the lagging search and is not
+kept), and offset_coarse again with the corrected search (``signoff sim
+signoff/vouta.toml offset_coarse --corner ss,ff --samples 16``, 1954 s). Samples 1 to 4
+of each are the samples of the rows.
+
+=================  ======================  ======================  ==================
+Bench, corner      Residual, 16 samples    Misses of 4 mV          Raw, 16 samples
+=================  ======================  ======================  ==================
+offset_coarse, ss  1.375 to 3.875 mV       none                    10.4 to 34.9 mV
+offset_coarse, ff  1.375 to 3.875 mV       none                    7.9 to 34.6 mV
+offset_fine, ss    1.625 to 5.625 mV       sample 16 (5.625 mV)    5.4 to 28.6 mV
+offset_fine, ff    2.375 to 4.375 mV       samples 7 (4.125 mV)    5.6 to 38.9 mV
+                                           and 9 (4.375 mV)
+=================  ======================  ======================  ==================
+
+offset_coarse meets 4 mV in all 32 runs, but with 0.125 mV to spare at worst (ss,
+sample 14, and ff, sample 5). offset_fine misses in 3 of 32. In ss sample 16, fine
+comparator 3 (raw +15.6 mV) stopped at trim code 16 and left -4.9, -5.6 and -4.6 mV at
+ranges 4, 0 and 7. The same error at every range suggests that the counter stopped one
+step past the threshold and that the step there is wider than 5 mV, such as a carry
+into bit 4 of that draw's trim. In
+ff samples 7 and 9, comparator 3 stops +4.1 and +4.4 mV high at range 4 and within
+2.7 mV at ranges 0 and 7, the pattern by range of doc/attempts/offset_fine.rst. Neither
+cause has been probed further. The three misses stand in signoff/pending.
+
+``make common_mode`` (``signoff sim signoff/vouta.toml ramp --corner ss,ff --at
+cm_error=-0.01,0.01``, 1865 s of wall time, ngspice analysis 1722 to 1856 s a run) gave:
+
+=======================  ==========  ==========  ==========  ====================
+Run                      hits_min    hits_max    reversals   Codes off 3 to 5
+=======================  ==========  ==========  ==========  ====================
+ss, common mode -10 mV   2           6           0           2 at 3, 7, 28;
+                                                             6 at 4, 8, 27
+ss, common mode +10 mV   3           5           0           none
+ff, common mode -10 mV   3           5           0           none
+ff, common mode +10 mV   3           5           0           none
+=======================  ==========  ==========  ==========  ====================
+
+Each code has 4 samples of the ramp when its width is 50 mV, so a code of 2 or 6
+samples is between 12.5 and 37.5 mV off its width. Every run meets the three ramp
+rows, but the ss run with the common mode 10 mV low reaches both limits: thresholds 4
+and 8 move down and threshold 28 up, so the end codes narrow. The likely cause, not
+probed, is the lower pair of those comparators (gates at 0.6 or 0.7 V, less 10 mV),
+which at ss, -40 C is close to cut-off, so that its own tail no longer holds its gain
+equal to the upper pair's: the finding of the second plan review, smaller with
+separate tails but not gone. The ramp cannot resolve the shift
+better than one 12.5 mV step. A bench that searches thresholds 4 and 28 with the
+common mode moved would measure it, and has not been built. For comparison, the same
+ramp with the common mode at its nominal level (``signoff sim signoff/vouta.toml
+ramp`` on 91cb8e9, 1804 s) gave hits from 3 to 5 and no reversal at tt, ss and ff.

@@ -153,9 +153,12 @@ the run that made them.
      - critical
      - The fine input switches have their own clock (SMPF) that opens once every
        first-stage switch is off. The input, reference and CAL lines carry the same
-       gates, driver and wire.
+       gates, driver and wire. The first-stage taps carry about 2 pF each, since
+       their switches kicked them and calibration sampled that kick on both
+       capacitors of a pair, conversion on one.
      - offset_coarse at every corner; a debug deck of the held gates (design notes,
-       "Fine input switches on the first-stage holds")
+       "Fine input switches on the first-stage holds" and "First-stage taps kicked
+       at sampling"); the ramp, which calibrates the whole quantizer first
    * - R12
      - Uncalibrated thresholds 4 and 28 lay more than 12.5 mV inward at ff, 1.71 V,
        85 C, so the delay bench gave wrong codes and no figure.
@@ -183,8 +186,10 @@ the run that made them.
      - No bench applied the 10 mV common-mode error that the specification allows.
      - major
      - The ramp bench takes a common-mode offset (cm_error), run at -10 and +10 mV.
-     - ``make common_mode`` (ss and ff), not yet run on the present circuit and listed
-       in signoff/pending
+       All four runs meet the ramp rows; at ss with the common mode 10 mV low, codes
+       3, 7 and 28 fall to 2 samples and codes 4, 8 and 27 rise to 6, both at the
+       limits.
+     - ``make common_mode`` (ss and ff; design notes, "Sweeps outside CI")
    * - R16
      - An event taken from SEL or REFON never fires when the range stays at 4 or in
        calibration.

@@ -41,14 +41,9 @@ def inputs(slots, refs, note):
         out += [f"RSD{m}_{b} S{m}_{b} SD{m} {256 >> b}k" for b in range(9)]
         out.append(f"RSD{m}_G SD{m} 0 256k")
         if refp.startswith("T"):
-            out += [f"EREFP{m} RPX{m} 0 {refp} 0 1",
-                    f"RREFP{m} RPX{m} RP{m} 100k",
-                    f"SREFP{m} RPX{m} RP{m} PRESET 0 preset",
-                    f"CREFP{m} RP{m} 0 0.5p",
-                    f"EREFN{m} RNX{m} 0 {refn} 0 1",
-                    f"RREFN{m} RNX{m} RN{m} 100k",
-                    f"SREFN{m} RNX{m} RN{m} PRESET 0 preset",
-                    f"CREFN{m} RN{m} 0 0.5p"]
+            kp, kn = int(refp[1:]), int(refn[1:])
+            out += [f"BREFP{m} RP{m} 0 V={{v(VREFN) + {kp}/32 * (v(VREFP) - v(VREFN))}}",
+                    f"BREFN{m} RN{m} 0 V={{v(VREFN) + {kn}/32 * (v(VREFP) - v(VREFN))}}"]
         else:
             out += [f"EREFP{m} RP{m} 0 {refp} 0 1",
                     f"EREFN{m} RN{m} 0 {refn} 0 1"]
@@ -60,9 +55,9 @@ def inputs(slots, refs, note):
                 f"CWINN{m} VINN{m} VSS 30f"]
     return out
 
-def logic(sense, slots, build, fine):
+def logic(sense, slots, build, fine, release_ns=20):
     out = ["* reset of the search logic",
-           "VRST RST_SRC 0 PWL(0 0 20n 0 20.05n {vdd})",
+           f"VRST RST_SRC 0 PWL(0 0 {release_ns}n 0 {release_ns}.05n {{vdd}})",
            "",
            "* bridges into the search logic",
            "ASENSE [" + ' '.join(sense) + "]",
@@ -171,14 +166,13 @@ def coarse():
     out += ["CLCLK CLK VSS 12.5f"]
     out += [f"CLCB{m} CB{m} VSS 10f" for m in slots]
     out += [""] + inputs(slots, refs, [
-        "* The taps are copied through a 50 ns filter, because the reference switches kick",
-        "* them at the sampling edge and a direct copy would carry that kick onto the input.",
-        "* The filters follow the taps directly until 10 ns, in a conversion, so that the start-up",
-        "* charging of the hold capacitors leaves nothing on them before the first search sample.",
-        "VPRESET PRESET 0 PWL(0 {vdd} 10n {vdd} 10.05n 0)",
-        ".model preset sw vt={vdd/2} vh=0.1 ron=100 roff=1e12"]) + [""]
+        "* The input is centred on the ideal division of the ladder ends at each tap, so a",
+        "* threshold is measured against the tap that an unloaded ladder would give. A copy of",
+        "* the tap itself would carry the kick of the reference switches onto the input, and a",
+        "* filtered copy lagged the tap by several millivolts for four cycles after every change",
+        "* between calibration and conversion, which the bisection then read as offset."]) + [""]
     out += logic(["CLK", "RST_SRC"] + [f"C{m}" for m in range(7, 0, -1)], slots,
-                 "vouta_offset_coarse.vvp", False)
+                 "vouta_offset_coarse.vvp", False, release_ns=80)
     out += [""] + control(slots, "coarse", 1150, 90)
     return out
 

@@ -17,8 +17,8 @@ Number  Circuit                                              tt          ss     
         100 uA, schematic slice
 2       as 1 with the drawn slice (trim unit 0.52 um,        2.875       4.375 (1)   2.875
         extracted) and a 1 Tohm shunt on every node
-3       as 2 with about 2 pF of MIM on each first-stage      2.125       1.375       2.625
-        tap, T4 to T28
+3       as 2 with about 2 pF of MIM on each first-stage      2.875       3.625       3.125
+        tap, T4 to T28 (corrected search)
 ======  ===================================================  ==========  ==========  ==========
 
 Each cell gives the residual in mV and, where it misses 4 mV, the sample in brackets.
@@ -32,13 +32,22 @@ which needs a faster ss decision at the end positions (see the design notes, "De
 at ss limits the trim array"). The row stayed in signoff/pending.
 
 The residuals of attempt 2 at ss had a pattern by position that the carries do not
-explain: positions 5 and 6 high by 2.4 to 4.4 mV in every sample, positions 2 and 3
-low, positions 1, 4 and 7 near zero. It came from the first-stage taps, which the
-reference and calibration switches kick as they open, and which calibration and
-conversion sample differently (see the design notes, "First-stage taps kicked at
-sampling"). Attempt 3 decouples those taps. It meets the row at every corner, with the
-worst residual 2.625 mV at ff, sample 1. The figures of attempt 3 come from
-``signoff sim signoff/vouta.toml offset_coarse --corner tt,ff`` and ``--corner ss`` on
-the commit that adds the capacitors, with the drawn slice; its mismatch samples are new
-draws, since the capacitors take numbers from the same random sequence. The row leaves
-signoff/pending. The 3.2 mV aim is met at every corner.
+explain: positions 5 and 6 high in every sample, positions 2 and 3 low, positions 1, 4
+and 7 near zero. It came from the first-stage taps, which the reference and
+calibration switches kick as they open, and which calibration and conversion sample
+differently (see the design notes, "First-stage taps kicked at sampling"). Attempt 3
+decouples those taps.
+
+While attempt 3 was checked, the coarse offset search itself turned out wrong: it
+centred the input on a filtered copy of the taps that lagged them by millivolts after
+every change between calibration and conversion, and it reported residuals that were
+too small (see the design notes, "Coarse offset search read a lagging copy of the
+taps"). The figures of attempts 0 to 2 come from that search and are kept as they were
+reported. With the corrected search, the circuit of attempt 2 gives 3.625 to 6.375 mV
+at ss (4fb63fe), and attempt 3 gives the figures in the table, from ``signoff sim
+signoff/vouta.toml offset_coarse --corner tt`` and the first four samples of the
+16-sample sweep at ss and ff, all on 91cb8e9 with the corrected search. Attempt 3
+meets the row at every corner and in all 32 runs of the 16-sample sweep, with 3.875 mV
+at worst there; its mismatch samples are new draws, since the capacitors take numbers
+from the same random sequence. The row leaves signoff/pending. The 3.2 mV aim is missed
+at ss.

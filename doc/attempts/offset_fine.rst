@@ -62,3 +62,8 @@ Every corner meets 4 mV, with less than 0.4 mV of margin at ff, and the 3.2 mV a
 missed at tt and ff. Its mismatch samples are new draws, since the capacitors take
 numbers from the same random sequence as the transistors. The row leaves
 signoff/pending.
+
+Over 16 samples at ss and ff (``make offset_sweep`` on 91cb8e9), attempt 4 misses 4 mV
+in 3 of 32 runs: 5.625 mV in ss sample 16 and 4.125 and 4.375 mV in ff samples 7 and 9,
+all on comparator 3 (design notes, "Sweeps outside CI"). Those misses stand in
+signoff/pending as the sweep's, not the row's.

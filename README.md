@@ -32,36 +32,40 @@ simulates its extracted netlist (capacitance only), with the other blocks as
 schematics with estimated wire loads. The real-number model is not built yet.
 `signoff/pending` lists every row that is not met or not built, with its reason.
 
-The figures come from `.ci/run` on a clean clone of the commit that first ran the drawn
-slice in every row (acb53c1), except where a row names another run. That run judged
-every row on the second-stage strobe with a 2.6 x 2.6 um starving capacitor. This
-commit uses 2.9 x 2.9 um, and the rows that it moves were run again with
-`signoff sim` on it: their figures are marked (2.9 um). Each figure is the worst over
-the corners and mismatch samples that the row names.
+Each figure below is the worst over the corners and mismatch samples that the row
+names, from `signoff sim signoff/vouta.toml BENCH` on the circuit of this commit
+(the runs are named in doc/design_notes.rst). The closing run of CI on this commit is
+the check of all of them together. "Schematic" in the last column means that the
+bench holds no first-stage slice.
 
 | Row | Limit | Figure | Worst at | Met | Netlist |
 |---|---|---|---|---|---|
-| convert_typical | at most 0 errors | 0 (2.9 um: 0 at tt and ff) | tt | yes | drawn slice |
-| convert | at most 0 errors | 1 with 2.6 um; 0 at ff (2.9 um) | ff | yes | drawn slice |
-| delay | at most 5.0 ns | 4.563 ns with 2.6 um; 4.767 ns (2.9 um) | ss, -40 C | yes | drawn slice |
-| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (threshold 16 read wrong after a far jump); 4.11 ns at ss, 85 C | ss | no | drawn slice |
-| offset_coarse | at most 4.0 mV | 4.375 mV | ss, samples 1 and 4 | no | drawn slice |
-| offset_coarse_raw (reported) | | 32.1 mV | ss | | drawn slice |
-| offset_fine | at most 4.0 mV | 7.625 mV with 2.6 um; 4.375 mV at ff, sample 4 (2.9 um) | tt, sample 4 | no | schematic |
-| offset_fine_raw (reported) | | 37.6 mV | tt, sample 3 | | schematic |
-| trim_coarse | at least 40 mV | 41.375 mV | ss | yes | drawn slice |
+| convert_typical | at most 0 errors | 0 | tt | yes | drawn slice |
+| convert | at most 0 errors | 0 | tt, ss, ff | yes | drawn slice |
+| delay | at most 5.0 ns | 4.774 ns (schematic slice: 4.206 ns) | ss, -40 C | yes | drawn slice |
+| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump; schematic slice: 4.208 ns); 4.314 ns at ss, 85 C | ss | no | drawn slice |
+| offset_coarse | at most 4.0 mV | 3.625 mV | ss, sample 2 | yes | drawn slice |
+| offset_coarse_raw (reported) | | 29.6 mV | ss, sample 1 | | drawn slice |
+| offset_fine | at most 4.0 mV | 3.625 mV | ff, samples 1, 2 and 4 | yes | schematic |
+| offset_fine_raw (reported) | | 23.6 mV | ff, sample 4 | | schematic |
+| trim_coarse | at least 40 mV | 41.375 mV (schematic slice: 51.4 mV) | ss | yes | drawn slice |
 | trim_fine | at least 40 mV | 41.875 mV | ss | yes | schematic |
-| ramp_hits_min | at least 2 | 2 | tt, ff | yes | drawn slice |
+| ramp_hits_min | at least 2 | 3 | tt, ss, ff | yes | drawn slice |
 | ramp_hits_max | at most 6 | 5 | tt, ss, ff | yes | drawn slice |
 | ramp_reversals | at most 0 | 0 | tt, ss, ff | yes | drawn slice |
-| power | at most 2.0 mW | 1.178 mW | tt | yes | drawn slice |
-| power_stretch (stretch) | at most 1.2 mW | 1.178 mW | tt | yes | drawn slice |
+| power | at most 2.0 mW | 1.180 mW | tt | yes | drawn slice |
+| power_stretch (stretch) | at most 1.2 mW | 1.180 mW | tt | yes | drawn slice |
 | sndr, model_delay, logic_*, flow_* | | not built | | no | |
 
-The drawn slice's own configuration (signoff/coarse_slice.toml) passed whole in the same
-run: DRC clean in the kit's KLayout deck and in Magic, LVS match, 2237 um2, 258 fF of
-wiring, trim_coarse 49.4, 41.4 and 55.9 mV at tt, ss and ff on the extracted slice, and
-its planted layout fault caught. The schematic of the slice gives 62.1, 51.4 and 70.4 mV.
+The offset benches measure 4 mismatch samples. Over 16 samples at ss and ff
+(`make offset_sweep`), offset_fine misses 4 mV in 3 of 32 runs (5.625 mV at worst)
+and offset_coarse in none (3.875 mV at worst). The design notes give each figure, and
+signoff/pending lists the misses.
+
+The drawn slice's own configuration (signoff/coarse_slice.toml) passed whole in the
+clean-clone run of acb53c1: DRC clean in the kit's KLayout deck and in Magic, LVS match,
+2237 um2, 258 fF of wiring, trim_coarse 49.4, 41.4 and 55.9 mV at tt, ss and ff on the
+extracted slice, and its planted layout fault caught. The slice has not changed since.
 
 ![the drawn first-stage slice](doc/coarse_slice_layout.png)
 
@@ -114,5 +118,5 @@ doc/design_notes.rst with the run that made them:
 | `make common_mode` | the ramp at ss and ff with the input common mode 10 mV low and high |
 | `make offset_sweep` | offset_coarse and offset_fine over 16 mismatch samples at ss and ff |
 
-The common-mode ramps and the 16-sample sweep have not been run on this commit, and
-both stand in signoff/pending. The crossings that were run are in the design notes.
+The results of all three, failures too, are in the design notes with the run that
+made each.
