@@ -137,6 +137,30 @@ ngspice reported 2409, 2500 and 2359 s of analysis time for the ramps at tt, ss 
 against the 45-minute limit of the bench, while they shared the cores. The planted
 fault took 549 s more.
 
+``.ci/run`` on a clean clone of 45346a6 (the decoupled first-stage taps and the
+corrected coarse search), with a copy of the shared folder and an empty HOME, took
+40 min 20 s of wall time and 255 CPU-minutes, with nothing else running. It ended in
+SIGNOFF PASS for the slice and SIGNOFF OPEN for the quantizer, whose open rows were
+only those not built. Wall time of each run, from deck to last output:
+
+=============  ====  =================  ================
+Bench          Runs  Sum of wall time   Longest run
+=============  ====  =================  ================
+ramp           3     75.4 min           26.4 min
+offset_coarse  12    56.0 min           5.3 min
+delay          12    54.5 min           4.9 min
+offset_fine    12    34.4 min           3.2 min
+convert        3     19.8 min           6.8 min
+power          1     4.2 min            4.2 min
+trim_coarse    3     2.5 min            0.8 min
+trim_fine      3     1.6 min            0.6 min
+=============  ====  =================  ================
+
+ngspice reported 1455, 1582 and 1473 s of analysis time for the ramps, against the
+45-minute limit of the bench. The planted fault took 366 s more. The 30-minute aim is
+not reached: the ramps alone take about 26 minutes, and the offset and delay runs
+fill the cores behind them.
+
 Fine input switches on the first-stage holds
 --------------------------------------------
 

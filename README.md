@@ -33,10 +33,11 @@ schematics with estimated wire loads. The real-number model is not built yet.
 `signoff/pending` lists every row that is not met or not built, with its reason.
 
 Each figure below is the worst over the corners and mismatch samples that the row
-names, from `signoff sim signoff/vouta.toml BENCH` on the circuit of this commit
-(the runs are named in doc/design_notes.rst). The closing run of CI on this commit is
-the check of all of them together. "Schematic" in the last column means that the
-bench holds no first-stage slice.
+names. `.ci/run` on a clean clone of 45346a6, the circuit and benches of this
+commit, gave every figure of the quantizer's rows that the table shows without a
+bracket (40 min 20 s, SIGNOFF OPEN with only the rows not built open). The figures in
+brackets and the sweeps come from the `signoff sim` runs named in doc/design_notes.rst.
+"Schematic" in the last column means that the bench holds no first-stage slice.
 
 | Row | Limit | Figure | Worst at | Met | Netlist |
 |---|---|---|---|---|---|
