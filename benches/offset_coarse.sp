@@ -78,6 +78,8 @@ CLCB7 CB7 VSS 10f
 * the tap itself would carry the kick of the reference switches onto the input, and a
 * filtered copy lagged the tap by several millivolts for four cycles after every change
 * between calibration and conversion, which the bisection then read as offset.
+* Since the input no longer follows the taps, the search logic is released at 80 ns
+* instead of the fine bench's 20 ns, once the decoupled taps have settled from power-up.
 VHALF HALF 0 {vdd/2}
 RSD1_0 S1_0 SD1 256k
 RSD1_1 S1_1 SD1 128k

@@ -708,14 +708,16 @@ A threshold is thus measured against the tap that an unloaded ladder would give,
 also counts the ladder's own loading and mismatch at that tap. The fine bench copies its
 reference lines directly and is unchanged. With the corrected bench, 7 of 252 raw
 searches ended on five or more equal decisions (about 15 expected), over the 16-sample
-sweep and the tt run below. One bias is left: residual searches end on code 255 in 35
-of 252 runs, against 1 and 14 at its neighbours. The first residual decision comes one
-conversion after calibration ends, while the decoupled taps still settle from their
-calibration level, so a comparator very close to its threshold can read that step
-wrong and end on 255. That can only happen to a comparator nearer its threshold than
-the settling error, so it cannot raise the worst residual, which comes from comparators
-2 to 4 mV away. A search that waits a few conversions after calibration would remove
-it; the logic is shared with the fine bench and has not been changed.
+sweep and the tt run below. Residual searches end on code 255 in 35 of 252 runs,
+against 1 and 14 at its neighbours. A calibrated comparator sits within about one trim
+step (two to three search codes) of its threshold, so residual codes crowd about 256;
+why they crowd at 255 rather than 256 has not been explained. It is not the taps: a
+copy of this bench that wrote the taps out (ss and ff, samples 1 and 2, on cc68fa3)
+shows the differential tap error of every comparator at the first residual
+conversion within 0.08 mV of its value nine conversions later. The same run gives the
+differential tap error against the ideal division as up to 0.4 mV at positions 1, 3, 5
+and 7 (ff, sample 1), which the figures count as offset, and the same residuals as the
+sweep.
 
 The corrected bench on the circuit before the tap capacitors (4fb63fe,
 ``signoff sim signoff/vouta.toml offset_coarse --corner ss``) gives 3.625 to 6.375 mV,
@@ -724,6 +726,17 @@ position of the previous section is real and larger than the old bench showed. O
 91cb8e9 with the tap capacitors it gives 2.375 to 2.875 mV at tt; the ss and ff
 figures are in "Sweeps outside CI". Comparators 5 to 7 still stop 1.5 to 3.6 mV high at
 ss, so part of the pattern remains.
+
+Delay on the drawn slice against its schematic
+----------------------------------------------
+
+``signoff sim signoff/vouta.toml delay --schematic --corner ss --at temp=-40`` on
+91cb8e9 (the schematic slice, without its wire loads, in place of the extracted one)
+gave 4.206 ns at 80 MS/s and 4.208 ns at 100 MS/s. The clean-clone run of 45346a6,
+with the same circuit and the extracted slice, gave 4.774 ns at 80 MS/s and no value at
+100 MS/s at ss, -40 C, where a code is wrong after a far jump. The drawn slice thus
+adds about 0.57 ns, which takes the delay row from 16 % to 4.5 % of margin. Where the
+time goes (the XA and XB wiring, the hold nodes, or the outputs) has not been probed.
 
 Sweeps outside CI
 -----------------

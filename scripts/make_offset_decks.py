@@ -170,7 +170,9 @@ def coarse():
         "* threshold is measured against the tap that an unloaded ladder would give. A copy of",
         "* the tap itself would carry the kick of the reference switches onto the input, and a",
         "* filtered copy lagged the tap by several millivolts for four cycles after every change",
-        "* between calibration and conversion, which the bisection then read as offset."]) + [""]
+        "* between calibration and conversion, which the bisection then read as offset.",
+        "* Since the input no longer follows the taps, the search logic is released at 80 ns",
+        "* instead of the fine bench's 20 ns, once the decoupled taps have settled from power-up."]) + [""]
     out += logic(["CLK", "RST_SRC"] + [f"C{m}" for m in range(7, 0, -1)], slots,
                  "vouta_offset_coarse.vvp", False, release_ns=80)
     out += [""] + control(slots, "coarse", 1150, 90)
