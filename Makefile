@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 COSIM = build/cosim
 RTL = rtl/vouta_calibration.sv
 
-.PHONY: all cosim convert layout layout-plot test signoff pytest clean crossings common_mode offset_sweep
+.PHONY: all cosim convert layout layout-plot test signoff pytest logic clean crossings common_mode offset_sweep
 
 all: cosim
 
@@ -42,6 +42,10 @@ layout-plot: build/gds/coarse_slice.gds
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# sequencer bench around the model and the reset test, in Icarus
+logic:
+	$(PYTHON) benches/logic.py
 
 # the quantizer's rows simulate the drawn slice, so the GDS comes first
 signoff: cosim layout

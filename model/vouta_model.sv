@@ -109,7 +109,7 @@ module vouta_model (
     always @(negedge clk) begin : conversion
         int  next;
         int  selected;
-        real reference;
+        real trip;
         real offset;
 
         // Sample the input and the mode
@@ -148,22 +148,22 @@ module vouta_model (
         #(DONE1_DELAY * PICOSECONDS);
         done1 = 1'b1;
 
-        // Fine references of the selected range
+        // Fine trip points at the selected range
         // A bubble selects two ranges whose taps then meet through their gates, so the
-        // references are taken as the mean of those ranges.
+        // trip point is taken as the mean of those ranges.
         thermometer = {1'b1, coarse_high, 1'b0};
         for (int j = 1; j <= 3; j++) begin
-            reference = 0.0;
+            trip = 0.0;
             selected = 0;
             for (int r = 0; r <= 7; r++) begin
                 if (calibrating ? r == CAL_RANGE : thermometer[r] && !thermometer[r + 1]) begin
-                    reference = reference + fine_threshold(j, r)
+                    trip = trip + fine_threshold(j, r)
                                 + fine_offset(j, r, trim_fine[6 * (j - 1) +: 6]);
                     selected = selected + 1;
                 end
             end
             fine_overdrive[j] = (calibrating ? fine_threshold(j, CAL_RANGE) : vin)
-                                - reference / selected - fine_noise[j];
+                                - trip / selected - fine_noise[j];
             fine_high[j] = fine_overdrive[j] > 0.0;
             fine_time[j] = decision_time(FINE_T0, FINE_TAU, fine_overdrive[j]);
         end
