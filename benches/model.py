@@ -10,6 +10,8 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from scripts import model_fit as fit
+from scripts import model_sim
+from scripts import sndr
 from scripts import quantizer_codes as qc
 from scripts import timing
 
@@ -38,8 +40,12 @@ SET_BITS = """  let code = codes[index]
 
 
 def code_list(codes):
-    """Control lines that set the vector of trim codes to search at."""
-    return f"let codes = vector({len(codes)})\n" + "".join(
+    """Control lines that set the vector of trim codes to search at.
+
+    ngspice makes a one-entry vector a scalar that cannot be indexed, so the vector
+    always has two entries at least.
+    """
+    return f"let codes = vector({max(len(codes), 2)})\n" + "".join(
         f"let codes[{i}] = {code}\n" for i, code in enumerate(codes))
 
 
@@ -391,13 +397,28 @@ def stage_delays(run, vdd, fs):
     return stages, rows[:, 6] - rows[:, 0], qc.codes(bits)
 
 
+def fine_table(fine):
+    """Second-stage offsets at ranges 0, 4 and 7, each slice by eight codes.
+
+    Ranges 0 and 7 were searched at code 32 alone, so their tables are the range-4
+    characteristic moved by the difference at that code.
+    """
+    full = fine[4][0]
+    table = np.zeros((3, 3, 8))
+    for index, r in enumerate((0, 4, 7)):
+        shift = 0.0 if r == 4 else fine[r][0][:, 0] - full[:, fit.CODES.index(32)]
+        table[:, index, :] = full + np.reshape(shift, (-1, 1))
+    return table
+
+
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     fs = 80e6
     (run / ".spiceinit").write_text(SPICEINIT)
-    print(f"model: corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
+    print(f"model: corner {os.environ.get('SIGNOFF_CORNER')}, mismatch seed {seed or 'none'}")
 
     # block runs at this corner and sample
     taps = ladder_taps(run)
@@ -405,21 +426,75 @@ def main():
     fine = characterise_fine(run, taps, vdd)
     coarse_noise, fine_noise = sampled_noise(run, vdd, temp)
     transistor_delay(run)
-    stages, delays, codes = stage_delays(run, vdd, fs)
+    stages, transistor, transistor_codes = stage_delays(run, vdd, fs)
 
+    # decision-time laws of both stages
     coarse_t0, coarse_tau = fit.fit_regeneration(coarse_od, coarse_time)
     fine_od = np.concatenate([fine[r][1] for r in fine])
     fine_time = np.concatenate([fine[r][2] for r in fine])
     fine_t0, fine_tau = fit.fit_regeneration(fine_od, fine_time)
-    print("model: taps", np.round(taps, 5))
-    print("model: coarse offsets at the codes (mV)\n", np.round(coarse_offsets * 1e3, 2))
-    for r in fine:
-        print(f"model: fine offsets at range {r} (mV)\n", np.round(fine[r][0] * 1e3, 2))
-    print(f"model: coarse t0 {coarse_t0 * 1e9:.4f} ns tau {coarse_tau * 1e12:.2f} ps; "
-          f"fine t0 {fine_t0 * 1e9:.4f} ns tau {fine_tau * 1e12:.2f} ps")
-    print(f"model: noise coarse {coarse_noise * 1e3:.3f} mV fine {fine_noise * 1e3:.3f} mV")
-    print("model: stages", {k: round(v * 1e9, 4) for k, v in stages.items()})
-    print("model: delays", np.round(delays * 1e9, 4), "codes", codes)
+
+    params = {
+        "taps": list(taps),
+        "coarse_offset": coarse_offsets.tolist(),
+        "fine_offset": fine_table(fine).tolist(),
+        "coarse_noise": coarse_noise,
+        "fine_noise": fine_noise,
+        "seed": 1 + seed,
+        "timing": dict(stages, COARSE_T0=coarse_t0, COARSE_TAU=coarse_tau,
+                       FINE_T0=fine_t0, FINE_TAU=fine_tau),
+    }
+    print("model: taps (V)", " ".join(f"{t:.5f}" for t in taps))
+    for i, row in enumerate(coarse_offsets, 1):
+        print(f"model: C{i} offset at codes {list(fit.CODES)} (mV)", " ".join(f"{v * 1e3:.2f}" for v in row))
+    for index, r in enumerate((0, 4, 7)):
+        for j in range(3):
+            print(f"model: F{j + 1} range {r} offset (mV)",
+                  " ".join(f"{v * 1e3:.2f}" for v in params["fine_offset"][j][index]))
+    for name, value in params["timing"].items():
+        print(f"model: {name} {value * 1e9:.4f} ns")
+    print(f"model: noise estimate {coarse_noise * 1e3:.3f} mV rms first stage, "
+          f"{fine_noise * 1e3:.3f} mV second stage (sampled kT/C only)")
+
+    # model with the sequencer: calibration, then the sine
+    binary = model_sim.build(str(run / "model"), params)
+    output = model_sim.run(binary, "+codes=codes.txt")
+    trims, ready, error = model_sim.trims(output)
+    print(f"model: calibration READY {ready} ERROR {error}, trims", trims)
+    if ready != 1:
+        raise SystemExit("model: calibration did not finish")
+    figure = sndr.sndr_db(sndr.to_volts(sndr.read_codes(run / "model" / "codes.txt")))
+
+    # model against the transistors on the delay deck's conversions
+    rows = model_sim.conversions(model_sim.run(binary, "+delay"))
+    if len(rows) != 12:
+        raise SystemExit(f"model: the delay run gave {len(rows)} conversions")
+    model_delay = np.array([row[3] for row in rows]) * 1e-9
+    model_codes = np.array([row[2] for row in rows])
+    near = np.arange(1, 12, 2)
+    print("conversion  transistor code, delay (ns)   model code, delay (ns)")
+    for n in range(12):
+        print(f"{n + 1:10d}  {transistor_codes[n]:4d} {transistor[n] * 1e9:8.4f}"
+              f"            {model_codes[n]:4d} {model_delay[n] * 1e9:8.4f}"
+              + ("  near" if n in near else ""))
+    print(f"sndr_db = {figure:.3f}")
+
+    # The delay row holds no mismatch: at a sample, the near levels 12.5 mV from a
+    # threshold can fall on the other side of the uncalibrated offsets.
+    levels = []
+    for k, side in ((4, -1), (16, 1), (28, -1), (4, 1), (16, -1), (28, 1)):
+        level = (k - 16) * qc.LSB + side * qc.LSB / 4
+        levels += [-0.775 if level > 0 else 0.775, level]
+    want = qc.ideal_code(levels)[near]
+    right = np.all(transistor_codes[near] == want) and np.all(model_codes[near] == want)
+    finite = np.all(np.isfinite(transistor[near])) and np.all(np.isfinite(model_delay[near]))
+    if not (right and finite):
+        if seed:
+            print("model: a near conversion differs in code at this mismatch sample, so no delay error is given")
+            return
+        raise SystemExit("model: a near conversion of the delay deck gave a wrong code or no DONE2")
+    error_pct = np.max(np.abs(model_delay[near] - transistor[near]) / transistor[near]) * 100
+    print(f"delay_error_pct = {error_pct:.3f}")
 
 
 if __name__ == "__main__":
