@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 COSIM = build/cosim
 RTL = rtl/vouta_calibration.sv
 
-.PHONY: all cosim convert layout layout-plot test signoff pytest clean crossings common_mode offset_sweep
+.PHONY: all cosim convert layout layout-plot flow test signoff pytest clean crossings common_mode offset_sweep
 
 all: cosim
 
@@ -39,6 +39,12 @@ build/gds/coarse_slice.gds: layout/coarse_slice.py
 
 layout-plot: build/gds/coarse_slice.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/coarse_slice_layout.png
+
+# output logic through the stock ORFS flow, started afresh because ORFS does not
+# rebuild a stage when only the design configuration changes
+flow:
+	rm -rf build/flow
+	SIGNOFF_DIR=build/flow bash flow/flow.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests
