@@ -20,25 +20,30 @@ module vouta_calibration (
     localparam logic [5:0] TOP_CODE = 6'd63;
 
     logic [5:0] code [COMPARATORS];
+    logic [5:0] code_up [COMPARATORS];
     logic [COMPARATORS-1:0] stopped;
-    logic [COMPARATORS-1:0] stopping;
+    logic [COMPARATORS-1:0] may_step;
+    logic [COMPARATORS-1:0] step;
     logic [COMPARATORS-1:0] decision;
     logic [5:0] reads;
     logic       first_read;
+    logic       finish;
 
     assign decision = {fine, coarse};
 
-    // Find the counters that stop on this read
+    // Prepare both outcomes of the read before the comparators decide
+    // The decisions arrive 1.25 ns before the capture edge, so each one only selects
+    // between results that the registers already hold.
     always_comb begin
         for (int i = 0; i < COMPARATORS; i++) begin
-            if (stopped[i])
-                stopping[i] = 1'b1;
-            else if (first_read)
-                stopping[i] = !decision[i];
-            else
-                stopping[i] = !decision[i] || code[i] == TOP_CODE;
+            code_up[i]  = code[i] + 6'd1;
+            may_step[i] = !stopped[i] && (first_read || code[i] != TOP_CODE);
         end
     end
+
+    // Select with the decisions
+    assign step   = decision & may_step;
+    assign finish = step == '0 || reads == 6'd63;
 
     // Step the counters
     always_ff @(posedge clk or negedge rst_n) begin
@@ -63,22 +68,19 @@ module vouta_calibration (
                 ready      <= 1'b0;
             end
         end else begin
+            // A first read of the far polarity keeps code 0, a flip never seen keeps 63
             for (int i = 0; i < COMPARATORS; i++) begin
-                if (!stopped[i]) begin
-                    if (first_read && !decision[i])
-                        error[i] <= 1'b1;
-                    else if (decision[i] && code[i] == TOP_CODE)
-                        error[i] <= 1'b1;
-                    else if (decision[i])
-                        code[i] <= code[i] + 6'd1;
-                end
+                if (step[i])
+                    code[i] <= code_up[i];
+                if (!stopped[i] && (first_read ? !decision[i] : decision[i] && code[i] == TOP_CODE))
+                    error[i] <= 1'b1;
             end
-            stopped    <= stopping;
+            stopped    <= ~step;
             first_read <= 1'b0;
             reads      <= reads + 6'd1;
 
             // Finish once every counter has stopped or on the 64th read
-            if (&stopping || reads == 6'd63) begin
+            if (finish) begin
                 cal   <= 1'b0;
                 ready <= 1'b1;
             end
