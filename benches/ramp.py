@@ -52,7 +52,8 @@ def main():
     if mismatches:
         sys.exit(f"ramp: {mismatches} trim lanes differ from the codes the sequencer reported")
     trimmed = [code for bit, code in enumerate(codes) if not (errors >> bit) & 1]
-    if trimmed and reads not in (max(trimmed) + 1, 64):
+    # CAL falls on the read after the last counter stopped
+    if trimmed and reads not in (min(max(trimmed) + 2, 64), 64):
         print(f"warning: {reads} reads do not match the highest code {max(trimmed)}")
 
     # Convert the ramp

@@ -42,8 +42,12 @@ module vouta_calibration (
     end
 
     // Select with the decisions
-    assign step   = decision & may_step;
-    assign finish = step == '0 || reads == 6'd63;
+    assign step = decision & may_step;
+
+    // End on the read after the last counter stopped, or on the 64th read
+    // The stopped flags are registered, so CAL and READY wait for no decision. The one
+    // extra read in calibration is ignored by every counter.
+    assign finish = &stopped || reads == 6'd63;
 
     // Step the counters
     always_ff @(posedge clk or negedge rst_n) begin
@@ -79,7 +83,6 @@ module vouta_calibration (
             first_read <= 1'b0;
             reads      <= reads + 6'd1;
 
-            // Finish once every counter has stopped or on the 64th read
             if (finish) begin
                 cal   <= 1'b0;
                 ready <= 1'b1;

@@ -299,7 +299,8 @@ module logic_tb;
         for (int m = 0; m < COMPARATORS; m++) begin
             expected_code[m] = flip_code(m);
             expected_error[m] = expected_code[m] == 0 || expected_code[m] == 64;
-            reads_limit = expected_code[m] == 64 ? 64 : expected_code[m] + 1;
+            // CAL falls on the read after the last stop, and never after the 64th
+            reads_limit = expected_code[m] >= 62 ? 64 : expected_code[m] + 2;
             if (reads_limit > expected_reads)
                 expected_reads = reads_limit;
             if (expected_code[m] == 64)
