@@ -109,7 +109,7 @@ def test_read_columns_fails_on_missing_and_garbled(tmp_path):
             ramp.read_columns(path, ["v(a)"])
 
 
-def write_run(path, codes, ready_cycle=5, period=12.5e-9, vdd=1.8, pin_error=None):
+def write_run(path, codes, ready_cycle=6, period=12.5e-9, vdd=1.8, pin_error=None):
     comparators = ["C1", "C2", "C3", "C4", "C5", "C6", "C7", "F1", "F2", "F3"]
     end = (ready_cycle + len(codes) + 1) * period + 5.5e-9
     time = np.arange(0.0, end, 0.05e-9)
@@ -150,7 +150,7 @@ def test_bench_script_known_run(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "warning" not in result.stdout
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert figures == {"calibration_reads": "4", "error_flags": "0", "trim_mismatches": "0",
+    assert figures == {"calibration_reads": "5", "error_flags": "0", "trim_mismatches": "0",
                        "hits_min": "0", "hits_max": "3", "reversals": "1"}
 
 
