@@ -121,6 +121,8 @@ cvalid{p} valid{p} 0 5f
 
 def search_loop(tag, slots, stop, strobe, data, codes=fit.CODES):
     """Control lines that bisect every slot's input at once at each trim code."""
+    # The 20 ps print step caps the time step there, twice the trim benches' cap, to keep
+    # the model run short. The search reads final levels and interpolated edges only.
     slot_list = " ".join(str(s) for s in slots)
     valids = " ".join(f"v(valid{s})" for s in slots)
     return f"""{code_list(codes)}let index = 0
@@ -139,7 +141,7 @@ while index < {len(codes)}
       alter vinp$slot dc = $&inp
       alter vinn$slot dc = $&inn
     end
-    tran 10p {stop}
+    tran 20p {stop}
     wrdata {data} v({strobe}) {valids}
     foreach slot {slot_list}
       let last = v(outp$slot)[length(v(outp$slot)) - 1] - v(outn$slot)[length(v(outn$slot)) - 1]
