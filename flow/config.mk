@@ -27,3 +27,8 @@ export PLACE_DENSITY = 0.60
 # The margins cover the step from global-route estimates to the extracted layout.
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
+
+# Repair on the propagated tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export VOUTA_SDC = $(VOUTA_FLOW)/vouta_logic.sdc
+export POST_CTS_TCL = $(VOUTA_FLOW)/post_cts.tcl
