@@ -845,3 +845,78 @@ better than one 12.5 mV step. A bench that searches thresholds 4 and 28 with the
 common mode moved would measure it, and has not been built. For comparison, the same
 ramp with the common mode at its nominal level (``signoff sim signoff/vouta.toml
 ramp`` on 91cb8e9, 1804 s) gave hits from 3 to 5 and no reversal at tt, ss and ff.
+
+The real-number model and its bench
+-----------------------------------
+
+The model (model/vouta_model.sv) is calibrated by the sequencer RTL and encoded by
+``vouta_logic``, as the macro is. Its bench (benches/model.py) takes every parameter
+from block runs at the corner and mismatch sample of the run, on the netlists that
+signoff supplies, so that the first-stage slices are the extracted layout:
+
+- the ladder's taps from an operating point with the bench's 20 ohm drive;
+- the seven first-stage and three second-stage slices searched side by side in 9
+  steps over 256 mV at trim codes 0, 15, 16, 31, 32, 47, 48 and 63, the second stage
+  at range 4 and at code 32 alone at ranges 0 and 7 (its table at those ranges is the
+  range-4 table moved by the difference at code 32);
+- the decision time of every search step against its overdrive, fitted to T0 + tau x
+  ln(1 V / overdrive) over overdrives from 1 to 200 mV;
+- the stage delays (CLK to PHI1, the last first-stage VALID to DONE1, DONE1 to PHI2,
+  the last second-stage VALID to DONE2, CLK to the reset) from the delay deck's six
+  far conversions, whose overdrives are large;
+- the sampled noise of the hold capacitors from .noise of the tracking networks.
+
+The delay deck's six near-threshold conversions are then compared with the model's,
+so the fit and the comparison use different conversions. The noise is an estimate of
+the sampled kT/C only. ngspice has no periodic noise analysis and its devices are
+silent in a transient, and a StrongARM in its decision has no small-signal operating
+point for .noise, so the comparators' own noise is not included.
+
+The bench at ss without mismatch (``signoff sim signoff/vouta.toml model --corner ss
+--samples 0`` with the bench of d55c649, 8 min 33 s beside four other jobs) gave an
+SNDR of 30.865 dB and these delays:
+
+==========  =============  =================  ===========
+Conversion  Code           Transistors (ns)   Model (ns)
+==========  =============  =================  ===========
+2           3              4.762              4.539
+4           16             4.396              4.535
+6           27             4.762              4.534
+8           4              4.696              4.534
+10          15             4.332              4.537
+12          28             4.774              4.540
+==========  =============  =================  ===========
+
+The largest error is 4.9 %, at conversion 12. The fitted laws were T0 1.428 ns and tau
+24.3 ps for the first stage (from PHI1), and T0 0.101 ns and tau 86.4 ps for the
+second (from PHI2). The stage delays were 0.831 ns to PHI1, 0.221 ns to DONE1, 1.468 ns
+to PHI2 and 0.097 ns to DONE2. The noise estimate was 0.316 mV rms for a first-stage
+and 0.465 mV for a second-stage comparator. The model gives every near conversion
+nearly the same delay, while the transistors are 0.4 ns slower next to the end
+thresholds 4 and 28 than next to 16: the model has one decision law for all seven
+first-stage positions, and the end positions decide more slowly.
+
+The first version of the bench capped the searches' time step at 10 ps, as the trim
+benches do, and took 11 min 39 s at ss. A 20 ps cap took the first-stage search from
+3 min 14 s to 1 min 50 s. Of the 56 first-stage offsets, one moved by 1.5 mV (C1 at
+code 32) and the others by none. The delay deck keeps its own 10 ps cap.
+
+Sequencer timing against the comparator window
+----------------------------------------------
+
+The flow constrains the comparator outputs from the quantizer's window: at most
+5.0 ns after CLK falls and no sooner than 0.3 ns after CLK rises at the pin, with the
+clock tree's latency propagated. The sequencer used each decision in the cycle in
+which it arrived, through the stop logic of all ten counters into CAL and READY, and
+missed setup at the slow corner by 0.626 ns. Two changes followed, neither of which
+moves a trim code:
+
+- the decisions only select between counter results prepared from the registers;
+- CAL and READY follow the registered stop flags, so that CAL falls on the read after
+  the last counter stopped instead of on that read. The extra read is ignored, and a
+  calibration still ends on the 64th read at the latest.
+
+Setup and hold still miss at the slow corner, by 0.197 and 0.151 ns, because the
+clock tree's 0.8 ns of latency at that corner is wider than the comparators' 0.3 ns
+hold window. doc/attempts/flow_slack.rst keeps the three attempts, and the rows stand
+in signoff/pending.

@@ -111,6 +111,14 @@ notes give the waveforms behind each.
      - Switches of nfet w=1 and pfet w=1.5 (l=0.35). REFON rises only after SMPIB,
        and PHI1 only after SMPB, SMPIB and SMPCB are all high.
      - convert and delay at every corner
+   * - The sequencer stopped its counters and ended the calibration on the read that
+       arrived 1.25 ns before the edge, through the stop logic of all ten counters into
+       CAL and READY, which the output logic's flow cannot time at its slow corner.
+     - Each decision only selects between counter results prepared from the registers,
+       and CAL and READY follow the registered stop flags, one read after the last
+       counter stopped. A calibration still ends on the 64th read at the latest, and
+       no trim code changes.
+     - logic_bench (the read count of every case); ramp and offset benches; the flow
    * - A d_cosim delay of 10 ps, below the deck's largest time step, makes d_cosim cut
        steps that Icarus has already passed, and Icarus reports time reversals that
        void the run.
@@ -216,6 +224,20 @@ the run that made them.
      - Every switch body of the quantizer is on a rail (first stage, range select
        and, with R14, the fine slices).
      - as R14
+   * - Case 2 of the second plan review
+     - The flow knew nothing of the quantizer's output window. With a generic input
+       delay of a fifth of the period, timing assumed 10 ns of setup and 2.5 ns of
+       hold, so a routed sequencer whose clock tree adds 0.4 ns would capture
+       comparators that had already reset, and a slow path from F to the counters
+       would pass as well.
+     - major
+     - flow/vouta_logic.sdc constrains C and F from the measured window: latest
+       arrival 5.0 ns after CLK falls, earliest change 0.3 ns after CLK rises at the
+       pin, with the tree's latency propagated. The first routed run failed both
+       checks at the slow corner, as the case predicts. The sequencer was reworked
+       twice and still misses by 0.197 ns (setup) and 0.151 ns (hold), so both rows
+       stand in signoff/pending.
+     - flow_setup_slack, flow_hold_slack; doc/attempts/flow_slack.rst
    * - Case 3 of the second plan review
      - A 10 mV common-mode error moves the end thresholds when one pair takes the
        whole tail.
