@@ -7,6 +7,7 @@ COSIM = build/cosim
 RTL = rtl/vouta_calibration.sv
 
 .PHONY: all cosim convert layout layout-plot test signoff pytest clean crossings common_mode offset_sweep
+.PHONY: overdrive kickback power_blocks ramp_plot
 
 all: cosim
 
@@ -66,6 +67,30 @@ common_mode: cosim layout
 # sixteen mismatch samples of both offset benches
 offset_sweep: cosim layout
 	signoff sim signoff/vouta.toml offset_coarse offset_fine --corner ss,ff --samples 16 --out build/signoff/offset_sweep
+
+# Datasheet runs outside CI, each from benches/datasheet.toml
+
+# delay against overdrive around thresholds 16 and 12, placed from the bisected thresholds
+overdrive: layout
+	signoff sim benches/datasheet.toml overdrive --corner ss --at threshold=16,12 -j 2 --out build/signoff/overdrive_ss
+	$(PYTHON) scripts/plot_overdrive.py build/signoff/overdrive_ss/spec/overdrive doc/overdrive_ss.png
+
+# input kickback at every corner, and the sampling edges after TOP
+kickback: layout
+	signoff sim benches/datasheet.toml kickback --corner tt,ss,ff -j 3 --out build/signoff/kickback
+
+# power of each block beside the whole quantizer's
+power_blocks: layout build/power/vouta_blocks.spice
+	signoff sim benches/datasheet.toml power power_blocks --corner tt -j 2 --out build/signoff/power_blocks
+
+build/power/vouta_blocks.spice: cells/vouta.spice scripts/split_supplies.py
+	mkdir -p build/power
+	$(PYTHON) scripts/split_supplies.py $< $@
+
+# code histogram and DNL of the calibrated ramp
+ramp_plot: cosim layout
+	signoff sim signoff/vouta.toml ramp --corner tt --out build/signoff/ramp_tt
+	$(PYTHON) scripts/plot_ramp.py build/signoff/ramp_tt/spec/ramp/tt doc/ramp_tt.png
 
 clean:
 	rm -rf build
