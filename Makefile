@@ -70,10 +70,17 @@ offset_sweep: cosim layout
 
 # Datasheet runs outside CI, each from benches/datasheet.toml
 
-# delay against overdrive around thresholds 16 and 12, placed from the bisected thresholds
+# delay against overdrive around thresholds 16 and 12
+# The thresholds are bisected first, after a jump from each end, because they move with
+# the previous sample. Each overdrive run then places its levels from them.
 overdrive: layout
-	signoff sim benches/datasheet.toml overdrive --corner ss --at threshold=16,12 -j 2 --out build/signoff/overdrive_ss
-	$(PYTHON) scripts/plot_overdrive.py build/signoff/overdrive_ss/spec/overdrive doc/overdrive_ss.png
+	signoff sim benches/datasheet.toml threshold --corner ss --at threshold=16,12 -j 2 --out build/signoff/threshold_ss
+	for k in 16 12; do \
+	  signoff sim benches/datasheet.toml overdrive --corner ss \
+	    $$($(PYTHON) scripts/threshold_offsets.py build/signoff/threshold_ss $$k) \
+	    --out build/signoff/overdrive_ss/$$k & \
+	done; wait
+	$(PYTHON) scripts/plot_overdrive.py build/signoff/overdrive_ss doc/overdrive_ss.png
 
 # input kickback at every corner, and the sampling edges after TOP
 kickback: layout

@@ -1,13 +1,19 @@
 * Vouta delay against input overdrive
 .param fs=80e6
 .param threshold=16
+.param offset_low=0
+.param offset_high=0
 .include $ROOT/benches/vouta_bench.inc
 .include $ROOT/benches/trim_reset.inc
 
 * input levels
+* OFFSET_LOW and OFFSET_HIGH are the threshold's distance from its ideal value after a
+* jump from the low and the high end, in volts, as the threshold bench prints them.
 * FAR holds for cycle 0, LEVEL from cycle 1 on, so every conversion follows a jump from
 * the far end of full scale. Both are altered from the control section between runs.
 VTHRESHOLD THRESHOLD 0 {threshold}
+VAFTERLOW AFTERLOW 0 {offset_low}
+VAFTERHIGH AFTERHIGH 0 {offset_high}
 VFAR FAR 0 0.775
 VLEVEL LEVEL 0 0
 VWINDOW WINDOW 0 PWL(0 1 {1/fs} 1 {1/fs+0.2n} 0)
@@ -20,52 +26,16 @@ set num_threads=1
 set numdgt=12
 save v(CLK) v(DONE2) v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
 
-* comparator m decides threshold 4m
+* run length, two cycles and the capture
 let fs = 80e6
 let threshold = @VTHRESHOLD[dc]
 let nominal = (threshold - 16) * 0.05
-let comparator = threshold / 4
-let capture = 2.25 / fs
 let stop = 2.3 / fs
-let supply = @VDD[dc]
 
-* bisect the threshold twice, after a jump from each end
-* The threshold is found for each history, because the level of every measured conversion
-* is placed from the threshold of the jump that precedes it. Sixteen halvings of 60 mV
-* leave 0.9 uV, well inside the smallest overdrive.
-let side = 0
+* thresholds after each jump
 let found = vector(2)
-while side < 2
-  let far = 0.775 - 1.55 * side
-  alter VFAR dc = far
-  let low = nominal - 0.03
-  let high = nominal + 0.03
-  let step = 0
-  while step < 16
-    let middle = (low + high) / 2
-    alter VLEVEL dc = middle
-    tran 10p $&stop
-    if comparator = 3
-      meas tran bit find v(QC3) at=$&capture
-    else
-      meas tran bit find v(QC4) at=$&capture
-    end
-    if bit > supply / 2
-      let high = middle
-    else
-      let low = middle
-    end
-    let offset_uv = (middle - nominal) * 1e6
-    echo "bisection far $&far step $&step offset $&offset_uv uV output $&bit"
-    destroy all
-    let step = step + 1
-  end
-  let found[side] = (low + high) / 2
-  let offset_uv = (found[side] - nominal) * 1e6
-  let span_uv = (high - low) * 1e6
-  echo "threshold after a jump from $&far: offset $&offset_uv uV, bracket $&span_uv uV"
-  let side = side + 1
-end
+let found[0] = nominal + @VAFTERHIGH[dc]
+let found[1] = nominal + @VAFTERLOW[dc]
 
 * run each overdrive from the threshold of its own history
 * Levels above the threshold follow a jump from the low end, levels below one from the
@@ -99,10 +69,6 @@ while run < 8
   let run = run + 1
 end
 
-let offset_low_mv = (found[1] - nominal) * 1000
-let offset_high_mv = (found[0] - nominal) * 1000
-echo "threshold_offset_after_low_mv = $&offset_low_mv"
-echo "threshold_offset_after_high_mv = $&offset_high_mv"
 rusage time elapsed
 .endc
 .end

@@ -10,7 +10,7 @@ import numpy as np
 
 def read_rows(folder):
     """Rows of every overdrive_rows.csv below folder: threshold, overdrive, code, expected, delay."""
-    paths = sorted(glob.glob(os.path.join(folder, "*", "overdrive_rows.csv")))
+    paths = sorted(glob.glob(os.path.join(folder, "**", "overdrive_rows.csv"), recursive=True))
     if not paths:
         raise SystemExit(f"no overdrive_rows.csv below {folder}")
     rows = []
@@ -24,7 +24,7 @@ def read_rows(folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="the bench folder holding one run folder a threshold")
+    parser.add_argument("folder", help="a folder holding the overdrive runs, at any depth")
     parser.add_argument("output")
     parser.add_argument("--label", default="ss, 1.71 V, -40 C")
     args = parser.parse_args()

@@ -5,6 +5,7 @@ import pytest
 
 from scripts import datasheet
 from scripts.split_supplies import logical_lines, split_supplies
+from scripts.threshold_offsets import read_offsets
 
 
 def test_delay_trend_of_a_log_law():
@@ -126,3 +127,15 @@ def test_split_of_the_quantizer_changes_only_supplies():
     original = [" ".join(line.split()) for line in lines[start + 1:start + 1 + len(body)]]
     restored = [" ".join("VDD" if word in supplies else word for word in line.split()) for line in body]
     assert restored == original
+
+
+def test_threshold_offsets_from_a_log():
+    offsets = read_offsets("step\noffset_after_low_uv = 9798.43\noffset_after_high_uv = -6152.8\n")
+    assert offsets["offset_low"] == pytest.approx(9.79843e-3)
+    assert offsets["offset_high"] == pytest.approx(-6.1528e-3)
+
+
+@pytest.mark.parametrize("log", ["offset_after_low_uv = 1.0\n", "offset_after_low_uv = x\noffset_after_high_uv = 2\n"])
+def test_threshold_offsets_need_both_figures(log):
+    with pytest.raises(ValueError):
+        read_offsets(log)
