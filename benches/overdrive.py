@@ -65,6 +65,13 @@ def main():
         print(f"trend_{name}_ns_per_decade = {trend[0] * 1e9:.4f}")
         print(f"{name}: the trend reaches the capture edge at an overdrive of {reach:.2e} V")
 
+        # the slope steepens, so the last decade alone gives the nearer estimate
+        last = sorted(side, key=lambda row: abs(row[0]))[:2]
+        trend = datasheet.delay_trend([abs(row[0]) for row in last], [row[3] for row in last])
+        reach = datasheet.overdrive_for_delay(trend, 0.5 * period)
+        print(f"last_decade_{name}_ns = {trend[0] * 1e9:.4f}")
+        print(f"{name}: the last decade reaches the capture edge at an overdrive of {reach:.2e} V")
+
 
 if __name__ == "__main__":
     main()

@@ -18,7 +18,7 @@ BVINN VINN_SRC 0 V = 0.9 - 0.5*(v(WINDOW)*v(FAR) + (1 - v(WINDOW))*v(LEVEL))
 .control
 set num_threads=1
 set numdgt=12
-save v(CLK) v(DONE2) v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
+save v(QC3) v(QC4)
 
 * comparator m decides threshold 4m
 let fs = 80e6
@@ -30,9 +30,9 @@ let stop = 2.3 / fs
 let supply = @VDD[dc]
 
 * bisect the threshold twice, after a jump from each end
-* The threshold is found for each history, because the level of every measured conversion
-* is placed from the threshold of the jump that precedes it. Sixteen halvings of 60 mV
-* leave 0.9 uV, well inside the smallest overdrive.
+* The threshold moves by about 15 mV with the previous sample at ss, so it is found once
+* after each jump. Sixteen halvings of 60 mV leave 0.9 uV, well inside the smallest
+* overdrive.
 let side = 0
 let found = vector(2)
 while side < 2

@@ -54,7 +54,7 @@ def main():
     top.axhline(hits[1:-1].mean(), color="0.7", linewidth=0.8)
     top.set_ylabel("hits")
     top.set_title(f"{codes.size}-sample ramp after calibration, {args.label}", fontsize=9)
-    bottom.step(np.arange(1, hits.size - 1), dnl, where="mid", color="C0")
+    bottom.bar(np.arange(1, hits.size - 1), dnl, color="C0")
     bottom.axhline(0, color="0.7", linewidth=0.8)
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("code")
