@@ -109,5 +109,11 @@ ramp_plot: cosim layout
 	signoff sim signoff/vouta.toml ramp --corner tt --out build/signoff/ramp_tt
 	$(PYTHON) scripts/plot_ramp.py build/signoff/ramp_tt/spec/ramp/tt doc/ramp_tt.png
 
+# spectrum of the model at ss, mismatch sample 1, as the sndr row runs it
+spectrum_plot: cosim layout
+	signoff sim signoff/vouta.toml model --corner ss --samples 2 -j 2 --out build/signoff/model_ss
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/model_ss/spec/model/ss_sample_1/model/codes.txt \
+	  "model at ss, 1.71 V, -40 C, mismatch sample 1" doc/model_spectrum_ss.png
+
 clean:
 	rm -rf build

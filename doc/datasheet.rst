@@ -151,12 +151,43 @@ thermometer therefore moves the code by at most one range (4 LSB).
 Sampling skew
 ~~~~~~~~~~~~~
 
-@@SKEW@@
+The second stage takes its sample when its top-plate switches open on TOP, and the
+first stage when its input switches open on SMPI, a little later. A fast input
+therefore reaches the two stages at slightly different values. The measured skews and
+the largest sample difference for a -1 dBFS sine at 9.6 MHz (43 mV/ns at its steepest)
+are:
+
+======  ===============  ===============  ======================
+Corner  SMP after TOP    SMPI after TOP   Largest difference
+======  ===============  ===============  ======================
+tt      33.8 ps          54.8 ps          2.36 mV
+ss      44.4 ps          73.2 ps          3.15 mV
+ff      27.1 ps          44.5 ps          1.91 mV
+======  ===============  ===============  ======================
+
+The difference acts only when the input lies within a few millivolts of a first-stage
+threshold. The second stage then decides at the neighbouring range, and the code can
+be off by one LSB. The figures come from ``make kickback`` (``signoff sim
+benches/datasheet.toml kickback --corner tt,ss,ff`` on 23f2bf7), with the sampling
+edges probed at the 50 % crossings inside the macro.
 
 An unresolved comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-@@R18@@
+A first-stage comparator that has not decided by the rising CLK edge leaves both of
+its outputs low. No range gate then turns on, because range r needs C(r) high and
+CB(r+1) high. DONE1 and PHI2 do not fire in that cycle, the second-stage outputs stay
+low, and the code is 4 x (first-stage outputs high), up to four LSB (one range) below
+the right code. The reset after the edge clears the comparator, so the next
+conversion is not affected.
+
+This needs an input within a fraction of a microvolt of a threshold. At ss, 1.71 V,
+-40 C the delay rises by 0.5 to 0.56 ns a decade of overdrive between 125 and 12.5 uV
+and reaches 5.37 ns at 12.5 uV, every code right (see the figure under Performance).
+Extrapolated, the decision reaches the capture edge at 80 MS/s (6.25 ns) at 0.2 to
+0.4 uV of overdrive, well inside the input-referred noise. For an input spread evenly over full scale,
+windows of +/-0.4 uV about the seven first-stage thresholds cover about 3.5 parts in a
+million of the range, and each such conversion costs at most one range.
 
 Calibration
 -----------
@@ -192,43 +223,100 @@ corner shows n/a at the others.
 
 .. include:: datasheet_rows.rst
 
-@@ROWNOTES@@
+The offset rows use the sequencer's own search on single-comparator benches. Over 16
+mismatch samples at ss and ff (``make offset_sweep``), offset_fine reaches 5.625 mV
+in one sample and exceeds 4 mV in three of 32 runs, while offset_coarse stays at
+3.875 mV or less. The delay row's inputs lie 0.25 LSB from thresholds 4, 16 and 28,
+each after a jump from the far end of full scale.
 
 Linearity
 ~~~~~~~~~
 
 .. figure:: ramp_tt.png
 
-   @@RAMPCAPTION@@
+   Code histogram and DNL of the 128-sample ramp after calibration at tt (``make
+   ramp_plot``, ``signoff sim signoff/vouta.toml ramp --corner tt`` on 4a4410a, before
+   CAL moved one read later, a change that leaves every trim code as it was). Every code has 3 to 5
+   hits, and the DNL lies within 0.25 LSB, the histogram's resolution.
 
 Spectrum
 ~~~~~~~~
 
 .. figure:: model_spectrum_ss.png
 
-   @@SPECCAPTION@@
+   Spectrum of the model's 4096-point record of a -1 dBFS sine at 9.59 MHz, with the
+   parameters of ss, mismatch sample 1, after a calibration by the sequencer (``make
+   spectrum_plot``, ``signoff sim signoff/vouta.toml model --corner ss --samples 2`` on
+   93cb876). SNDR 30.86 dB against the ideal 30.86 dB of a 5-bit quantizer 1 dB below
+   full scale.
 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 .. figure:: overdrive_ss.png
 
-   @@ODCAPTION@@
+   Sampling edge to DONE2 against the input's distance from first-stage thresholds 12
+   and 16 at ss, 1.71 V, -40 C, with the trims at code 32 and a jump from the far end of
+   full scale before each level (the threshold runs of benches/datasheet.toml on
+   23f2bf7 and its overdrive runs on ca9ac68, which ``make overdrive`` chains). The capture edge at 80 MS/s is the
+   line at 6.25 ns. Every code was right.
 
 Kickback
 ~~~~~~~~
 
-@@KICK@@
+Each conversion returns charge into the input source. With 500 ohm a side and a
+constant input, the largest disturbance at VINP and VINN and the peak-to-peak charge
+in one cycle are:
+
+======  ============================  ============================
+Corner  Largest step, VINP / VINN     Charge a cycle, VINP / VINN
+======  ============================  ============================
+tt      153.9 / 156.9 mV              73.7 / 64.7 fC
+ss      96.5 / 100.3 mV               61.3 / 53.9 fC
+ff      204.7 / 208.0 mV              87.8 / 78.2 fC
+======  ============================  ============================
+
+The largest step comes 0.7 to 0.8 ns after the sampling edge, after every first-stage
+and top-plate switch is open, and settles within about 0.4 ns. It falls on the input
+that sits near 1.2 V, and it comes when the second stage's input switches open and
+PHI1 rises. The step when tracking starts is 22 to 60 mV. The mean current is up to
+1.2 uA (15 fC a conversion). A loop filter that drives the input must settle these
+steps before the next sampling edge. The figures come from ``make kickback`` on
+23f2bf7.
 
 Noise
 ~~~~~
 
-@@NOISE@@
+The noise is an estimate. ngspice has no periodic noise analysis and its devices
+are silent in a transient, so the figure is the sampled kT/C noise of the hold
+capacitors from .noise of the tracking networks at the corner: 0.316 mV rms input
+referred for a first-stage comparator (four capacitors) and 0.465 mV for a
+second-stage comparator (two top plates) at ss, -40 C, from the model bench at ss on
+d55c649. The comparators' own device noise is not included, because a StrongARM has
+no small-signal operating point during its decision. The model draws its noise from
+these figures.
 
 Power by block
 ~~~~~~~~~~~~~~
 
-@@POWER@@
+At tt, 1.80 V, 80 MS/s with a full-scale sine, ``make power_blocks`` (``signoff sim
+benches/datasheet.toml power power_blocks --corner tt`` on 23f2bf7) gave, with each
+block on a supply of its own in a copy of the top netlist:
+
+===========================  ==========  =========================================
+Block                        Power       Note
+===========================  ==========  =========================================
+Ladder                       182.1 uW    101.2 uA from VREFP, counted at VDD
+Bias (IBIAS)                 18.0 uW
+Control                      302.1 uW    clock drivers, DONE logic, PHI2 delay
+Seven first-stage slices     318.4 uW    44 to 47 uW each, 0.57 pJ a cycle
+Range select                 31.1 uW
+Three second-stage slices    304.6 uW    56.3 to 56.5 uA each
+Output flops (bench)         23.9 uW
+Sum                          1.180 mW    the whole circuit gives 1.180 mW
+===========================  ==========  =========================================
+
+The logic's own power is not included.
 
 Layout
 ------
@@ -247,7 +335,7 @@ model/vouta_model.sv is a real-number model for your chip-level simulations. Dri
 VINP and VINN as reals and connect it to ``vouta_logic`` as you would the macro. Each
 comparator decides the sign of the sampled input less its threshold, its offset at
 its trim code and a Gaussian noise draw, with a decision time of T0 + tau x
-ln(1 V / |overdrive|). Its parameters are written by benches/model.py from block
+ln(1 V / abs(overdrive)). Its parameters are written by benches/model.py from block
 runs at one corner and mismatch sample into vouta_model_params.svh
 (scripts/model_params.py describes the format):
 
@@ -277,9 +365,32 @@ compared with the transistors on the delay deck's six near-threshold conversions
 Logic implementation
 --------------------
 
-@@FLOW@@
+``vouta_logic`` (99 flip-flops) goes through the kit's stock OpenROAD flow on
+sky130_fd_sc_hd with flow/flow.sh (``make flow``, about 4 minutes on one core). The
+flow times the routed block with its extracted parasitics at the Liberty corners ss,
+100 C, 1.60 V and ff, -40 C, 1.95 V with a 5 % derate. flow/vouta_logic.sdc gives the
+comparator outputs the macro's window: they arrive at most 5.0 ns after CLK falls and
+may change 0.3 ns after CLK rises at the pin, with the clock tree's latency
+propagated.
+
+The routed block has no routing or antenna violation and meets setup and hold at the
+fast corner. At the slow corner it misses setup by 0.197 ns and hold by 0.151 ns,
+because its clock tree adds 0.72 to 0.87 ns there, more than the 0.3 ns for which the
+comparators hold their outputs after the pin edge. Until this is closed, place the
+logic so that the CLK it receives is no later than the macro's by more than 0.1 ns at
+the slow corner, or time it against the macro in your own flow.
 
 Open items
 ----------
 
-@@OPEN@@
+These items are open in this release:
+
+- The logic's setup and hold at the slow corner (see Logic implementation).
+- offset_fine exceeds 4 mV in 3 of 32 runs of the 16-sample sweep at ss and ff.
+- The uncalibrated first-stage thresholds at ss move by about 15 mV between a
+  conversion after a sample at +775 mV and one after a sample at -775 mV (thresholds
+  12 and 16, trims at code 32). Calibration does not remove this memory, whose cause
+  has not been traced.
+- The stretch rows: delay_100m has no value at ss, -40 C.
+- The model gives every near-threshold conversion the same first-stage decision time,
+  while the transistors at the end positions decide about 0.4 ns later.

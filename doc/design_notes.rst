@@ -920,3 +920,48 @@ Setup and hold still miss at the slow corner, by 0.197 and 0.151 ns, because the
 clock tree's 0.8 ns of latency at that corner is wider than the comparators' 0.3 ns
 hold window. doc/attempts/flow_slack.rst keeps the three attempts, and the rows stand
 in signoff/pending.
+
+Datasheet runs
+--------------
+
+The datasheet's transistor figures come from benches/datasheet.toml, outside CI, on
+the configuration's netlists with the extracted first-stage slice.
+
+Delay against overdrive. Each threshold was first bisected on the whole quantizer with
+the trims at code 32, a far conversion at +/-775 mV before every step, 16 halvings
+of +/-30 mV (``signoff sim benches/datasheet.toml overdrive --corner ss --at
+threshold=16,12`` on 23f2bf7, about 38 minutes). The result depends on the previous
+sample:
+
+=========  ==========================  ==========================
+Threshold  After a sample at +775 mV   After a sample at -775 mV
+=========  ==========================  ==========================
+16         -6.153 mV                   +9.798 mV
+12         +4.951 mV                   +19.569 mV
+=========  ==========================  ==========================
+
+About 15 mV for a 1.55 V step of the previous sample, 1 %. A level 12.5 mV above
+threshold 12 after a low jump would read code 11. The cause has not been traced, and
+calibration, whose reads follow one another at one level, cannot remove it. It stands
+in signoff/pending. The overdrive runs then placed every level from the threshold of
+its own jump direction (the overdrive runs of benches/datasheet.toml on ca9ac68, with
+the bisected offsets as parameters). Every code was right down to 12.5 uV, and the
+delay reached 5.37 ns (threshold 16) and 5.45 ns (threshold 12). ``make overdrive``
+chains a separate threshold deck (benches/threshold.sp) and these runs. That threshold
+deck was split out of the run above and has been run only for its first step, which
+matched, so the target has not run whole.
+
+Kickback and sampling skew, from ``signoff sim benches/datasheet.toml kickback
+--corner tt,ss,ff`` on 23f2bf7: the datasheet gives the tables. SMPI now lags TOP by
+73 ps at ss and 45 ps at ff, more than the 61 and 40 ps of the earlier skew run
+("Top-plate clock skew") and more than the plan's 30 ps, so the datasheet states the
+sample difference, 3.15 mV at most.
+
+Power by block, from ``signoff sim benches/datasheet.toml power power_blocks --corner
+tt`` on 23f2bf7: scripts/split_supplies.py gives every block instance of a copy of
+cells/vouta.spice its own supply. The blocks add up to the 1.18017 mW of
+benches/power.sp in the same run. Each first-stage slice takes 0.57 pJ a cycle against
+the plan's 0.4 pJ a decision.
+
+The ramp histogram of the datasheet is ``signoff sim signoff/vouta.toml ramp --corner
+tt`` on 4a4410a: 33 calibration reads, no error bit, 3 to 5 hits a code.

@@ -209,9 +209,21 @@ the run that made them.
    * - R17
      - TOP led the first-stage switch edges by about 140 ps at ss, -40 C.
      - minor
-     - TOP comes from its own copy of the sampling NAND. It still leads SMPI by 61 ps
-       at ss, -40 C and 40 ps at ff, 85 C, which the datasheet must state.
-     - design notes, "Top-plate clock skew"
+     - TOP comes from its own copy of the sampling NAND. It still leads SMPI by 73 ps
+       at ss, -40 C and 45 ps at ff, 85 C, which the datasheet states with the
+       sample difference it causes (3.15 mV at most).
+     - design notes, "Top-plate clock skew" and "Datasheet runs"; the datasheet
+   * - R18
+     - An unresolved first-stage comparator leaves both outputs low, so no range is
+       selected, DONE1 and DONE2 do not rise, and the code can be four LSB low.
+     - major
+     - No change. The delay against overdrive at ss, -40 C stays inside the cycle
+       down to 12.5 uV (5.45 ns at most, every code right) and extrapolates to the
+       capture edge at 0.2 to 0.4 uV, so the error needs an input within a fraction
+       of a microvolt of a threshold and is at most one range. The datasheet states
+       the behaviour, and the model reproduces it.
+     - the overdrive runs of benches/datasheet.toml (design notes, "Datasheet runs");
+       tests/test_model.py (an unresolved comparator leaves the second stage at 000)
    * - R19
      - The three ramps started 22 minutes into CI.
      - minor

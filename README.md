@@ -86,12 +86,20 @@ The codes of the convert bench at tt, as plotted by `make convert` on the first 
 | cells/vouta.spice | top subcircuit vouta |
 | layout/coarse_slice.py | drawn first-stage slice (klayout.db script, writes build/gds/coarse_slice.gds) |
 | rtl/vouta_calibration.sv | calibration sequencer |
+| rtl/vouta_encoder.sv | thermometer to binary encoder (counts the ones) |
+| rtl/vouta_logic.sv | output logic: output register, encoder and sequencer |
 | rtl/vouta_cosim_top.sv, rtl/vouta_offset_top.sv | d_cosim tops for the ramp and offset benches |
+| model/vouta_model.sv | real-number model of the macro, and its testbench model/vouta_model_tb.sv |
+| benches/model.py | model bench: block runs at the corner, then the model with the sequencer |
+| benches/logic.py, benches/logic/ | the logic's self-checking bench around the model, and its reset test |
+| flow/ | the logic through the stock OpenROAD flow (flow/flow.sh, SDC and configuration) |
+| doc/datasheet.rst | the datasheet |
 
 ## Use
 
 You need the machine's tools on PATH: ngspice 45 with its d_cosim code model, Icarus
-Verilog, Python 3 with numpy, and `signoff`, the project's sign-off command. Only the
+Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, Python 3 with
+numpy (and matplotlib for the plots), and `signoff`, the project's sign-off command. Only the
 last line `SIGNOFF PASS` of `signoff run` means signed off; `SIGNOFF OPEN` means every
 failure is on the pending list.
 
@@ -121,3 +129,7 @@ doc/design_notes.rst with the run that made them:
 
 The results of all three, failures too, are in the design notes with the run that
 made each.
+
+The datasheet's own runs and plots are make targets as well: `make overdrive`,
+`make kickback`, `make power_blocks`, `make ramp_plot` and `make spectrum_plot`, and
+`make flow` and `make logic` run the logic's flow and bench alone.
