@@ -146,7 +146,10 @@ output register and the sequencer take the comparator outputs on the next rising
 edge of CLK, and the comparators reset after it.
 
 The encoder counts the ones of each thermometer. A single bubble in the first-stage
-thermometer therefore moves the code by at most one range (4 LSB).
+thermometer therefore moves the code by at most one range (4 LSB). The transistor
+benches capture C1 to C7 and F1 to F3 in kit flops (sky130_fd_sc_hd__dfxtp_1) and count
+the ones in Python by the same rule, while the model and logic benches read the code
+from ``vouta_logic``'s register and encoder.
 
 Sampling skew
 ~~~~~~~~~~~~~
