@@ -896,6 +896,16 @@ nearly the same delay, while the transistors are 0.4 ns slower next to the end
 thresholds 4 and 28 than next to 16: the model has one decision law for all seven
 first-stage positions, and the end positions decide more slowly.
 
+At tt and ff (``signoff sim signoff/vouta.toml model --corner tt,ff --samples 0`` on
+93cb876) the largest errors were 9.1 % and 10.1 %, both at a conversion next to
+threshold 16, where the transistors are 0.3 to 0.4 ns faster than at the end
+thresholds and the model is not. A decision law fitted for each first-stage position,
+which the searches already measure, would remove most of this error, and has not been
+built. The mismatch samples at ss gave SNDRs of 30.860 and 30.856 dB (the same command
+at ss with ``--samples 2``). At a sample the delay deck's near levels can fall on the
+wrong side of the uncalibrated offsets, so the bench prints no delay error there, as
+the model_delay row holds no mismatch.
+
 The first version of the bench capped the searches' time step at 10 ps, as the trim
 benches do, and took 11 min 39 s at ss. A 20 ps cap took the first-stage search from
 3 min 14 s to 1 min 50 s. Of the 56 first-stage offsets, one moved by 1.5 mV (C1 at
@@ -965,3 +975,16 @@ the plan's 0.4 pJ a decision.
 
 The ramp histogram of the datasheet is ``signoff sim signoff/vouta.toml ramp --corner
 tt`` on 4a4410a: 33 calibration reads, no error bit, 3 to 5 hits a code.
+
+Planted faults of the model and the logic
+-----------------------------------------
+
+tests/faults/ladder_segment_length.patch gives the ladder segment between T19 and T20
+a length of 31 um for 3.1 um. Calibration trims every comparator against its own taps
+and cannot see it, and the model reads the taps. On a copy of 87f9eca with the patch
+applied, ``signoff sim signoff/vouta.toml model --corner ss --samples 2`` gave SNDRs of
+22.081 and 22.095 dB against the row's 28.5 dB, and 30.860 and 30.856 dB without it.
+
+tests/faults/error_returns_to_32.patch sends a comparator that is out of trim range
+back to code 32. The logic bench reports 16 failures with it and none without it
+(``python3 benches/logic.py`` on a copy of c2d30f9).
