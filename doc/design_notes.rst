@@ -987,4 +987,4 @@ applied, ``signoff sim signoff/vouta.toml model --corner ss --samples 2`` gave S
 
 tests/faults/error_returns_to_32.patch sends a comparator that is out of trim range
 back to code 32. The logic bench reports 16 failures with it and none without it
-(``python3 benches/logic.py`` on a copy of c2d30f9).
+(``python3 benches/logic.py`` on a copy of 94d9385).
