@@ -16,7 +16,7 @@ from scripts import quantizer_codes as qc
 from scripts import timing
 
 ROOT = Path.cwd()
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -25,7 +25,6 @@ set ngbehavior=hsa
 """
 TRIALS = 9
 SPAN = 0.128
-BOLTZMANN = 1.380649e-23
 
 # trim bits through a standard cell's drive resistance
 TRIM_SOURCES = "".join(f"vt{b} t{b}src 0 0\nrt{b} t{b}src trim{b} 2k\n" for b in range(6))

@@ -224,6 +224,13 @@ are tt (1.80 V, 27 C), ss (1.71 V, -40 C, high-resistance passives) and ff (1.89
 other block is its schematic with estimated wire loads. A row that stands at one
 corner shows n/a at the others.
 
+The figures come from ``.ci/run`` on a clean clone of 94d9385, whose circuits, benches
+and logic are those of this release. The logic rows stand in the tt column: their
+figures are the flow's worst over its own slow and fast corners, or the RTL
+simulation's. "No value" means that a run gave no finite figure, as delay_100m does
+at ss, -40 C, where a conversion after a far jump gave a wrong code. Its other runs in
+the same CI gave 4.314 ns at ss, 85 C, 4.029 ns at tt, -40 C and 3.480 ns at ff, -40 C.
+
 .. include:: datasheet_rows.rst
 
 The offset rows use the sequencer's own search on single-comparator benches. Over 16

@@ -988,3 +988,17 @@ applied, ``signoff sim signoff/vouta.toml model --corner ss --samples 2`` gave S
 tests/faults/error_returns_to_32.patch sends a comparator that is out of trim range
 back to code 32. The logic bench reports 16 failures with it and none without it
 (``python3 benches/logic.py`` on a copy of 94d9385).
+
+Run time with the model, the logic and the flow
+-----------------------------------------------
+
+``.ci/run`` on a clean clone of 94d9385, with a copy of the shared folder beside it and
+an empty HOME, took 65 min 50 s of wall time and 397 CPU-minutes, against 41 min 27 s
+and 267 CPU-minutes before the model, logic and flow rows. It ended in SIGNOFF PASS for
+the drawn slice and SIGNOFF OPEN for the quantizer, open only on the two slack rows.
+The quantizer's rows took 2844 s and its three planted faults 1016 s, the ladder fault
+rerunning the model at ss for four samples. Each model run took 440 to 484 s with
+eight runs sharing the machine, inside the 10 minutes set for one run at ss, and the
+three ramps 1748 to 1857 s against their 45 minutes. The flow took about 4 minutes and
+the logic bench under a second. CI stays inside its 75-minute budget, and its
+30-minute aim is not reached.

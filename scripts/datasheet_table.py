@@ -73,7 +73,7 @@ def main():
             if corner not in corners:
                 cells.append("n/a")
             elif not found:
-                cells.append("not run")
+                cells.append("no value")
             else:
                 worst = max(found) if upper else min(found)
                 cells.append(f"{worst:g}")

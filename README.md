@@ -29,34 +29,47 @@ The code is 4 x (first-stage outputs high) + (second-stage outputs high). Thresh
 
 The first-stage slice is drawn (layout/coarse_slice.py) and every quantizer row
 simulates its extracted netlist (capacitance only), with the other blocks as
-schematics with estimated wire loads. The real-number model is not built yet.
-`signoff/pending` lists every row that is not met or not built, with its reason.
+schematics with estimated wire loads. The real-number model takes its parameters from
+block runs at each corner, on the same netlists, and is calibrated by the sequencer
+RTL. The transistor benches capture the comparator outputs in kit flops and count the
+ones in Python, by the encoder's rule; the model and logic benches read the code from
+rtl/vouta_logic.sv. `signoff/pending` lists every row that is not met, with its
+reason, and the items found on the way.
 
 Each figure below is the worst over the corners and mismatch samples that the row
-names. `.ci/run` on a clean clone of 45346a6, the circuit and benches of this
-commit, gave every figure of the quantizer's rows that the table shows without a
-bracket (40 min 20 s, SIGNOFF OPEN with only the rows not built open). The figures in
-brackets and the sweeps come from the `signoff sim` runs named in doc/design_notes.rst.
-"Schematic" in the last column means that the bench holds no first-stage slice.
+names, from `.ci/run` on a clean clone of 94d9385 with an empty HOME (SIGNOFF PASS for
+signoff/coarse_slice.toml, SIGNOFF OPEN for signoff/vouta.toml with only the pending
+rows open). The figures in brackets and the sweeps come from the `signoff sim` runs
+named in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner.
 
-| Row | Limit | Figure | Worst at | Met | Netlist |
+| Row | Limit | Figure | Worst at | Met | Source |
 |---|---|---|---|---|---|
-| convert_typical | at most 0 errors | 0 | tt | yes | drawn slice |
-| convert | at most 0 errors | 0 | tt, ss, ff | yes | drawn slice |
-| delay | at most 5.0 ns | 4.774 ns (schematic slice: 4.206 ns) | ss, -40 C | yes | drawn slice |
-| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump; schematic slice: 4.208 ns); 4.314 ns at ss, 85 C | ss | no | drawn slice |
-| offset_coarse | at most 4.0 mV | 3.625 mV | ss, sample 2 | yes | drawn slice |
-| offset_coarse_raw (reported) | | 29.6 mV | ss, sample 1 | | drawn slice |
-| offset_fine | at most 4.0 mV | 3.625 mV | ff, samples 1, 2 and 4 | yes | schematic |
-| offset_fine_raw (reported) | | 23.6 mV | ff, sample 4 | | schematic |
-| trim_coarse | at least 40 mV | 41.375 mV (schematic slice: 51.4 mV) | ss | yes | drawn slice |
-| trim_fine | at least 40 mV | 41.875 mV | ss | yes | schematic |
-| ramp_hits_min | at least 2 | 3 | tt, ss, ff | yes | drawn slice |
-| ramp_hits_max | at most 6 | 5 | tt, ss, ff | yes | drawn slice |
-| ramp_reversals | at most 0 | 0 | tt, ss, ff | yes | drawn slice |
-| power | at most 2.0 mW | 1.180 mW | tt | yes | drawn slice |
-| power_stretch (stretch) | at most 1.2 mW | 1.180 mW | tt | yes | drawn slice |
-| sndr, model_delay, logic_*, flow_* | | not built | | no | |
+| convert_typical | at most 0 errors | 0 | tt | yes | transistors, drawn slice |
+| convert | at most 0 errors | 0 | tt, ss, ff | yes | transistors, drawn slice |
+| delay | at most 5.0 ns | 4.774 ns (schematic slice: 4.206 ns) | ss, -40 C | yes | transistors, drawn slice |
+| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump); 4.314 ns at ss, 85 C | ss | no | transistors, drawn slice |
+| offset_coarse | at most 4.0 mV | 3.625 mV | ss, sample 2 | yes | transistors, drawn slice |
+| offset_coarse_raw (reported) | | 29.6 mV | | | transistors, drawn slice |
+| offset_fine | at most 4.0 mV | 3.625 mV | ff, sample 1 | yes | transistors, schematic |
+| offset_fine_raw (reported) | | 23.6 mV | | | transistors, schematic |
+| trim_coarse | at least 40 mV | 41.375 mV | ss | yes | transistors, drawn slice |
+| trim_fine | at least 40 mV | 41.875 mV | ss | yes | transistors, schematic |
+| ramp_hits_min | at least 2 | 3 | tt, ss, ff | yes | transistors, drawn slice |
+| ramp_hits_max | at most 6 | 5 | tt, ss, ff | yes | transistors, drawn slice |
+| ramp_reversals | at most 0 | 0 | tt, ss, ff | yes | transistors, drawn slice |
+| power | at most 2.0 mW | 1.180 mW | tt | yes | transistors, drawn slice |
+| power_stretch (stretch) | at most 1.2 mW | 1.180 mW | tt | yes | transistors, drawn slice |
+| sndr | at least 28.5 dB | 30.856 dB | ss, sample 2 | yes | model |
+| model_delay | at most 15 % | 10.086 % (tt 9.125 %, ss 4.910 %) | ff | yes | model against transistors, drawn slice |
+| logic_bench | at most 0 failures | 0 | | yes | RTL in Icarus |
+| logic_reset | at most 0 unknown outputs | 0 | | yes | RTL in Icarus |
+| flow_violations | at most 0 | 0 | | yes | routed netlist |
+| flow_setup_slack | at least 0 ns | -0.197 ns | slow corner | no, pending | routed netlist in OpenSTA |
+| flow_hold_slack | at least 0 ns | -0.151 ns | slow corner | no, pending | routed netlist in OpenSTA |
+
+The two slack rows miss after three recorded attempts (doc/attempts/flow_slack.rst):
+at the slow corner the clock tree of the logic adds 0.72 to 0.87 ns, more than the
+0.3 ns for which the comparators hold their outputs after the clock edge.
 
 The offset benches measure 4 mismatch samples. Over 16 samples at ss and ff
 (`make offset_sweep`), offset_fine misses 4 mV in 3 of 32 runs (5.625 mV at worst)
@@ -64,11 +77,14 @@ and offset_coarse in none (3.875 mV at worst). The design notes give each figure
 signoff/pending lists the misses.
 
 The drawn slice's own configuration (signoff/coarse_slice.toml) passed whole in the
-clean-clone run of acb53c1: DRC clean in the kit's KLayout deck and in Magic, LVS match,
-2237 um2, 258 fF of wiring, trim_coarse 49.4, 41.4 and 55.9 mV at tt, ss and ff on the
-extracted slice, and its planted layout fault caught. The slice has not changed since.
+same run: DRC clean, LVS match, 2237 um2, trim_coarse on the extracted slice, and its
+planted layout fault caught. All four planted faults were caught in that run.
 
 ![the drawn first-stage slice](doc/coarse_slice_layout.png)
+
+The model's spectrum at ss, mismatch sample 1 (`make spectrum_plot`, on 93cb876):
+
+![spectrum of the model at ss](doc/model_spectrum_ss.png)
 
 The codes of the convert bench at tt, as plotted by `make convert` on the first circuit (schematic slice), before the changes above:
 
