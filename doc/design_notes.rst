@@ -1000,5 +1000,5 @@ The quantizer's rows took 2844 s and its three planted faults 1016 s, the ladder
 rerunning the model at ss for four samples. Each model run took 440 to 484 s with
 eight runs sharing the machine, inside the 10 minutes set for one run at ss, and the
 three ramps 1748 to 1857 s against their 45 minutes. The flow took 219 s, and
-the logic bench a few seconds. CI stays inside its 75-minute budget, and its
+the logic bench 0.73 s when run alone. CI stays inside its 75-minute budget, and its
 30-minute aim is not reached.
