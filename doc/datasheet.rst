@@ -186,7 +186,7 @@ conversion is not affected.
 
 This needs an input within a fraction of a microvolt of a threshold. At ss, 1.71 V,
 -40 C the delay rises by 0.5 to 0.56 ns a decade of overdrive between 125 and 12.5 uV
-and reaches 5.37 ns at 12.5 uV, every code right (see the figure under Performance).
+and reaches 5.37 to 5.45 ns at 12.5 uV, every code right (see the figure under Performance).
 Extrapolated, the decision reaches the capture edge at 80 MS/s (6.25 ns) at 0.2 to
 0.4 uV of overdrive, well inside the input-referred noise. For an input spread evenly over full scale,
 windows of +/-0.4 uV about the seven first-stage thresholds cover about 3.5 parts in a
