@@ -13,6 +13,15 @@ THRESHOLDS = [(4, -1), (16, 1), (28, -1), (4, 1), (16, -1), (28, 1)]
 FAR = 0.775
 
 
+def input_levels():
+    """Differential input of cycles 1 to 12, a far jump before each near-threshold level."""
+    levels = []
+    for k, side in THRESHOLDS:
+        level = (k - 16) * qc.LSB + side * qc.LSB / 4
+        levels += [-FAR if level > 0 else FAR, level]
+    return levels
+
+
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -22,10 +31,7 @@ def main():
     clock, done = values[:, 0], values[:, 1]
 
     # conversions of cycles 1 to 12, a far jump before each near-threshold level
-    near = [(k - 16) * qc.LSB + side * qc.LSB / 4 for k, side in THRESHOLDS]
-    levels = []
-    for level in near:
-        levels += [-FAR if level > 0 else FAR, level]
+    levels = input_levels()
     measured = np.arange(1, len(levels), 2)
 
     # sampling edges and delays

@@ -14,6 +14,7 @@ from scripts import model_sim
 from scripts import sndr
 from scripts import quantizer_codes as qc
 from scripts import timing
+from benches import delay as delay_bench
 
 ROOT = Path.cwd()
 CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -482,11 +483,7 @@ def main():
 
     # The delay row holds no mismatch: at a sample, the near levels 12.5 mV from a
     # threshold can fall on the other side of the uncalibrated offsets.
-    levels = []
-    for k, side in ((4, -1), (16, 1), (28, -1), (4, 1), (16, -1), (28, 1)):
-        level = (k - 16) * qc.LSB + side * qc.LSB / 4
-        levels += [-0.775 if level > 0 else 0.775, level]
-    want = qc.ideal_code(levels)[near]
+    want = qc.ideal_code(delay_bench.input_levels())[near]
     right = np.all(transistor_codes[near] == want) and np.all(model_codes[near] == want)
     finite = np.all(np.isfinite(transistor[near])) and np.all(np.isfinite(model_delay[near]))
     if not (right and finite):
