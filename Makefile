@@ -28,8 +28,14 @@ $(COSIM)/vouta_offset_fine.vvp: $(RTL) rtl/vouta_offset_top.sv
 	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=1 -o $@ -s vouta_offset_top $^
 
 # whole quantizer converting at the typical corner
-convert: cosim
-	signoff sim signoff/vouta.toml convert --corner tt
+# signoff prints nothing until the run ends, so a line every 30 s shows that it is alive.
+convert: cosim layout
+	@echo "convert: simulating 35 cycles of the whole quantizer at tt on one core"
+	@signoff sim signoff/vouta.toml convert --corner tt & run=$$!; seconds=0; \
+	while sleep 30; kill -0 $$run 2>/dev/null; do \
+	  seconds=$$((seconds + 30)); echo "convert: still simulating, $$seconds s so far"; \
+	done; wait $$run
+	@echo "convert: plotting the codes into doc/convert_tt.png"
 	$(PYTHON) scripts/plot_convert.py build/signoff/vouta.sim.convert/spec/convert/tt doc/convert_tt.png
 
 # drawn first-stage slice, never committed

@@ -34,11 +34,11 @@ VINN VINN_SRC 0 PWL(
 + 375.2n 0.5875 387.5n 0.5875 387.7n 0.5625 400n 0.5625 400.2n 0.5375 412.5n 0.5375
 + 412.7n 0.5125 425n 0.5125 425.2n 0.4500 )
 
-.option klu
+.option klu trtol=1
 .control
 set num_threads=1
 save v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
-tran 20p 445n
+tran 20p 445n 0 100p
 wrdata convert.dat v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
 .endc
 .end

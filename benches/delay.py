@@ -27,8 +27,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     fs = float(os.environ.get("SIGNOFF_FS", "80e6"))
     period = 1.0 / fs
-    time, values = qc.read_wrdata(os.path.join(run, "delay.dat"), 2 + qc.COARSE + qc.FINE)
+    comparators = qc.COARSE + qc.FINE
+    time, values = qc.read_wrdata(os.path.join(run, "delay.dat"), 2 + 2 * comparators)
     clock, done = values[:, 0], values[:, 1]
+    flops, pins = values[:, 2:2 + comparators], values[:, 2 + comparators:]
 
     # conversions of cycles 1 to 12, a far jump before each near-threshold level
     levels = input_levels()
@@ -43,7 +45,7 @@ def main():
 
     # codes of every conversion
     print(f"checking {len(levels)} conversions, delay taken from the {measured.size} near thresholds")
-    bits = qc.sample_bits(time, values[:, 2:], qc.capture_instants(1, len(levels), fs), vdd)
+    bits = qc.sample_bits(time, flops, qc.capture_instants(1, len(levels), fs), vdd)
     got = qc.codes(bits)
     want = qc.ideal_code(levels)
     for index, (level, expected, code, delay) in enumerate(zip(levels, want, got, delays)):
@@ -51,6 +53,12 @@ def main():
         kind = "near" if index in measured else "far "
         print(f"{kind} input {level * 1000:+7.1f} mV  expected {expected:2d}  code {code:2d}"
               f"  delay {delay * 1e9:.3f} ns{mark}")
+
+    # window of the held outputs C1..C7 and F1..F3 at the pins
+    earliest, latest, moved = timing.output_window(time, pins, clock, vdd / 2)
+    print(f"held outputs: earliest change {np.nanmin(earliest) * 1e9:.3f} ns and latest"
+          f" {np.nanmax(latest) * 1e9:.3f} ns after the sampling edge, capture edge"
+          f" {period / 2 * 1e9:.3f} ns after it, {moved} changes between capture and sampling")
 
     if np.any(got != want) or not np.all(np.isfinite(delays)):
         print("a conversion gave a wrong code or no DONE2, so no finite delay is printed")

@@ -40,7 +40,14 @@ def early_case():
     return params
 
 
-CASES = {"errors": errors_case, "early": early_case}
+def slow_case():
+    """Ideal trims with a slow first-stage latch, so that a zero overdrive stays unresolved."""
+    params = model_params.ideal()
+    params["timing"]["COARSE_TAU"] = 0.25e-9
+    return params
+
+
+CASES = {"errors": (errors_case, []), "early": (early_case, []), "slow": (slow_case, ["+unresolved"])}
 
 
 def run(command, folder):
@@ -68,7 +75,7 @@ def main():
 
     # Sequencer bench, one build for each parameter case
     failures = 0
-    for name, make in CASES.items():
+    for name, (make, plusargs) in CASES.items():
         folder = os.path.join(run_folder, name)
         os.makedirs(folder, exist_ok=True)
         model_params.write(os.path.join(folder, "vouta_model_params.svh"), make(),
@@ -76,7 +83,7 @@ def main():
         print(f"building the logic bench, case {name}")
         run([iverilog, "-g2012", "-I", folder, "-s", "logic_tb", "-o", "logic_tb.vvp", model,
              os.path.join(ROOT, "benches", "logic", "logic_tb.sv")] + sources, folder)
-        output = run(["vvp", "-n", "logic_tb.vvp", "+convert"], folder)
+        output = run(["vvp", "-n", "logic_tb.vvp", "+convert"] + plusargs, folder)
         count = figure(output, "failures")
         for line in output.splitlines():
             if line.startswith(("pass", "FAIL", "      ")):

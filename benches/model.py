@@ -121,8 +121,8 @@ cvalid{p} valid{p} 0 5f
 
 def search_loop(tag, slots, stop, strobe, data, codes=fit.CODES):
     """Control lines that bisect every slot's input at once at each trim code."""
-    # The 20 ps print step caps the time step there, twice the trim benches' cap, to keep
-    # the model run short. The search reads final levels and interpolated edges only.
+    # A 100 ps step limit with trtol=1 keeps the decision edges as fine as the 20 ps print
+    # step used to, in fewer points. The search reads final levels and interpolated edges only.
     slot_list = " ".join(str(s) for s in slots)
     valids = " ".join(f"v(valid{s})" for s in slots)
     return f"""{code_list(codes)}let index = 0
@@ -141,7 +141,7 @@ while index < {len(codes)}
       alter vinp$slot dc = $&inp
       alter vinn$slot dc = $&inn
     end
-    tran 20p {stop}
+    tran 20p {stop} 0 100p
     wrdata {data} v({strobe}) {valids}
     foreach slot {slot_list}
       let last = v(outp$slot)[length(v(outp$slot)) - 1] - v(outn$slot)[length(v(outn$slot)) - 1]
@@ -177,7 +177,7 @@ vsmpb smpbsrc 0 pwl(0 0 0.5n 0 0.55n {{vdd}})
 vphi phisrc 0 pwl(0 0 0.8n 0 0.85n {{vdd}})
 {TRIM_SOURCES}
 {blocks}
-.option klu
+.option klu trtol=1
 .control
 set appendwrite
 save phi4 {saves}
@@ -249,7 +249,7 @@ vrefb refonbsrc 0 pwl(0 {{vdd}} 0.375n {{vdd}} 0.425n 0)
 vphi phisrc 0 pwl(0 0 1.775n 0 1.825n {{vdd}})
 {TRIM_SOURCES}
 {blocks}
-.option klu
+.option klu trtol=1
 .control
 set appendwrite
 save phi1 {saves}
@@ -348,7 +348,7 @@ def transistor_delay(run):
     log = ngspice(run, "delay", f""".param fs=80e6
 {body}.control
 save {DELAY_SAVES}
-tran 10p 170n
+tran 10p 170n 0 100p
 wrdata delay.dat {DELAY_SAVES}
 .endc""")
     return log

@@ -231,7 +231,7 @@ ASEQ [DCLK DRST D7 D6 D5 D4 D3 D2 D1]
 + DS6_0 DS7_8 DS7_7 DS7_6 DS7_5 DS7_4 DS7_3 DS7_2 DS7_1 DS7_0 DRHX7 DRHX6
 + DRHX5 DRHX4 DRHX3 DRHX2 DRHX1 DRLX7 DRLX6 DRLX5 DRLX4 DRLX3 DRLX2 DRLX1
 + DDONE] search
-.model search d_cosim simulation="ivlng" delay=200p
+.model search d_cosim simulation="ivlng" delay=500p
 + sim_args=["$ROOT/build/cosim/vouta_offset_coarse.vvp"]
 
 * calibration mode, trims and search codes, 50 ps edges through a standard cell's drive resistance
@@ -319,7 +319,7 @@ save VDD DONE TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 TRIM1_5 TRIM2_0 TRIM2_1 TR
 * run until the search logic is done
 echo running the coarse offset search, at most 90 cycles
 stop when v(DONE) > 0.9
-tran 20p 1150n 0 100p
+tran 20p 1150n 0 250p
 let last = length(time) - 1
 let supply = v(VDD)[0]
 let ended = time[last] * 1e9

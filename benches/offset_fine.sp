@@ -144,7 +144,7 @@ ASEQ [DCLK DRST D7 D6 D5 D4 D3 D2 D1]
 + DSX6_0 DSX7_8 DSX7_7 DSX7_6 DSX7_5 DSX7_4 DSX7_3 DSX7_2 DSX7_1 DSX7_0 DRH7 DRH6
 + DRH5 DRH4 DRH3 DRH2 DRH1 DRL7 DRL6 DRL5 DRL4 DRL3 DRL2 DRL1
 + DDONE] search
-.model search d_cosim simulation="ivlng" delay=200p
+.model search d_cosim simulation="ivlng" delay=500p
 + sim_args=["$ROOT/build/cosim/vouta_offset_fine.vvp"]
 
 * calibration mode, trims and search codes, 50 ps edges through a standard cell's drive resistance
@@ -210,7 +210,7 @@ save VDD DONE TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 TRIM1_5 TRIM2_0 TRIM2_1 TR
 * run until the search logic is done
 echo running the fine offset search, at most 125 cycles
 stop when v(DONE) > 0.9
-tran 20p 1600n 0 100p
+tran 20p 1600n 0 250p
 let last = length(time) - 1
 let supply = v(VDD)[0]
 let ended = time[last] * 1e9

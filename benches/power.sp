@@ -9,7 +9,7 @@
 VINP VINP_SRC 0 SIN(0.9 0.4 {fin} 0)
 VINN VINN_SRC 0 SIN(0.9 -0.4 {fin} 0)
 
-.option klu
+.option klu trtol=1
 .control
 set num_threads=1
 save v(VDD) i(VDD) i(VREFP)
@@ -18,7 +18,7 @@ save v(VDD) i(VDD) i(VREFP)
 * 25 samples hold three periods of the input to 0.2 %, so every range is visited.
 * IBIAS is fed from VDD, so the supply current already holds the bias current. The
 * reference current is counted at VDD.
-tran 20p 337.5n
+tran 20p 337.5n 0 100p
 meas tran supply_current avg i(VDD) from=25n to=337.5n
 meas tran reference_current avg i(VREFP) from=25n to=337.5n
 meas tran vsupply avg v(VDD) from=25n to=337.5n

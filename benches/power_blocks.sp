@@ -19,6 +19,7 @@ VDD_XRS VDD_XRS 0 {vdd}
 VDD_XF1 VDD_XF1 0 {vdd}
 VDD_XF2 VDD_XF2 0 {vdd}
 VDD_XF3 VDD_XF3 0 {vdd}
+VDD_XHOLD VDD_XHOLD 0 {vdd}
 VDD_BIAS VDD_BIAS 0 {vdd}
 VDDCK VDDCK 0 {vdd}
 VSS VSS 0 0
@@ -61,14 +62,14 @@ XQF3 CLK F3 VSS VSS VDD VDD QF3 sky130_fd_sc_hd__dfxtp_1
 CLD1 DONE1 VSS 2f
 CLD2 DONE2 VSS 2f
 
-.option klu
+.option klu trtol=1
 .control
 set num_threads=1
 save i(VDD) i(VDD_XCTL) i(VDD_XC1) i(VDD_XC2) i(VDD_XC3) i(VDD_XC4) i(VDD_XC5) i(VDD_XC6) i(VDD_XC7)
-save i(VDD_XRS) i(VDD_XF1) i(VDD_XF2) i(VDD_XF3) i(VDD_BIAS) i(VREFP)
+save i(VDD_XRS) i(VDD_XF1) i(VDD_XF2) i(VDD_XF3) i(VDD_XHOLD) i(VDD_BIAS) i(VREFP)
 
 * average over the power bench's window
-tran 20p 337.5n
+tran 20p 337.5n 0 100p
 let supply = @VDD[dc]
 meas tran register avg i(VDD) from=25n to=337.5n
 meas tran control avg i(VDD_XCTL) from=25n to=337.5n
@@ -83,6 +84,7 @@ meas tran range avg i(VDD_XRS) from=25n to=337.5n
 meas tran fine1 avg i(VDD_XF1) from=25n to=337.5n
 meas tran fine2 avg i(VDD_XF2) from=25n to=337.5n
 meas tran fine3 avg i(VDD_XF3) from=25n to=337.5n
+meas tran hold avg i(VDD_XHOLD) from=25n to=337.5n
 meas tran bias avg i(VDD_BIAS) from=25n to=337.5n
 meas tran ladder avg i(VREFP) from=25n to=337.5n
 
@@ -95,14 +97,16 @@ let power_control_uw = -control * supply * 1e6
 let power_coarse_uw = -coarse * supply * 1e6
 let power_range_uw = -range * supply * 1e6
 let power_fine_uw = -fine * supply * 1e6
+let power_hold_uw = -hold * supply * 1e6
 let power_register_uw = -register * supply * 1e6
-let power_sum_mw = (power_ladder_uw + power_bias_uw + power_control_uw + power_coarse_uw + power_range_uw + power_fine_uw + power_register_uw) / 1000
+let power_sum_mw = (power_ladder_uw + power_bias_uw + power_control_uw + power_coarse_uw + power_range_uw + power_fine_uw + power_hold_uw + power_register_uw) / 1000
 echo "power_ladder_uw = $&power_ladder_uw"
 echo "power_bias_uw = $&power_bias_uw"
 echo "power_control_uw = $&power_control_uw"
 echo "power_coarse_uw = $&power_coarse_uw"
 echo "power_range_uw = $&power_range_uw"
 echo "power_fine_uw = $&power_fine_uw"
+echo "power_hold_uw = $&power_hold_uw"
 echo "power_register_uw = $&power_register_uw"
 echo "power_sum_mw = $&power_sum_mw"
 print coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 fine1 fine2 fine3

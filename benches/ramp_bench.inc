@@ -1,7 +1,10 @@
 * Vouta sequencer surroundings
 
 * reset, then one START pulse seen by the CLK edge at 12.5 ns
-VRSTN RST_N 0 PWL(0 0 5n 0 5.05n {vdd})
+* RST_N falls at 1 ns rather than starting low, because the clock starts high and the
+* sequencer's asynchronous reset in Icarus acts on an edge: with neither edge before
+* the START, it stayed unknown and calibration never ran.
+VRSTN RST_N 0 PWL(0 {vdd} 1n {vdd} 1.05n 0 5n 0 5.05n {vdd})
 VSTART START 0 PWL(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0)
 
 * trim lane, six bridged bits through a standard cell's drive resistance

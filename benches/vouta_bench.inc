@@ -15,7 +15,10 @@ RREFN VREFN_SRC VREFN 20
 IBIAS VDD IBIAS 10u
 
 * clock, 50 ps edges into a kit clock buffer on its own supply, falling edge samples
-VCLK CLK_SRC 0 PULSE(0 {vdd} 0 50p 50p {0.5/fs-50p} {1/fs})
+* The clock starts high, so the operating point finds every comparator in reset. One that
+* starts low asks it to solve ten latches mid-decision, and a poor solution left the
+* ladder taps up to 90 mV off at the start.
+VCLK CLK_SRC 0 PULSE({vdd} 0 {0.5/fs} 50p 50p {0.5/fs-50p} {1/fs})
 XCKBUF CLK_SRC VSS VSS VDDCK VDDCK CLK sky130_fd_sc_hd__clkbuf_4
 
 * input source impedance, 500 ohm a side

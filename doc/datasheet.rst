@@ -70,7 +70,8 @@ Pins
      - trim codes, six bits a comparator, from the sequencer
    * - C1 .. C7, F1 .. F3
      - out
-     - first- and second-stage comparator outputs, low in reset
+     - first- and second-stage decisions, each held from its decision until the next
+       sampling edge and cleared just after it
    * - DONE1, DONE2
      - out
      - first and second stage resolved
@@ -142,8 +143,32 @@ full scale give codes 0 and 31. While CLK is high, every comparator tracks the i
 The falling edge of CLK samples it on all ten comparators. The first stage decides,
 the range it selects connects the second stage's references, and DONE2 rises once
 the second stage has decided, within 5.0 ns of the sampling edge at every corner. The
-output register and the sequencer take the comparator outputs on the next rising
-edge of CLK, and the comparators reset after it.
+output register and the sequencer take C1 to C7 and F1 to F3 on the next rising edge
+of CLK, and the comparators reset after it. The outputs do not follow that reset:
+each holds its decision until the next sampling edge, and clears just after it. The
+internal DONE1, DONE2 and range lines still return to zero.
+
+Output timing
+~~~~~~~~~~~~~
+
+Referenced to the falling CLK edge at the pin, the outputs change no earlier than the
+clear and settle no later than the last decision:
+
+=======================================  ==========  ================================
+Edge after the sampling edge             Time        Where
+=======================================  ==========  ================================
+Earliest change (the clear)              0.205 ns    ff, 1.71 V, 85 C
+Latest decision, 12.5 mV from threshold  4.813 ns    ss, 1.71 V, -40 C
+Capture edge at 80 MS/s                  6.250 ns
+Next clear at 80 MS/s                    12.71 ns    ff, 1.71 V, 85 C
+=======================================  ==========  ================================
+
+A flop on the rising CLK edge therefore sees at least 1.44 ns of setup and 6.45 ns of
+hold at the pin at 80 MS/s, less its clock tree's latency and its own setup. The
+figures come from the window that the delay bench prints (``signoff sim
+signoff/vouta.toml delay`` at ss and ff, 1.71 V, 80 MS/s, on the commit that added the
+held outputs), and flow/vouta_logic.sdc uses 0.15 ns, which leaves room for the faster
+clear at 1.89 V, and 5.0 ns.
 
 The encoder counts the ones of each thermometer. A single bubble in the first-stage
 thermometer therefore moves the code by at most one range (4 LSB). The transistor
@@ -177,12 +202,16 @@ edges probed at the 50 % crossings inside the macro.
 An unresolved comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A first-stage comparator that has not decided by the rising CLK edge leaves both of
-its outputs low. No range gate then turns on, because range r needs C(r) high and
-CB(r+1) high. DONE1 and PHI2 do not fire in that cycle, the second-stage outputs stay
-low, and the code is 4 x (first-stage outputs high), up to four LSB (one range) below
-the right code. The reset after the edge clears the comparator, so the next
-conversion is not affected.
+Every output is cleared just after the sampling edge, before any comparator decides,
+so an output that has not been set by the rising CLK edge reads low and never repeats
+the previous sample. A first-stage comparator that has not decided by that edge
+leaves both of its internal outputs low. No range gate then turns on, because range r
+needs C(r) high and CB(r+1) high. DONE1 and PHI2 do not fire in that cycle, the
+second-stage outputs stay cleared, and the code is 4 x (first-stage outputs high), up
+to four LSB (one range) below the right code. In calibration such a comparator reads
+low. The reset after the edge clears the comparator, so the next conversion is not
+affected. The logic bench checks this case: a level on comparator 4's calibrated trip
+point, after a sample that set every output, gives code 12.
 
 This needs an input within a fraction of a microvolt of a threshold. At ss, 1.71 V,
 -40 C the delay rises by 0.5 to 0.56 ns a decade of overdrive between 125 and 12.5 uV
@@ -379,23 +408,20 @@ Logic implementation
 sky130_fd_sc_hd with flow/flow.sh (``make flow``, about 4 minutes on one core). The
 flow times the routed block with its extracted parasitics at the Liberty corners ss,
 100 C, 1.60 V and ff, -40 C, 1.95 V with a 5 % derate. flow/vouta_logic.sdc gives the
-comparator outputs the macro's window: they arrive at most 5.0 ns after CLK falls and
-may change 0.3 ns after CLK rises at the pin, with the clock tree's latency
-propagated.
+comparator outputs the macro's window (see Output timing): they settle at most 5.0 ns
+after CLK falls and change no earlier than 0.15 ns after the next falling edge, with
+the clock tree's latency propagated. Each decision drives only the select of a
+multiplexer (``vouta_select``, kept as a module of its own in synthesis) in front of
+its comparator's counter registers.
 
-The routed block has no routing or antenna violation and meets setup and hold at the
-fast corner. At the slow corner it misses setup by 0.197 ns and hold by 0.151 ns,
-because its clock tree adds 0.72 to 0.87 ns there, more than the 0.3 ns for which the
-comparators hold their outputs after the pin edge. Until this is closed, place the
-logic so that the CLK it receives is no later than the macro's by more than 0.1 ns at
-the slow corner, or time it against the macro in your own flow.
+The routed block has no routing or antenna violation and meets setup and hold at both
+corners, with FLOW_SLACK.
 
 Open items
 ----------
 
 These items are open in this release:
 
-- The logic's setup and hold at the slow corner (see Logic implementation).
 - offset_fine exceeds 4 mV in 3 of 32 runs of the 16-sample sweep at ss and ff.
 - The uncalibrated first-stage thresholds at ss move by about 15 mV between a
   conversion after a sample at +775 mV and one after a sample at -775 mV (thresholds

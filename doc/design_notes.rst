@@ -1002,3 +1002,115 @@ eight runs sharing the machine, inside the 10 minutes set for one run at ss, and
 three ramps 1748 to 1857 s against their 45 minutes. The flow took 219 s, and
 the logic bench 0.73 s when run alone. CI stays inside its 75-minute budget, and its
 30-minute aim is not reached.
+
+Held outputs
+------------
+
+The comparator outputs returned to zero when PHI1 fell, 0.3 ns after the rising CLK
+edge, while the logic's clock tree adds 0.72 to 0.87 ns at the slow corner. Setup and
+hold could not both be met (doc/attempts/flow_slack.rst, attempts 1 to 3).
+
+cells/output_hold.spice now puts a set-clear latch behind each comparator's OUTP. The
+pins C1 to C7 and F1 to F3 are the latch nodes. CLR is the NOR of the CLK pin and
+PHI1, buffered, so it is high from the sampling edge until PHI1 rises, while every
+comparator is still in reset. A decision high sets its pin, and a decision low leaves
+it cleared, so OUTN needs no input. Range select, DONE1 and DONE2 still take the
+return-to-zero nodes. The pin therefore holds each decision until just after the next
+sampling edge rather than until the next decision. The clear is what gives a
+comparator that has not decided by the capture edge a defined value (R30), and it
+still leaves the logic half a period of hold at the pin.
+
+The first version was a NOR latch set by OUTP and reset by OUTN or CLR, with an
+inverter to the pin and 100 um of pin wiring. It cost 51 uW: power at tt was 1.2315
+mW against 1.1806 mW without it (``signoff sim signoff/vouta.toml power --corner tt``
+on the working tree, both with the step limits of "Run time against 45 minutes").
+Each output that is high toggles twice a cycle, once at the clear and once at its
+decision, and its three nodes, the clear line and the pin wiring all switch. Without
+the reset input and the inverter, and with the pin on the latch node, the latch has
+eight devices and cost 24.5 uW (1.2051 mW). The pins were then given the 20 um from
+latches at the macro's output edge, in place of the 50 um first estimated (1.2009 mW),
+and the clear line is now driven by the NOR itself, with the pull-up pair of each
+latch at w=0.65: 1.1976 mW. The clear then comes one gate sooner, 0.205 ns after the
+sampling edge at ff, 85 C, which the logic's hold window takes easily.
+
+The window, printed by the delay bench on the held pins (``signoff sim
+signoff/vouta.toml delay`` at each corner, 1.71 V, 80 MS/s, on the working tree):
+
+================  ======================  ======================  ===============
+Corner            Earliest change         Latest decision         Changes between
+                  after the sampling      after the sampling      capture and
+                  edge (the clear)        edge                    sampling
+================  ======================  ======================  ===============
+ss, -40 C         0.317 ns                4.813 ns                0
+ff, -40 C         0.216 ns                3.529 ns                0
+ff, 85 C          0.205 ns                3.215 ns                0
+================  ======================  ======================  ===============
+
+Operating point with the clock low
+----------------------------------
+
+With the first hold latch in place, the delay at ss, 1.71 V, -40 C rose from 4.774 to
+4.846 ns on a 10 ps step, and every conversion was 50 to 80 ps slower. Saving PHI1,
+PHI2, DONE1 and a VALID showed PHI1 on time but the coarse decisions, DONE1 and PHI2
+later. The initial solution in the run log gave the cause: VCM at 0.935 V and T24 at
+1.005 V against 0.900 and 1.099 V. The bench clock started low, so the operating point
+had to solve every StrongARM latch in the middle of a decision, and the solution that
+gmin stepping reached with ten more latches had taps up to 90 mV off. The decoupled taps
+(slowest mode near 13 ns) had not settled by the measured conversions. The bench clock
+now starts high, with the same edges after time zero, so the operating point finds
+every comparator in reset. The delay at that corner is 4.7707 ns with the held
+outputs, against 4.7743 ns before them.
+
+The sequencer in the ramp bench then never calibrated. Its asynchronous reset in
+Icarus acts on an edge, and with the clock high from the start neither a rising CLK
+nor a falling RST_N came before START, so every register stayed unknown. RST_N now
+starts high and falls at 1 ns. A deck of the bench's digital part alone shows codes of
+32 after the reset and CAL rising on the START edge, as with the old clock.
+
+Run time against 45 minutes
+---------------------------
+
+A clean-clone CI of 4c77ab5 took 89 min 34 s and 575 CPU-minutes (R24). Most decks
+without a co-simulated sequencer gave ngspice no step limit, so it took their print
+step as one. The delay deck at ss, 1.71 V, -40 C accepted 17209 time points in 170 ns,
+exactly one every 10 ps, and none was rejected: the step limit, not the circuit, set
+its cost. The same deck with a limit instead of the print step (``signoff sim
+signoff/vouta.toml delay --corner ss`` at -40 C and 80 MS/s, on the working tree with
+the first hold latch, four runs sharing the machine):
+
+==========================  ===========  =========  =================
+Step limit and tolerance    Time points  Delay      Analysis time
+==========================  ===========  =========  =================
+10 ps (the print step)      17209        4.846 ns   568 s (old circuit)
+50 ps, trtol 7              3712         4.897 ns   172 s
+100 ps, trtol 7             2259         4.897 ns   131 s
+200 ps, trtol 7             1769         4.914 ns   127 s
+100 ps, trtol 1             4736         4.846 ns   271 s
+200 ps, trtol 1             4395         4.847 ns   261 s
+==========================  ===========  =========  =================
+
+With the default truncation tolerance (trtol 7), a step limit of 50 ps or more moved
+the delay by 50 ps, because the edges that define it were taken in steps too long for
+their curvature. A tolerance of 1 keeps the edges as fine as the 10 ps limit did, at a
+quarter of the points. The delay, convert and power decks, and the copy of the delay
+deck in the model bench, now run with a 100 ps limit and trtol 1. Power at tt on the
+circuit without the hold latches was 1.1806 mW this way against 1.180 mW with the
+20 ps print step.
+
+The offset decks and the ramp run the sequencer through d_cosim, whose output delay
+must exceed the largest step. Their step limit was 100 ps with 200 ps of delay. The
+offset decks now take 250 ps with 500 ps of delay, which moves the sequencer's outputs
+0.3 ns later in a tracking phase of 6.25 ns. At ss, samples 1 and 2, the offsets were
+unchanged (residuals 3.375 to 3.625 mV first stage and 1.625 to 2.875 mV second stage,
+raw offsets within one search code), and offset_fine took 261 and 271 s of analysis
+against 371 and 355 s. A third of its time points are rejected (7850 of 31657), most at
+the bridges that sense the comparators.
+
+The ramp keeps its 100 ps limit and 200 ps delay. Two ramps at tt with 250 and 100 ps
+limits took 1769 and 1871 s of analysis with four runs on the machine, a gain of 5 %,
+but both ran with the reset fault of "Operating point with the clock low" and never
+calibrated, so the longer step is not proven on the ramp. The model bench's slice
+searches now take a 100 ps limit with trtol 1 in place of the 20 ps print step. At ss,
+1.71 V, -40 C the first-stage search took 105 s against 177 s, and SNDR and
+model_delay moved from 30.865 to 30.868 dB and 4.969 to 4.961 % (``signoff sim
+signoff/vouta.toml model --corner ss --samples 0`` on the working tree, both ways).

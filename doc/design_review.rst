@@ -257,3 +257,107 @@ the run that made them.
      - Each input pair of a first-stage comparator has its own tail. The ramp with the
        common mode 10 mV high and low is a make target.
      - as R15
+
+Review of the built specification
+---------------------------------
+
+The circuits were read again once every row but the logic's slack was met, and the
+delay bench was run at ss, 1.71 V, -40 C with the first-stage hold nodes, the ladder
+taps and the reference lines saved. The changed plan was then reviewed by hand. R22,
+R24 and R30 are fixed. The other findings describe a quantizer that remembers its
+previous sample, which is the next step of the work, and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The first stage does not finish tracking at ss, -40 C, 1.71 V: comparator 4's
+       sampled input after a far jump is 2.7 mV off at 80 MS/s and 9.1 mV at 100 MS/s.
+     - critical
+     - Open: the quantizer's memory, the next step.
+     - delay_100m (no value at ss, -40 C); signoff/pending (threshold_memory)
+   * - R21
+     - The decoupled ladder taps keep the previous range (slowest mode near 13 ns),
+       3.8 to 4.8 mV at comparators 1 to 3 after a far jump.
+     - major
+     - Open: the quantizer's memory, the next step.
+     - signoff/pending (threshold_memory)
+   * - R22
+     - The outputs returned to zero 0.3 ns after CLK rose, and the logic's clock tree
+       adds 0.72 to 0.87 ns at the slow corner, so no placement met both setup and
+       hold.
+     - major
+     - cells/output_hold.spice holds every output from its decision until the next
+       sampling edge. Range select, DONE1 and DONE2 keep the return-to-zero nodes.
+       flow/vouta_logic.sdc takes the measured window, and each decision drives only
+       the select of a multiplexer in front of its own counter registers.
+     - flow_setup_slack and flow_hold_slack; convert and ramp; the window that the
+       delay bench prints (design notes, "Held outputs")
+   * - R23
+     - The second stage's residual depends on the range, so 3 of 32 runs of the
+       16-sample sweep miss 4 mV.
+     - major
+     - Open: the quantizer's memory, the next step.
+     - signoff/pending (sweep_offset_16)
+   * - R24
+     - A clean-clone CI took 89.6 minutes and 575 CPU-minutes, and the ramps passed
+       45 minutes with three more simulations beside CI.
+     - major
+     - The whole-quantizer decks no longer cap their time step at the print step, and
+       the co-simulated decks take a 250 ps step limit. Every row, corner and
+       mismatch sample stays.
+     - CI's own run time (design notes, "Run time against 45 minutes")
+   * - R25
+     - The tracking target leaves out the shared 500 ohm source, which adds about
+       0.4 ns to the time constant.
+     - major
+     - Open: the quantizer's memory, the next step.
+     - signoff/pending (threshold_memory)
+   * - R26
+     - Wider first-stage switches scale the kick on the shared VINP that only
+       conversion sees.
+     - critical
+     - Open: the quantizer's memory, the next step.
+     - signoff/pending (threshold_memory)
+   * - R27
+     - A fast ladder alone breaks the power budget or brings back the first-stage tap
+       kick.
+     - major
+     - Open: the quantizer's memory, the next step.
+     - signoff/pending (threshold_memory)
+   * - R28
+     - A memory figure taken as the difference of the two far-jump directions cancels
+       memory of the same sign.
+     - major
+     - Open: the quantizer's memory, the next step.
+     - signoff/pending (threshold_memory)
+   * - R29
+     - The delay at ss, -40 C had 0.23 ns to spare on the extracted slice, and the
+       planned fixes add 0.1 to 0.3 ns.
+     - major
+     - Open: the quantizer's memory, the next step. The held outputs move DONE2 by
+       no more than the step limits do (design notes, "Held outputs").
+     - delay
+   * - R30
+     - With held outputs, an unresolved first-stage comparator or an unfired second
+       stage would hand on the previous sample's bits, up to 4 LSB either way, and a
+       calibration read would stop a counter one step late.
+     - minor
+     - The held outputs clear at every sampling edge, before any comparator decides.
+       An output that has not been set by the capture edge therefore reads low, the
+       code is at most one range low, and a calibration read of an unresolved
+       comparator is a low read.
+     - logic_bench (an unresolved comparator after a sample that set every output);
+       the datasheet, "An unresolved comparator"
+   * - R31
+     - Wider switches and a faster ladder cost power that the stretch row does not
+       have.
+     - minor
+     - Open: the quantizer's memory, the next step.
+     - power, power_stretch

@@ -16,13 +16,15 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Comparator outputs
-# The decisions settle at most 5.0 ns after the falling clk edge, and the comparators
-# reset no sooner than 0.3 ns after the rising edge, both measured at the clk pin.
-# The delays are referenced to the pin with no tree latency, so a tree that captures
-# after the reset shows as a hold miss, which hold repair must pad.
+# C and F hold each decision until the next falling clk edge, and clear just after it.
+# The delay bench measures both edges at the clk pin at 1.71 V: the clear comes 0.205 ns
+# after the falling edge at ff, 85 C, and the latest decision 4.813 ns after it at ss,
+# -40 C, 12.5 mV from a threshold. The early bound of 0.15 ns leaves room for the faster
+# clear at 1.89 V. Both delays are referenced to the falling edge, so the rising edge
+# that captures sits inside the window with the tree's latency to spare.
 set comparators [get_ports {coarse[*] fine[*]}]
 set_input_delay -max 5.0 -clock clk -clock_fall $comparators
-set_input_delay -min 0.3 -clock clk -add_delay $comparators
+set_input_delay -min 0.15 -clock clk -clock_fall $comparators
 
 # Control inputs
 # rst_n and start come from registers on clk outside the block, so each gets a fifth of

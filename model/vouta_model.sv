@@ -105,12 +105,16 @@ module vouta_model (
         done2  = 1'b0;
     end
 
-    // The rising CLK edge ends the conversion, so whatever has not resolved by then stays low
+    // The sampling edge clears the held outputs, and the rising CLK edge ends the
+    // conversion, so whatever has not resolved by then reads low until the next sample
     always @(negedge clk) begin : conversion
         int  next;
         int  selected;
         real trip;
         real offset;
+
+        coarse = '0;
+        fine   = '0;
 
         // Sample the input and the mode
         vin = vinp - vinn;
@@ -187,12 +191,10 @@ module vouta_model (
         done2 = 1'b1;
     end
 
-    // Reset every comparator after the capture edge
+    // Reset every comparator after the capture edge, the outputs hold
     always @(posedge clk) begin
         disable conversion;
         #(RESET_DELAY * PICOSECONDS);
-        coarse = '0;
-        fine   = '0;
         done1  = 1'b0;
         done2  = 1'b0;
     end

@@ -77,7 +77,7 @@ def logic(sense, slots, build, fine, release_ns=20):
             "* ngspice cuts back a step that it has already run past.",
             "ASEQ [DCLK DRST D7 D6 D5 D4 D3 D2 D1]"]
     out += wrap("+ [", pins, "] search")
-    out += ['.model search d_cosim simulation="ivlng" delay=200p',
+    out += ['.model search d_cosim simulation="ivlng" delay=500p',
             f'+ sim_args=["$ROOT/build/cosim/{build}"]',
             "",
             "* calibration mode, trims and search codes, 50 ps edges through a standard cell's drive resistance",
@@ -108,7 +108,7 @@ def control(slots, kind, stop_ns, cycles, usage=False):
             "* run until the search logic is done",
             f"echo running the {kind} offset search, at most {cycles} cycles",
             "stop when v(DONE) > 0.9",
-            f"tran 20p {stop_ns}n 0 100p",
+            f"tran 20p {stop_ns}n 0 250p",
             "let last = length(time) - 1",
             "let supply = v(VDD)[0]",
             "let ended = time[last] * 1e9",

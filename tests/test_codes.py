@@ -83,3 +83,40 @@ def test_conversion_delay_missing_done_is_infinite():
     delays = timing.conversion_delays([10.0, 20.0], [12.0], 10.0)
     assert delays[0] == 2.0
     assert np.isinf(delays[1])
+
+
+def held_pins(time, edges_high):
+    """One pin, high from each (rise, fall) pair of times, sampled on the time grid."""
+    wave = np.zeros_like(time)
+    for rise, fall in edges_high:
+        wave[(time >= rise) & (time < fall)] = 1.8
+    return wave
+
+
+def test_output_window_finds_the_clear_and_the_decision():
+    time = np.arange(0.0, 30.0, 0.01)
+    clock = np.where((time % 10.0) < 5.0, 1.8, 0.0)
+    # Sampling edges at 5 and 15, captures at 10 and 20. The pin clears 0.4 after the
+    # sampling edge and is set 3.0 and 2.0 after it.
+    pin = held_pins(time, [(8.0, 15.4), (17.0, 25.4)])
+    earliest, latest, moved = timing.output_window(time, pin.reshape(-1, 1), clock, 0.9)
+    assert earliest[0] == pytest.approx(3.0, abs=0.02)
+    assert earliest[1] == pytest.approx(0.4, abs=0.02)
+    assert latest[1] == pytest.approx(2.0, abs=0.02)
+    assert moved == 0
+
+
+def test_output_window_counts_changes_after_the_capture():
+    time = np.arange(0.0, 30.0, 0.01)
+    clock = np.where((time % 10.0) < 5.0, 1.8, 0.0)
+    # A return-to-zero pin falls 0.3 after the capture edge at 10 and at 20.
+    pin = held_pins(time, [(8.0, 10.3), (17.0, 20.3)])
+    _, _, moved = timing.output_window(time, pin.reshape(-1, 1), clock, 0.9)
+    assert moved == 2
+
+
+def test_output_window_rejects_a_pin_matrix_of_the_wrong_shape():
+    time = np.arange(0.0, 10.0, 0.01)
+    clock = np.where((time % 10.0) < 5.0, 1.8, 0.0)
+    with pytest.raises(ValueError):
+        timing.output_window(time, np.zeros((time.size - 1, 2)), clock, 0.9)

@@ -121,7 +121,7 @@ def test_split_of_the_quantizer_changes_only_supplies():
     with open("cells/vouta.spice") as handle:
         text = handle.read()
     body, supplies = split_supplies(text)
-    assert len(supplies) == 12
+    assert len(supplies) == 13
     lines = logical_lines(text)
     start = next(n for n, line in enumerate(lines) if line.startswith(".subckt vouta"))
     original = [" ".join(line.split()) for line in lines[start + 1:start + 1 + len(body)]]

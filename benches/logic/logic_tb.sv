@@ -287,6 +287,25 @@ module logic_tb;
         count(wrong, $sformatf("32 code-centre levels convert to their codes (%0d wrong)", wrong));
     endtask
 
+    // A first-stage comparator that has not decided by the capture edge reads low, and the
+    // second stage, which never fires, reads 000, whatever the sample before held. The level
+    // sits on comparator 4's calibrated trip point, after a sample that set every output.
+    task automatic check_unresolved();
+        int previous_code;
+        @(posedge clk);
+        #1;
+        apply(0.8);
+        @(posedge clk);
+        #1;
+        apply(offset(3, trim(3)));
+        previous_code = code;
+        @(posedge clk);
+        #1;
+        check(previous_code == 31 && code == 12,
+              $sformatf("unresolved C4 after code %0d gives code %0d (expected 12)", previous_code, code));
+        apply(0.0);
+    endtask
+
     initial begin
         bit finished;
         bit held;
@@ -348,6 +367,8 @@ module logic_tb;
         // Conversions through the model, register and encoder
         if ($test$plusargs("convert"))
             check_conversion();
+        if ($test$plusargs("unresolved"))
+            check_unresolved();
 
         // START while CAL is high
         calibrate(RUN_START_AGAIN, finished);

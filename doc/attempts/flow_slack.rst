@@ -29,10 +29,29 @@ Number  Logic and flow                                                  Setup   
         falls one read after the last counter stops (deb18ba); the
         same figures with the repair run on the propagated tree
         (POST_CTS_TCL) and with a clock tree of clkbuf_16 only
+4       held outputs (cells/output_hold.spice) and the window           -0.167    +0.930
+        measured on them: settle by 5.0 ns after CLK falls, change
+        no earlier than 0.5 ns after the next falling edge
+        (``make flow`` on the working tree); the worst path runs
+        from coarse[3] through four gates into a counter register
+5       the same, with each counter's next value written as a           -0.215    +0.880
+        selection by its decision between two prepared results;
+        ABC merged the selection back into four levels (and4b,
+        o211ai, o311ai, o41ai)
+6       the selection in a module of its own, ``vouta_select``,         +0.184    +1.016
+        kept by synthesis (ORFS reads slang with its hierarchy
+        kept and flattens every module but those marked
+        keep_hierarchy), so each decision passes one multiplexer
+        (``make flow`` on the working tree; fast corner setup
+        +0.808 ns, hold +0.276 ns)
 ======  ==============================================================  ========  ========
 
-Cause
------
+Attempts 4 to 6 belong to the held outputs, which changed the window that the first
+three attempts were judged against. Attempt 6 closes both rows at both corners.
+CI_FLOW
+
+Cause of the first three misses
+-------------------------------
 
 At the slow corner the clock tree adds 0.72 to 0.87 ns between the clk pin and the
 flops, while a comparator output may change 0.3 ns after the pin edge. Every path from
