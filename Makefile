@@ -61,9 +61,16 @@ logic:
 	$(PYTHON) benches/logic.py
 
 # the quantizer's rows simulate the drawn slice, so the GDS comes first
+# The slice's run takes about a minute, so it runs beside the quantizer's and its log
+# is printed once both have ended.
 signoff: cosim layout
-	signoff run signoff/coarse_slice.toml
-	signoff run signoff/vouta.toml
+	@mkdir -p build
+	@echo "signoff: signoff/coarse_slice.toml runs alongside, its log follows at the end"
+	@signoff run signoff/coarse_slice.toml > build/coarse_slice_signoff.log 2>&1 & slice=$$!; \
+	signoff run signoff/vouta.toml; quantizer=$$?; \
+	wait $$slice; drawn=$$?; cat build/coarse_slice_signoff.log; \
+	echo "signoff: coarse_slice exit $$drawn, vouta exit $$quantizer"; \
+	[ $$drawn -eq 0 ] && [ $$quantizer -eq 0 ]
 
 test: cosim layout pytest signoff
 

@@ -28,10 +28,10 @@ save v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
 
 * Stop 5.5 ns after the 128th sample reaches its flops, because calibration ends when
 * every counter has stopped and the ramp starts with READY. The stop time bounds a full
-* 64-read calibration. The 100 ps step limit stays below the sequencer's output delay.
+* 64-read calibration. The 250 ps step limit stays below the sequencer's 500 ps output delay.
 stop when v(RAMP) > 1.6055
 echo running calibration and a 128-sample ramp
-tran 20p 2450n 0 100p
+tran 20p 2450n 0 250p
 
 set wr_singlescale
 set wr_vecnames

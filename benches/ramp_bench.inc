@@ -43,7 +43,7 @@ ASEQ [DCLK DRST_N DSTART DC7 DC6 DC5 DC4 DC3 DC2 DC1 DF3 DF2 DF1]
 + DTF3_5 DTF3_4 DTF3_3 DTF3_2 DTF3_1 DTF3_0
 + DREADY
 + DERR9 DERR8 DERR7 DERR6 DERR5 DERR4 DERR3 DERR2 DERR1 DERR0] sequencer
-.model sequencer d_cosim simulation="ivlng" delay=200p
+.model sequencer d_cosim simulation="ivlng" delay=500p
 + sim_args=["$ROOT/build/cosim/vouta_cosim_top.vvp"]
 
 * trims to the quantizer
