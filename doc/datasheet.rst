@@ -253,12 +253,12 @@ are tt (1.80 V, 27 C), ss (1.71 V, -40 C, high-resistance passives) and ff (1.89
 other block is its schematic with estimated wire loads. A row that stands at one
 corner shows n/a at the others.
 
-The figures come from ``.ci/run`` on a clean clone of 94d9385, whose circuits, benches
-and logic are those of this release. The logic rows stand in the tt column: their
+The figures come from ``.ci/run`` on a clean clone of 172099a, whose circuits, benches
+and logic are those of this release (a run of bb60c85 gave the same values). The logic rows stand in the tt column: their
 figures are the flow's worst over its own slow and fast corners, or the RTL
 simulation's. "No value" means that a run gave no finite figure, as delay_100m does
 at ss, -40 C, where a conversion after a far jump gave a wrong code. Its other runs in
-the same CI gave 4.314 ns at ss, 85 C, 4.029 ns at tt, -40 C and 3.480 ns at ff, -40 C.
+the same CI gave 4.251 ns at ss, 85 C, 4.021 ns at tt, -40 C and 3.485 ns at ff, -40 C.
 
 .. include:: datasheet_rows.rst
 
@@ -355,7 +355,11 @@ Output flops (bench)         23.9 uW
 Sum                          1.180 mW    the whole circuit gives 1.180 mW
 ===========================  ==========  =========================================
 
-The logic's own power is not included.
+The logic's own power is not included. The table predates the hold latches of
+C1 to C7 and F1 to F3 (cells/output_hold.spice). They add about 17 uW: the power row
+gave 1.19764 mW with them (``.ci/run`` on a clean clone of bb60c85) against 1.1806 mW
+without them (``signoff sim signoff/vouta.toml power --corner tt`` on 4c77ab5 with
+the power deck's present step limit).
 
 Layout
 ------
@@ -415,7 +419,9 @@ multiplexer (``vouta_select``, kept as a module of its own in synthesis) in fron
 its comparator's counter registers.
 
 The routed block has no routing or antenna violation and meets setup and hold at both
-corners, with FLOW_SLACK.
+corners: setup +0.184 ns and hold +1.016 ns at the slow corner, setup +0.808 ns and
+hold +0.276 ns at the fast one (the flow run of ``.ci/run`` on a clean clone of
+bb60c85).
 
 Open items
 ----------

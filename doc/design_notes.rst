@@ -1023,7 +1023,7 @@ still leaves the logic half a period of hold at the pin.
 The first version was a NOR latch set by OUTP and reset by OUTN or CLR, with an
 inverter to the pin and 100 um of pin wiring. It cost 51 uW: power at tt was 1.2315
 mW against 1.1806 mW without it (``signoff sim signoff/vouta.toml power --corner tt``
-on the working tree, both with the step limits of "Run time against 45 minutes").
+on the uncommitted tree after 4c77ab5, both with the step limits of "Run time against 45 minutes").
 Each output that is high toggles twice a cycle, once at the clear and once at its
 decision, and its three nodes, the clear line and the pin wiring all switch. Without
 the reset input and the inverter, and with the pin on the latch node, the latch has
@@ -1033,15 +1033,19 @@ and the clear line is now driven by the NOR itself, with the pull-up pair of eac
 latch at w=0.65: 1.1976 mW. The clear then comes one gate sooner, 0.205 ns after the
 sampling edge at ff, 85 C, which the logic's hold window takes easily.
 
-The window, printed by the delay bench on the held pins (``signoff sim
-signoff/vouta.toml delay`` at each corner, 1.71 V, 80 MS/s, on the working tree):
+The window, printed by the delay bench on the held pins at 1.71 V and 80 MS/s (the
+delay runs of ``.ci/run`` on a clean clone of bb60c85; the same figures came from
+``signoff sim`` runs of the uncommitted tree before that commit):
 
 ================  ======================  ======================  ===============
 Corner            Earliest change         Latest decision         Changes between
                   after the sampling      after the sampling      capture and
                   edge (the clear)        edge                    sampling
 ================  ======================  ======================  ===============
+tt, -40 C         0.257 ns                4.088 ns                0
+tt, 85 C          0.243 ns                3.663 ns                0
 ss, -40 C         0.317 ns                4.813 ns                0
+ss, 85 C          0.299 ns                4.232 ns                0
 ff, -40 C         0.216 ns                3.529 ns                0
 ff, 85 C          0.205 ns                3.215 ns                0
 ================  ======================  ======================  ===============
@@ -1075,7 +1079,7 @@ without a co-simulated sequencer gave ngspice no step limit, so it took their pr
 step as one. The delay deck at ss, 1.71 V, -40 C accepted 17209 time points in 170 ns,
 exactly one every 10 ps, and none was rejected: the step limit, not the circuit, set
 its cost. The same deck with a limit instead of the print step (``signoff sim
-signoff/vouta.toml delay --corner ss`` at -40 C and 80 MS/s, on the working tree with
+signoff/vouta.toml delay --corner ss`` at -40 C and 80 MS/s, on the uncommitted tree after 4c77ab5 with
 the first hold latch, four runs sharing the machine):
 
 ==========================  ===========  =========  =================
@@ -1113,4 +1117,49 @@ calibrated, so the longer step is not proven on the ramp. The model bench's slic
 searches now take a 100 ps limit with trtol 1 in place of the 20 ps print step. At ss,
 1.71 V, -40 C the first-stage search took 105 s against 177 s, and SNDR and
 model_delay moved from 30.865 to 30.868 dB and 4.969 to 4.961 % (``signoff sim
-signoff/vouta.toml model --corner ss --samples 0`` on the working tree, both ways).
+signoff/vouta.toml model --corner ss --samples 0`` on the uncommitted tree after 4c77ab5, both ways).
+
+``.ci/run`` on a clean clone of bb60c85, with a copy of the shared folder beside it, an
+empty HOME and nothing else running, took 45 min 16 s of wall time and 300.1
+CPU-minutes (``time -v`` of the run: 17901 s user, 108 s system). It ended in SIGNOFF
+PASS for both configurations, with every row of the quantizer met and all four
+planted faults caught. The drawn slice's configuration took about a minute before the
+quantizer's, whose rows took 2235 s and whose three faults took 399 s. Each run's time
+from deck to last output:
+
+=============  ====  =================  ================
+Bench          Runs  Sum of wall time   Longest run
+=============  ====  =================  ================
+ramp           3     91.6 min           31.7 min
+offset_coarse  12    58.6 min           6.3 min
+offset_fine    12    37.1 min           3.4 min
+delay          12    32.3 min           3.3 min
+model          7     28.6 min           4.3 min
+convert        3     17.4 min           6.4 min
+power          1     5.0 min            5.0 min
+flow           1     3.6 min            3.6 min
+trim_coarse    3     2.6 min            0.9 min
+trim_fine      3     1.7 min            0.6 min
+=============  ====  =================  ================
+
+The ramps took 1769 to 1894 s of analysis against 45 minutes, so they still run at
+two thirds of their limit rather than half: their cost is in the edges of each cycle,
+which no step limit removes. The ladder fault reran the model at ss in two rounds of
+two samples (188 to 209 s each), and the REFON fault the convert bench at tt (324 s).
+offset_fine at ff, sample 2 gave 3.875 mV, one search code above the 3.625 mV of the
+earlier record, with the 250 ps step limit and the restructured sequencer.
+The next commit, 172099a, gave the ramp the offset decks' 250 ps limit and 500 ps
+sequencer delay, and ran the drawn slice's sign-off beside the quantizer's. Its
+clean-clone ``.ci/run``, under the same conditions, took 47 min 18 s and 307.7
+CPU-minutes (18349 s user, 113 s system). It ended in SIGNOFF PASS for both
+configurations, with a values.csv equal to bb60c85's. The ramps gave the same hits (3
+to 5, no reversal) in 1782, 1880 and 1678 s of analysis at tt, ss and ff, 0 to 89 s
+less than before. The quantizer's rows took 2258 s and its faults 557 s, and the
+ladder fault's model runs took 258 to 296 s each against 188 to 209 s, with nothing
+else running, so the two runs differ by about two minutes for reasons outside the
+change. Running the slice's sign-off alongside gave no gain that shows at this
+spread. Both runs sit at the 45 minutes and 300 CPU-minutes set for CI, the first 16 s
+and 0.1 CPU-minutes over, the second 2.3 minutes and 7.7 CPU-minutes over, so CI time
+stays in signoff/pending (ci_time), with the runs in doc/attempts/ci_time.rst. The
+ramps and the first-stage offset runs are now the largest shares, and neither has
+time to spare that a step limit can take.

@@ -311,7 +311,9 @@ previous sample, which is the next step of the work, and stay open until then.
      - major
      - The whole-quantizer decks no longer cap their time step at the print step, and
        the co-simulated decks take a 250 ps step limit. Every row, corner and
-       mismatch sample stays.
+       mismatch sample stays. Two clean-clone runs took 45.3 and 47.3 minutes and
+       300.1 and 307.7 CPU-minutes, at the budget rather than inside it, so ci_time
+       stays in signoff/pending.
      - CI's own run time (design notes, "Run time against 45 minutes")
    * - R25
      - The tracking target leaves out the shared 500 ohm source, which adds about

@@ -32,8 +32,9 @@ Number  Logic and flow                                                  Setup   
 4       held outputs (cells/output_hold.spice) and the window           -0.167    +0.930
         measured on them: settle by 5.0 ns after CLK falls, change
         no earlier than 0.5 ns after the next falling edge
-        (``make flow`` on the working tree); the worst path runs
-        from coarse[3] through four gates into a counter register
+        (``make flow`` on the uncommitted tree after 4c77ab5); the
+        worst path runs from coarse[3] through four gates into a
+        counter register
 5       the same, with each counter's next value written as a           -0.215    +0.880
         selection by its decision between two prepared results;
         ABC merged the selection back into four levels (and4b,
@@ -42,13 +43,16 @@ Number  Logic and flow                                                  Setup   
         kept by synthesis (ORFS reads slang with its hierarchy
         kept and flattens every module but those marked
         keep_hierarchy), so each decision passes one multiplexer
-        (``make flow`` on the working tree; fast corner setup
-        +0.808 ns, hold +0.276 ns)
+        (``make flow`` on the uncommitted tree after 4c77ab5; fast
+        corner setup +0.808 ns, hold +0.276 ns)
 ======  ==============================================================  ========  ========
 
 Attempts 4 to 6 belong to the held outputs, which changed the window that the first
 three attempts were judged against. Attempt 6 closes both rows at both corners.
-CI_FLOW
+The CI of bb60c85 (``.ci/run`` on a clean clone) ran the same flow with the early
+bound of 0.15 ns that the measured window gives: setup +0.184 ns and hold +1.016 ns
+at the slow corner, setup +0.808 ns and hold +0.276 ns at the fast one, with clock
+latencies of 0.73 to 0.87 ns and 0.29 to 0.35 ns. Both rows are met.
 
 Cause of the first three misses
 -------------------------------

@@ -1,0 +1,29 @@
+Run time of CI
+==============
+
+CI is to take 45 minutes or less and 300 CPU-minutes or less on 8 cores, as recorded by
+``.ci/run`` on a clean clone with a copy of the shared folder beside it, an empty HOME
+and nothing else running. Wall and CPU time are from ``time -v`` of the whole run.
+
+Attempts
+--------
+
+======  ==============================================================  ==========  ==========
+Number  Change and run                                                  Wall        CPU
+======  ==============================================================  ==========  ==========
+0       4c77ab5, before this work, as recorded in the closing note of   89 min 34   575 min
+        that landing
+1       step limits on the whole-quantizer decks (100 ps with trtol     45 min 16   300.1 min
+        1), 250 ps on the offset decks, 100 ps on the model's
+        searches; bb60c85
+2       the ramp at 250 ps too and the slice's sign-off beside the      47 min 18   307.7 min
+        quantizer's; 172099a
+======  ==============================================================  ==========  ==========
+
+Both runs ended in SIGNOFF PASS for both configurations with equal figures. The two
+minutes between them came mostly from the planted faults (399 against 557 s), whose
+model runs took 188 to 209 s in the first and 258 to 296 s in the second, with the same
+decks. The shares of each bench are in the design notes, "Run time against 45
+minutes". The ramps (about 30 minutes each) and the twelve first-stage offset runs
+(59 CPU-minutes) are the largest items. Their cost lies in the edges of each cycle,
+so a further cut needs fewer events a cycle rather than longer steps.

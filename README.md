@@ -37,35 +37,34 @@ rtl/vouta_logic.sv. `signoff/pending` lists every row that is not met, with its
 reason, and the items found on the way.
 
 Each figure below is the worst over the corners and mismatch samples that the row
-names, from `.ci/run` on a clean clone of 94d9385 with an empty HOME (SIGNOFF PASS for
-signoff/coarse_slice.toml, SIGNOFF OPEN for signoff/vouta.toml with only the pending
-rows open). The figures in brackets and the sweeps come from the `signoff sim` runs
+names, from `.ci/run` on a clean clone of bb60c85 with an empty HOME (SIGNOFF PASS for
+both signoff/coarse_slice.toml and signoff/vouta.toml). The figures in brackets and the sweeps come from the `signoff sim` runs
 named in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Figure | Worst at | Met | Source |
 |---|---|---|---|---|---|
 | convert_typical | at most 0 errors | 0 | tt | yes | transistors, drawn slice |
 | convert | at most 0 errors | 0 | tt, ss, ff | yes | transistors, drawn slice |
-| delay | at most 5.0 ns | 4.774 ns (schematic slice: 4.206 ns) | ss, -40 C | yes | transistors, drawn slice |
-| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump); 4.314 ns at ss, 85 C | ss | no | transistors, drawn slice |
+| delay | at most 5.0 ns | 4.771 ns | ss, -40 C | yes | transistors, drawn slice |
+| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump); 4.251 ns at ss, 85 C | ss | no | transistors, drawn slice |
 | offset_coarse | at most 4.0 mV | 3.625 mV | ss, sample 2 | yes | transistors, drawn slice |
 | offset_coarse_raw (reported) | | 29.6 mV | | | transistors, drawn slice |
-| offset_fine | at most 4.0 mV | 3.625 mV | ff, sample 1 | yes | transistors, schematic |
-| offset_fine_raw (reported) | | 23.6 mV | | | transistors, schematic |
+| offset_fine | at most 4.0 mV | 3.875 mV | ff, sample 2 | yes | transistors, schematic |
+| offset_fine_raw (reported) | | 23.1 mV | | | transistors, schematic |
 | trim_coarse | at least 40 mV | 41.375 mV | ss | yes | transistors, drawn slice |
 | trim_fine | at least 40 mV | 41.875 mV | ss | yes | transistors, schematic |
 | ramp_hits_min | at least 2 | 3 | tt, ss, ff | yes | transistors, drawn slice |
 | ramp_hits_max | at most 6 | 5 | tt, ss, ff | yes | transistors, drawn slice |
 | ramp_reversals | at most 0 | 0 | tt, ss, ff | yes | transistors, drawn slice |
-| power | at most 2.0 mW | 1.180 mW | tt | yes | transistors, drawn slice |
-| power_stretch (stretch) | at most 1.2 mW | 1.180 mW | tt | yes | transistors, drawn slice |
-| sndr | at least 28.5 dB | 30.856 dB | ss, sample 2 | yes | model |
-| model_delay | at most 15 % | 10.086 % (tt 9.125 %, ss 4.910 %) | ff | yes | model against transistors, drawn slice |
+| power | at most 2.0 mW | 1.198 mW | tt | yes | transistors, drawn slice |
+| power_stretch (stretch) | at most 1.2 mW | 1.198 mW | tt | yes | transistors, drawn slice |
+| sndr | at least 28.5 dB | 30.858 dB | ss, sample 1 | yes | model |
+| model_delay | at most 15 % | 9.940 % (tt 9.045 %, ss 4.961 %) | ff | yes | model against transistors, drawn slice |
 | logic_bench | at most 0 failures | 0 | | yes | RTL in Icarus |
 | logic_reset | at most 0 unknown outputs | 0 | | yes | RTL in Icarus |
 | flow_violations | at most 0 | 0 | | yes | routed netlist |
-| flow_setup_slack | at least 0 ns | -0.197 ns | slow corner | no, pending | routed netlist in OpenSTA |
-| flow_hold_slack | at least 0 ns | -0.151 ns | slow corner | no, pending | routed netlist in OpenSTA |
+| flow_setup_slack | at least 0 ns | 0.184 ns | slow corner | yes | routed netlist in OpenSTA |
+| flow_hold_slack | at least 0 ns | 0.276 ns | fast corner | yes | routed netlist in OpenSTA |
 
 The comparator outputs C1 to C7 and F1 to F3 hold each decision until the next
 sampling edge and clear just after it, so the logic captures them with 1.44 ns of
@@ -80,7 +79,9 @@ signoff/pending lists the misses.
 
 The drawn slice's own configuration (signoff/coarse_slice.toml) passed whole in the
 same run: DRC clean, LVS match, 2237 um2, trim_coarse on the extracted slice, and its
-planted layout fault caught. All four planted faults were caught in that run.
+planted layout fault caught. All four planted faults were caught in that run, which
+took 45 min 16 s and 300.1 CPU-minutes on 8 cores; a run of 172099a, with the same
+values, took 47 min 18 s and 307.7 (design notes, "Run time against 45 minutes").
 
 ![the drawn first-stage slice](doc/coarse_slice_layout.png)
 
