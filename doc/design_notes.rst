@@ -1160,6 +1160,8 @@ else running, so the two runs differ by about two minutes for reasons outside th
 change. Running the slice's sign-off alongside gave no gain that shows at this
 spread. Both runs sit at the 45 minutes and 300 CPU-minutes set for CI, the first 16 s
 and 0.1 CPU-minutes over, the second 2.3 minutes and 7.7 CPU-minutes over, so CI time
-stays in signoff/pending (ci_time), with the runs in doc/attempts/ci_time.rst. The
+stays in signoff/pending (ci_time), with the runs in doc/attempts/ci_time.rst. A third
+run, of 932d695 with the same decks, took 51 min 17 s and 350.2 CPU-minutes, all rows
+met, which shows how far the machine alone moves these figures. The
 ramps and the first-stage offset runs are now the largest shares, and neither has
 time to spare that a step limit can take.

@@ -18,9 +18,13 @@ Number  Change and run                                                  Wall    
         searches; bb60c85
 2       the ramp at 250 ps too and the slice's sign-off beside the      47 min 18   307.7 min
         quantizer's; 172099a
+3       no change to circuits or benches (documents and the pending     51 min 17   350.2 min
+        list only); 932d695
 ======  ==============================================================  ==========  ==========
 
-Both runs ended in SIGNOFF PASS for both configurations with equal figures. The two
+Every run ended in SIGNOFF PASS for both configurations. Runs 2 and 3 simulate the same
+decks, yet run 3 took 4 minutes and 42 CPU-minutes more (its rows 2574 s against
+2258 s), so the machine's own speed moves a run by several minutes. The two
 minutes between them came mostly from the planted faults (399 against 557 s), whose
 model runs took 188 to 209 s in the first and 258 to 296 s in the second, with the same
 decks. The shares of each bench are in the design notes, "Run time against 45
