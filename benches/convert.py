@@ -13,8 +13,8 @@ def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, values = qc.read_wrdata(os.path.join(run, "convert.dat"), qc.COARSE + qc.FINE)
-    bits = qc.sample_bits(time, values, qc.capture_instants(1, len(LEVELS), 80e6), vdd)
-    got = qc.codes(bits)
+    # the held pins C1..C7, F1..F3 at each capture edge; -1 where one moved across it
+    got = qc.pin_codes(time, values, qc.capture_edges(1, len(LEVELS), 80e6), vdd)
     want = qc.ideal_code(LEVELS)
     for level, expected, code in zip(LEVELS, want, got):
         mark = "" if expected == code else "  wrong"

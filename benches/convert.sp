@@ -1,6 +1,7 @@
 * Vouta convert bench
 .param fs=80e6
 .include $ROOT/benches/vouta_bench.inc
+.include $ROOT/benches/pin_loads.inc
 .include $ROOT/benches/trim_reset.inc
 
 * input levels
@@ -37,8 +38,8 @@ VINN VINN_SRC 0 PWL(
 .option klu trtol=1
 .control
 set num_threads=1
-save v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
+save v(C1) v(C2) v(C3) v(C4) v(C5) v(C6) v(C7) v(F1) v(F2) v(F3)
 tran 20p 445n 0 100p
-wrdata convert.dat v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
+wrdata convert.dat v(C1) v(C2) v(C3) v(C4) v(C5) v(C6) v(C7) v(F1) v(F2) v(F3)
 .endc
 .end

@@ -28,9 +28,9 @@ def main():
     fs = float(os.environ.get("SIGNOFF_FS", "80e6"))
     period = 1.0 / fs
     comparators = qc.COARSE + qc.FINE
-    time, values = qc.read_wrdata(os.path.join(run, "delay.dat"), 2 + 2 * comparators)
+    time, values = qc.read_wrdata(os.path.join(run, "delay.dat"), 2 + comparators)
     clock, done = values[:, 0], values[:, 1]
-    flops, pins = values[:, 2:2 + comparators], values[:, 2 + comparators:]
+    pins = values[:, 2:]
 
     # conversions of cycles 1 to 12, a far jump before each near-threshold level
     levels = input_levels()
@@ -45,8 +45,7 @@ def main():
 
     # codes of every conversion
     print(f"checking {len(levels)} conversions, delay taken from the {measured.size} near thresholds")
-    bits = qc.sample_bits(time, flops, qc.capture_instants(1, len(levels), fs), vdd)
-    got = qc.codes(bits)
+    got = qc.pin_codes(time, pins, qc.capture_edges(1, len(levels), fs), vdd)
     want = qc.ideal_code(levels)
     for index, (level, expected, code, delay) in enumerate(zip(levels, want, got, delays)):
         mark = "" if expected == code else "  wrong code"

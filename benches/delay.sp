@@ -1,6 +1,7 @@
 * Vouta conversion delay bench
 .param fs=80e6
 .include $ROOT/benches/vouta_bench.inc
+.include $ROOT/benches/pin_loads.inc
 .include $ROOT/benches/trim_reset.inc
 
 * input levels
@@ -40,12 +41,10 @@ VINN VINN_SRC 0 PWL(
 .option klu trtol=1
 .control
 set num_threads=1
-save v(CLK) v(DONE2) v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
-+ v(C1) v(C2) v(C3) v(C4) v(C5) v(C6) v(C7) v(F1) v(F2) v(F3)
+save v(CLK) v(DONE2) v(C1) v(C2) v(C3) v(C4) v(C5) v(C6) v(C7) v(F1) v(F2) v(F3)
 * 13 cycles at 80 MS/s and the last capture
 tran 10p 170n 0 100p
-wrdata delay.dat v(CLK) v(DONE2) v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
-+ v(C1) v(C2) v(C3) v(C4) v(C5) v(C6) v(C7) v(F1) v(F2) v(F3)
+wrdata delay.dat v(CLK) v(DONE2) v(C1) v(C2) v(C3) v(C4) v(C5) v(C6) v(C7) v(F1) v(F2) v(F3)
 rusage time elapsed totiter accept rejected
 .endc
 .end

@@ -1,6 +1,7 @@
 * Vouta input kickback and sampling edges
 .param fs=80e6
 .include $ROOT/benches/vouta_bench.inc
+.include $ROOT/benches/output_register.inc
 .include $ROOT/benches/trim_reset.inc
 
 * input levels

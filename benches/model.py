@@ -334,8 +334,8 @@ echo "fine_node_noise = $&onoise_total"
 DELAY_SAVES = ("v(CLK) v(DONE1) v(DONE2) v(xdut.PHI1) v(xdut.PHI2) "
                + " ".join(f"v(xdut.VC{i})" for i in range(1, 8)) + " "
                + " ".join(f"v(xdut.VF{j})" for j in range(1, 4)) + " "
-               + " ".join(f"v(QC{i})" for i in range(1, 8)) + " "
-               + " ".join(f"v(QF{j})" for j in range(1, 4)))
+               + " ".join(f"v(C{i})" for i in range(1, 8)) + " "
+               + " ".join(f"v(F{j})" for j in range(1, 4)))
 DELAY_COLUMNS = len(DELAY_SAVES.split())
 
 
@@ -395,8 +395,8 @@ def stage_delays(run, vdd, fs):
         "DONE2_DELAY": np.mean(far[:, 6] - far[:, 5]),
         "RESET_DELAY": np.mean(rows[:, 8] - rows[:, 7]),
     }
-    bits = qc.sample_bits(time, values[:, 15:], qc.capture_instants(1, 12, fs), vdd)
-    return stages, rows[:, 6] - rows[:, 0], qc.codes(bits)
+    codes = qc.pin_codes(time, values[:, 15:], qc.capture_edges(1, 12, fs), vdd)
+    return stages, rows[:, 6] - rows[:, 0], codes
 
 
 def fine_table(fine):

@@ -17,7 +17,10 @@ XLAD VREFP VREFN VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 
 IBIAS VDD IBIAS 10u
 
 * clock, 50 ps edges into a kit clock buffer, falling edge samples
-VCLK CLK_SRC 0 PULSE(0 {vdd} 0 50p 50p 6.2n 12.5n)
+* The clock starts high, so the operating point finds every comparator in reset and the
+* decoupled taps at their values; the edges after time zero are those of a clock that
+* rises at zero.
+VCLK CLK_SRC 0 PULSE({vdd} 0 6.25n 50p 50p 6.2n 12.5n)
 XCKBUF CLK_SRC VSS VSS VDDCK VDDCK CLK sky130_fd_sc_hd__clkbuf_4
 
 * control, the fine VALIDs held low
@@ -78,8 +81,8 @@ CLCB7 CB7 VSS 10f
 * the tap itself would carry the kick of the reference switches onto the input, and a
 * filtered copy lagged the tap by several millivolts for four cycles after every change
 * between calibration and conversion, which the bisection then read as offset.
-* Since the input no longer follows the taps, the search logic is released at 80 ns
-* instead of the fine bench's 20 ns, once the decoupled taps have settled from power-up.
+* The search logic is released at 20 ns, as in the fine bench: with the clock high at
+* the operating point the decoupled taps start settled.
 VHALF HALF 0 {vdd/2}
 RSD1_0 S1_0 SD1 256k
 RSD1_1 S1_1 SD1 128k
@@ -209,7 +212,7 @@ CWINP7 VINP7 VSS 30f
 CWINN7 VINN7 VSS 30f
 
 * reset of the search logic
-VRST RST_SRC 0 PWL(0 0 80n 0 80.05n {vdd})
+VRST RST_SRC 0 PWL(0 0 20n 0 20.05n {vdd})
 
 * bridges into the search logic
 ASENSE [CLK RST_SRC C7 C6 C5 C4 C3 C2 C1]

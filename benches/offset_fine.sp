@@ -17,7 +17,10 @@ XLAD VREFP VREFN VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 
 IBIAS VDD IBIAS 10u
 
 * clock, 50 ps edges into a kit clock buffer, falling edge samples
-VCLK CLK_SRC 0 PULSE(0 {vdd} 0 50p 50p 6.2n 12.5n)
+* The clock starts high, so the operating point finds every comparator in reset and the
+* decoupled taps at their values; the edges after time zero are those of a clock that
+* rises at zero.
+VCLK CLK_SRC 0 PULSE({vdd} 0 6.25n 50p 50p 6.2n 12.5n)
 XCKBUF CLK_SRC VSS VSS VDDCK VDDCK CLK sky130_fd_sc_hd__clkbuf_4
 
 * coarse VALIDs at the end of their 1.45 ns budget, cleared with PHI1
@@ -52,10 +55,14 @@ XF2 VDD VSS VINP2 VINN2 REFP2 REFN2 T16 TOP TOPB SMPF SMPFB REFON REFONB PHI2 IB
 XF3 VDD VSS VINP3 VINN3 REFP3 REFN3 T16 TOP TOPB SMPF SMPFB REFON REFONB PHI2 IBIAS
 + TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4 TRIM3_5 F3 FB3 VF3 fine_slice
 
-* outputs into kit flops
-XQ1 CLK F1 VSS VSS VDD VDD Q1 sky130_fd_sc_hd__dfxtp_1
-XQ2 CLK F2 VSS VSS VDD VDD Q2 sky130_fd_sc_hd__dfxtp_1
-XQ3 CLK F3 VSS VSS VDD VDD Q3 sky130_fd_sc_hd__dfxtp_1
+* outputs into the pins of kit flops
+* The flops are left out, as in the coarse bench, since the search logic reads F
+* directly. Their D and CLK pins (1.68 fF and 1.79 fF in the kit's typical Liberty)
+* stay as loads.
+CLF1 F1 VSS 1.68f
+CLF2 F2 VSS 1.68f
+CLF3 F3 VSS 1.68f
+CLCLK CLK VSS 5.37f
 CLFB1 FB1 VSS 2f
 CLFB2 FB2 VSS 2f
 CLFB3 FB3 VSS 2f

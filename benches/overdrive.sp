@@ -4,6 +4,7 @@
 .param offset_low=0
 .param offset_high=0
 .include $ROOT/benches/vouta_bench.inc
+.include $ROOT/benches/output_register.inc
 .include $ROOT/benches/trim_reset.inc
 
 * input levels

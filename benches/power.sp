@@ -2,6 +2,7 @@
 .param fs=80e6
 .param fin={491/4096*fs}
 .include $ROOT/benches/vouta_bench.inc
+.include $ROOT/benches/output_register.inc
 .include $ROOT/benches/trim_reset.inc
 
 * full-scale sine near 9.6 MHz

@@ -13,7 +13,7 @@ from scripts import ramp
 FS = 80e6
 SAMPLES = 128
 COMPARATORS = ["C1", "C2", "C3", "C4", "C5", "C6", "C7", "F1", "F2", "F3"]
-FLOPS = [f"v(QC{m})" for m in range(1, 8)] + [f"v(QF{m})" for m in range(1, 4)]
+PINS = [f"v(C{m})" for m in range(1, 8)] + [f"v(F{m})" for m in range(1, 4)]
 
 
 def main():
@@ -28,7 +28,7 @@ def main():
     reported = [f"v(REPORTED{name})" for name in COMPARATORS]
     applied = [f"v(APPLIED{name})" for name in COMPARATORS]
     status = ["v(RAMP)", "v(CAL)", "v(READY)", "v(ERRORS)"]
-    time, columns = ramp.read_columns(args.data, FLOPS + status + reported + applied)
+    time, columns = ramp.read_columns(args.data, PINS + status + reported + applied)
     print(f"read {len(time)} points up to {time[-1] * 1e9:.1f} ns from {args.data}")
 
     # Report the calibration
@@ -58,9 +58,8 @@ def main():
 
     # Convert the ramp
     ready_cycle = int(np.floor(ready_rise / period))
-    bits = qc.sample_bits(time, np.column_stack([columns[name] for name in FLOPS]),
-                          qc.capture_instants(ready_cycle, args.samples, FS), vdd)
-    got = qc.codes(bits)
+    got = qc.pin_codes(time, np.column_stack([columns[name] for name in PINS]),
+                       qc.capture_edges(ready_cycle, args.samples, FS), vdd)
     sampling = (ready_cycle + 0.5 + np.arange(args.samples)) * period
     levels = np.array([ramp.value_at(time, columns["v(RAMP)"], t) - 0.8 for t in sampling])
     want = qc.ideal_code(levels)

@@ -2,6 +2,7 @@
 .param fs=80e6
 .param cm_error=0
 .include $ROOT/benches/vouta_bench.inc
+.include $ROOT/benches/pin_loads.inc
 .include $ROOT/benches/ramp_bench.inc
 
 * ramp generator
@@ -19,14 +20,14 @@ BVINN VINN_SRC 0 V = 0.9 + {cm_error} - 0.5*(min(max(v(RAMP), 0), 1.6) - 0.8)
 .option klu
 .control
 set num_threads=1
-save v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
+save v(C1) v(C2) v(C3) v(C4) v(C5) v(C6) v(C7) v(F1) v(F2) v(F3)
 + v(RAMP) v(CAL) v(READY) v(ERRORS)
 + v(REPORTEDC1) v(REPORTEDC2) v(REPORTEDC3) v(REPORTEDC4) v(REPORTEDC5) v(REPORTEDC6) v(REPORTEDC7)
 + v(REPORTEDF1) v(REPORTEDF2) v(REPORTEDF3)
 + v(APPLIEDC1) v(APPLIEDC2) v(APPLIEDC3) v(APPLIEDC4) v(APPLIEDC5) v(APPLIEDC6) v(APPLIEDC7)
 + v(APPLIEDF1) v(APPLIEDF2) v(APPLIEDF3)
 
-* Stop 5.5 ns after the 128th sample reaches its flops, because calibration ends when
+* Stop 5.5 ns after the capture edge of the 128th sample, because calibration ends when
 * every counter has stopped and the ramp starts with READY. The stop time bounds a full
 * 64-read calibration. The 250 ps step limit stays below the sequencer's 500 ps output delay.
 stop when v(RAMP) > 1.6055
@@ -35,7 +36,7 @@ tran 20p 2450n 0 250p
 
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.dat v(QC1) v(QC2) v(QC3) v(QC4) v(QC5) v(QC6) v(QC7) v(QF1) v(QF2) v(QF3)
+wrdata ramp.dat v(C1) v(C2) v(C3) v(C4) v(C5) v(C6) v(C7) v(F1) v(F2) v(F3)
 + v(RAMP) v(CAL) v(READY) v(ERRORS)
 + v(REPORTEDC1) v(REPORTEDC2) v(REPORTEDC3) v(REPORTEDC4) v(REPORTEDC5) v(REPORTEDC6) v(REPORTEDC7)
 + v(REPORTEDF1) v(REPORTEDF2) v(REPORTEDF3)

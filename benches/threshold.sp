@@ -2,6 +2,7 @@
 .param fs=80e6
 .param threshold=16
 .include $ROOT/benches/vouta_bench.inc
+.include $ROOT/benches/output_register.inc
 .include $ROOT/benches/trim_reset.inc
 
 * input levels

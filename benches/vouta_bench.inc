@@ -32,18 +32,8 @@ XDUT VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK CAL
 + TRIMF1_0 TRIMF1_1 TRIMF1_2 TRIMF1_3 TRIMF1_4 TRIMF1_5 TRIMF2_0 TRIMF2_1 TRIMF2_2 TRIMF2_3 TRIMF2_4 TRIMF2_5 TRIMF3_0 TRIMF3_1 TRIMF3_2 TRIMF3_3 TRIMF3_4 TRIMF3_5
 + C1 C2 C3 C4 C5 C6 C7 F1 F2 F3 DONE1 DONE2 vouta
 
-* output register, kit flops on CLK
-XQC1 CLK C1 VSS VSS VDD VDD QC1 sky130_fd_sc_hd__dfxtp_1
-XQC2 CLK C2 VSS VSS VDD VDD QC2 sky130_fd_sc_hd__dfxtp_1
-XQC3 CLK C3 VSS VSS VDD VDD QC3 sky130_fd_sc_hd__dfxtp_1
-XQC4 CLK C4 VSS VSS VDD VDD QC4 sky130_fd_sc_hd__dfxtp_1
-XQC5 CLK C5 VSS VSS VDD VDD QC5 sky130_fd_sc_hd__dfxtp_1
-XQC6 CLK C6 VSS VSS VDD VDD QC6 sky130_fd_sc_hd__dfxtp_1
-XQC7 CLK C7 VSS VSS VDD VDD QC7 sky130_fd_sc_hd__dfxtp_1
-XQF1 CLK F1 VSS VSS VDD VDD QF1 sky130_fd_sc_hd__dfxtp_1
-XQF2 CLK F2 VSS VSS VDD VDD QF2 sky130_fd_sc_hd__dfxtp_1
-XQF3 CLK F3 VSS VSS VDD VDD QF3 sky130_fd_sc_hd__dfxtp_1
-
 * DONE lines into the next stage, one gate each
 CLD1 DONE1 VSS 2f
 CLD2 DONE2 VSS 2f
+
+* The output pins go to benches/output_register.inc (kit flops) or benches/pin_loads.inc.

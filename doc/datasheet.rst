@@ -171,10 +171,12 @@ held outputs), and flow/vouta_logic.sdc uses 0.15 ns, which leaves room for the 
 clear at 1.89 V, and 5.0 ns.
 
 The encoder counts the ones of each thermometer. A single bubble in the first-stage
-thermometer therefore moves the code by at most one range (4 LSB). The transistor
-benches capture C1 to C7 and F1 to F3 in kit flops (sky130_fd_sc_hd__dfxtp_1) and count
-the ones in Python by the same rule, while the model and logic benches read the code
-from ``vouta_logic``'s register and encoder.
+thermometer therefore moves the code by at most one range (4 LSB). The convert, delay
+and ramp benches read C1 to C7 and F1 to F3 at each rising CLK edge, 0.3 ns before and
+after it, load each pin with the D pin of a kit flop (sky130_fd_sc_hd__dfxtp_1), count a
+pin that moves inside that window as a wrong code, and count the ones in Python by the
+same rule. The power bench clocks the pins into kit flops. The model and logic benches
+read the code from ``vouta_logic``'s register and encoder.
 
 Sampling skew
 ~~~~~~~~~~~~~

@@ -1165,3 +1165,78 @@ run, of 932d695 with the same decks, took 51 min 17 s and 350.2 CPU-minutes, all
 met, which shows how far the machine alone moves these figures. The
 ramps and the first-stage offset runs are now the largest shares, and neither has
 time to spare that a step limit can take.
+
+Where a cycle of the co-simulated decks goes
+--------------------------------------------
+
+Measured before changing anything (plain ``ngspice -b`` runs of copies of the ramp's
+run deck at tt from the clean-clone CI of 932d695, stopped at 300 ns, inside
+calibration, several side by side; ``rusage all`` for the counts):
+
+==============================================  ===========  ========  ==========
+Deck                                            Time points  Rejected  Analysis
+==============================================  ===========  ========  ==========
+as in CI                                        8867         2435      221.5 s
+no sequencer, bridges or trim lanes             3614         767       68.3 s
+as above, with one adc_bridge on VSS alone      9167         2484      138.1 s
+as above, with one adc_bridge on CLK alone      9159         2473      139.0 s
+sense bridges kept, no sequencer                9206         2516      129.8 s
+sense bridges and sequencer, trims held         9206         2516      178.2 s
+as in CI, device bypass (``bypass=1``)          8834         2430      158.7 s
+as in CI, without the ten bench flops           8986         2503      205.9 s
+  (against 244.8 s for the deck as in CI in the same batch)
+==============================================  ===========  ========  ==========
+
+A single XSPICE device, even a bridge on a node that never moves, costs 2.5 times the
+time points. The run log says why: "Reducing trtol to 1 for xspice 'A' devices".
+ngspice sets the truncation tolerance to 1 in any deck with an ``A`` device, so the ramp
+and both offset benches have always run at trtol 1, as the delay, convert and power
+decks do by their own option. The control variable ``xtrtol`` restores 7. At 7 the
+convert bench at tt, which has no XSPICE device, gave one wrong code, 6 for 7 at
+-425 mV, a level 25 mV from every threshold, and the second-stage offset search at
+ff, sample 1 ran into the end of its range (``signoff sim`` on the uncommitted tree
+after 70fe483). The circuit needs trtol 1, so every bench keeps it.
+
+Device bypass took a quarter off the calibration window but only 7 % off a whole ramp
+(1655 s of analysis at tt, 3 to 5 hits, no reversal), where the input moves every
+device. It also moved the results: the delay at ss, 1.71 V, -40 C by 11 ps, the
+second-stage raw offsets by up to three search codes (0.75 mV) and one trim code,
+which took the residual at ff, sample 2 from 3.875 to 1.625 mV. A saving of that size
+does not pay for results that move with a solver setting, so no bench uses it.
+
+The sequencer's own cost was tried with Verilator in place of Icarus (d_cosim with a
+library from ngspice's vlnggen): with the trims held, 204.4 s of user time against
+199.7 s with Icarus, side by side, and 155 against 157 s on a second-stage offset run.
+The cost of the ``A`` devices is in the time points and the event handling, not in the
+RTL simulator, so Icarus stays.
+
+The ten kit flops that captured the codes cost a sixth of the ramp's time in the table,
+and a quarter of the delay deck's (108 against 143 s at ss, 1.71 V, -40 C, side by
+side): at trtol 1 every clock edge through their internal clock inverters is taken in
+small steps. They are not part of the IP. The convert, delay and ramp benches now load
+each output pin with a kit flop's D pin (1.68 fF) and CLK with ten CLK pins (17.9 fF),
+as the offset benches already did, and read the held pins 0.3 ns before and after each
+rising CLK edge (``pin_bits`` in scripts/quantizer_codes.py). A pin that moves inside
+that window gives no code and counts as wrong, as a flop that missed it would. The power
+bench and the datasheet benches still clock the pins into kit flops
+(benches/output_register.inc), so the power row measures the same circuit as before.
+With the pins read this way (``signoff sim`` on the uncommitted tree after 70fe483):
+delay 4.7768 ns at ss, 1.71 V, -40 C against 4.7707 ns, and 3.1926 against 3.1912 ns at
+ff, 85 C; the held-output window 0.330 to 4.842 ns at ss and 0.211 to 3.227 ns at ff;
+convert 0 errors at tt; power 1.19764 mW, unchanged; model at ss 30.868 dB and 4.975 %
+against 30.868 dB and 4.961 %.
+
+The offset decks had their clock start low, so the operating point solved the
+comparators mid-decision, and the first-stage search waited 80 ns for the taps. Their
+clock now starts high, as the quantizer benches' does, and the first-stage search is
+released at 20 ns, as the second stage's was: at ss, samples 1 and 2, the residuals
+(3.375 and 3.625 mV) and raw offsets (29.625 and 21.375 mV) were those of the CI, one
+slot's residual and another's raw offset differing by one and three search codes, and
+the searches ended 50 ns sooner. The second-stage deck's three kit flops, which only
+loaded F1 to F3, are pin loads too: at ff, samples 1 and 2, 3.375 and 3.625 mV residual
+against 3.625 and 3.875 mV, with the same trim codes.
+
+The ladder fault ran the model at ss for four mismatch samples on two cores, seven to
+eight minutes after every row had ended. It now fails convert_typical, which sees a ladder
+error directly: on a copy with the patch applied, the convert bench at tt gave 19 code
+errors.

@@ -27,7 +27,10 @@ XLAD VREFP VREFN VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 
 IBIAS VDD IBIAS 10u
 
 * clock, 50 ps edges into a kit clock buffer, falling edge samples
-VCLK CLK_SRC 0 PULSE(0 {{vdd}} 0 50p 50p 6.2n 12.5n)
+* The clock starts high, so the operating point finds every comparator in reset and the
+* decoupled taps at their values; the edges after time zero are those of a clock that
+* rises at zero.
+VCLK CLK_SRC 0 PULSE({{vdd}} 0 6.25n 50p 50p 6.2n 12.5n)
 XCKBUF CLK_SRC VSS VSS VDDCK VDDCK CLK sky130_fd_sc_hd__clkbuf_4
 """
 
@@ -171,10 +174,10 @@ def coarse():
         "* the tap itself would carry the kick of the reference switches onto the input, and a",
         "* filtered copy lagged the tap by several millivolts for four cycles after every change",
         "* between calibration and conversion, which the bisection then read as offset.",
-        "* Since the input no longer follows the taps, the search logic is released at 80 ns",
-        "* instead of the fine bench's 20 ns, once the decoupled taps have settled from power-up."]) + [""]
+        "* The search logic is released at 20 ns, as in the fine bench: with the clock high at",
+        "* the operating point the decoupled taps start settled."]) + [""]
     out += logic(["CLK", "RST_SRC"] + [f"C{m}" for m in range(7, 0, -1)], slots,
-                 "vouta_offset_coarse.vvp", False, release_ns=80)
+                 "vouta_offset_coarse.vvp", False)
     out += [""] + control(slots, "coarse", 1150, 90)
     return out
 
@@ -210,8 +213,12 @@ def fine():
     for m in slots:
         out += [f"XF{m} VDD VSS VINP{m} VINN{m} REFP{m} REFN{m} T16 TOP TOPB SMPF SMPFB REFON REFONB PHI2 IBIAS",
                 f"+ " + ' '.join(f"TRIM{m}_{b}" for b in range(6)) + f" F{m} FB{m} VF{m} fine_slice"]
-    out += ["", "* outputs into kit flops"]
-    out += [f"XQ{m} CLK F{m} VSS VSS VDD VDD Q{m} sky130_fd_sc_hd__dfxtp_1" for m in slots]
+    out += ["", "* outputs into the pins of kit flops",
+            "* The flops are left out, as in the coarse bench, since the search logic reads F",
+            "* directly. Their D and CLK pins (1.68 fF and 1.79 fF in the kit's typical Liberty)",
+            "* stay as loads."]
+    out += [f"CLF{m} F{m} VSS 1.68f" for m in slots]
+    out += ["CLCLK CLK VSS 5.37f"]
     out += [f"CLFB{m} FB{m} VSS 2f" for m in slots]
     out += [""] + inputs(slots, refs, [
         "* The selected references are quiet at the sampling edge, since the bottom plates",

@@ -18,8 +18,7 @@ LEVELS = [-0.9] + [(code - 15.5) * qc.LSB for code in range(32)] + [0.9]
 def main(run, output, vdd=1.8):
     print(f"reading {run}/convert.dat")
     time, values = qc.read_wrdata(os.path.join(run, "convert.dat"), qc.COARSE + qc.FINE)
-    bits = qc.sample_bits(time, values, qc.capture_instants(1, len(LEVELS), 80e6), vdd)
-    got = qc.codes(bits)
+    got = qc.pin_codes(time, values, qc.capture_edges(1, len(LEVELS), 80e6), vdd)
     levels = np.array(LEVELS) * 1000
     print("codes:", " ".join(str(code) for code in got))
 

@@ -13,16 +13,15 @@ from scripts import ramp
 
 FS = 80e6
 SAMPLES = 128
-FLOPS = [f"v(QC{m})" for m in range(1, 8)] + [f"v(QF{m})" for m in range(1, 4)]
+PINS = [f"v(C{m})" for m in range(1, 8)] + [f"v(F{m})" for m in range(1, 4)]
 
 
 def ramp_codes(path, vdd, samples=SAMPLES):
     """Codes of the samples that follow READY in a ramp bench's ramp.dat."""
-    time, columns = ramp.read_columns(path, FLOPS + ["v(READY)"])
+    time, columns = ramp.read_columns(path, PINS + ["v(READY)"])
     ready_cycle = int(np.floor(ramp.first_rise(time, columns["v(READY)"], vdd / 2) * FS))
-    bits = qc.sample_bits(time, np.column_stack([columns[name] for name in FLOPS]),
-                          qc.capture_instants(ready_cycle, samples, FS), vdd)
-    return qc.codes(bits)
+    return qc.pin_codes(time, np.column_stack([columns[name] for name in PINS]),
+                        qc.capture_edges(ready_cycle, samples, FS), vdd)
 
 
 def main():

@@ -1,4 +1,4 @@
-"""Quantizer codes from the bench flops."""
+"""Quantizer codes from the bench flops or the held output pins."""
 
 import numpy as np
 
@@ -51,3 +51,39 @@ def capture_instants(first_cycle, count, frequency, offset_fraction=0.25):
     period = 1.0 / frequency
     cycles = np.arange(first_cycle, first_cycle + count)
     return (cycles + 1 + offset_fraction) * period
+
+
+# Half-width of the window about each capture edge in which the held pins must not move
+PIN_WINDOW = 0.3e-9
+
+
+def capture_edges(first_cycle, count, frequency):
+    """Rising CLK edges of the bench clock that capture cycles first_cycle onwards."""
+    period = 1.0 / frequency
+    return (np.arange(first_cycle, first_cycle + count) + 1) * period
+
+
+def pin_bits(time, pins, edges, vdd, window=PIN_WINDOW):
+    """Held pins C1..C7, F1..F3 read at each capture edge, as a flop on CLK takes them.
+
+    Each pin is read `window` before and after the edge. Returns the bits read before
+    each edge and, for each edge, whether any pin was between 0.2 and 0.8 VDD at either
+    instant or differs between them; such a row has no defined code, as a flop that
+    caught a moving pin would give none.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if np.min(edges) - window < time[0] or np.max(edges) + window > time[-1]:
+        raise ValueError("a capture edge lies outside the simulated time")
+    levels = [np.array([[np.interp(t, time, column) for column in pins.T] for t in edges + shift])
+              for shift in (-window, window)]
+    undecided = np.any([(lv > 0.2 * vdd) & (lv < 0.8 * vdd) for lv in levels], axis=(0, 2))
+    before, after = ((lv > 0.5 * vdd).astype(int) for lv in levels)
+    return before, undecided | np.any(before != after, axis=1)
+
+
+def pin_codes(time, pins, edges, vdd, window=PIN_WINDOW):
+    """Codes read from the held pins at each capture edge, -1 where a pin moved across it."""
+    bits, moved = pin_bits(time, pins, edges, vdd, window)
+    got = codes(bits)
+    got[moved] = -1
+    return got

@@ -120,3 +120,42 @@ def test_output_window_rejects_a_pin_matrix_of_the_wrong_shape():
     clock = np.where((time % 10.0) < 5.0, 1.8, 0.0)
     with pytest.raises(ValueError):
         timing.output_window(time, np.zeros((time.size - 1, 2)), clock, 0.9)
+
+
+def test_capture_edges_are_the_rising_clock_edges():
+    edges = qc.capture_edges(1, 3, 80e6)
+    assert np.allclose(edges, [25e-9, 37.5e-9, 50e-9])
+
+
+def test_pin_codes_read_held_pins_at_the_capture_edge():
+    time = np.linspace(0.0, 40e-9, 4001)
+    pins = np.zeros((time.size, 10))
+    # code 9 (two coarse, one fine) decided 4 ns before the edge at 25 ns, held past it
+    pins[(time > 21e-9), 0] = 1.8
+    pins[(time > 21e-9), 1] = 1.8
+    pins[(time > 21e-9), 7] = 1.8
+    assert list(qc.pin_codes(time, pins, [25e-9], 1.8)) == [9]
+
+
+def test_pin_codes_mark_a_pin_that_moves_across_the_edge():
+    time = np.linspace(0.0, 40e-9, 4001)
+    pins = np.zeros((time.size, 10))
+    # a decision 0.1 ns after the capture edge is no defined code, as a flop would miss it
+    pins[(time > 25.1e-9), 0] = 1.8
+    bits, moved = qc.pin_bits(time, pins, [25e-9], 1.8)
+    assert list(moved) == [True]
+    assert list(qc.pin_codes(time, pins, [25e-9], 1.8)) == [-1]
+
+
+def test_pin_codes_mark_a_pin_between_levels():
+    time = np.linspace(0.0, 40e-9, 4001)
+    pins = np.zeros((time.size, 10))
+    pins[:, 2] = 0.9
+    assert list(qc.pin_codes(time, pins, [25e-9], 1.8)) == [-1]
+
+
+def test_pin_bits_reject_an_edge_outside_the_run():
+    time = np.linspace(0.0, 40e-9, 4001)
+    pins = np.zeros((time.size, 10))
+    with pytest.raises(ValueError):
+        qc.pin_bits(time, pins, [39.9e-9], 1.8)

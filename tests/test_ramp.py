@@ -115,15 +115,16 @@ def write_run(path, codes, ready_cycle=6, period=12.5e-9, vdd=1.8, pin_error=Non
     time = np.arange(0.0, end, 0.05e-9)
     ready = ready_cycle * period + 0.26e-9
     columns = {}
-    flops = np.zeros((time.size, 10))
+    # held pins: each decision 4 ns after its sampling edge, 2.25 ns before its capture edge
+    pins = np.zeros((time.size, 10))
     for index, code in enumerate(codes):
-        held = time >= (ready_cycle + index + 1) * period + 0.4e-9
+        held = time >= (ready_cycle + index + 0.5) * period + 4e-9
         high = [m < code // 4 for m in range(7)] + [m < code % 4 for m in range(3)]
-        flops[held] = np.array(high) * vdd
+        pins[held] = np.array(high) * vdd
     for m in range(7):
-        columns[f"v(QC{m + 1})"] = flops[:, m]
+        columns[f"v(C{m + 1})"] = pins[:, m]
     for m in range(3):
-        columns[f"v(QF{m + 1})"] = flops[:, 7 + m]
+        columns[f"v(F{m + 1})"] = pins[:, 7 + m]
     columns["v(RAMP)"] = np.clip(time - ready, 0.0, None) * 1e6
     columns["v(CAL)"] = np.where((time > period + 0.2e-9) & (time < ready), vdd, 0.0)
     columns["v(READY)"] = np.where(time > ready, vdd, 0.0)

@@ -31,8 +31,9 @@ The first-stage slice is drawn (layout/coarse_slice.py) and every quantizer row
 simulates its extracted netlist (capacitance only), with the other blocks as
 schematics with estimated wire loads. The real-number model takes its parameters from
 block runs at each corner, on the same netlists, and is calibrated by the sequencer
-RTL. The transistor benches capture the comparator outputs in kit flops and count the
-ones in Python, by the encoder's rule; the model and logic benches read the code from
+RTL. The convert, delay and ramp benches read the held comparator outputs at each
+capture edge, with a kit flop's pins as their load, and count the ones in Python, by the
+encoder's rule (the power bench clocks them into kit flops); the model and logic benches read the code from
 rtl/vouta_logic.sv. `signoff/pending` lists every row that is not met, with its
 reason, and the items found on the way.
 
@@ -110,6 +111,7 @@ The codes of the convert bench at tt, as plotted by `make convert` on the first 
 | rtl/vouta_logic.sv | output logic: output register, encoder and sequencer |
 | rtl/vouta_cosim_top.sv, rtl/vouta_offset_top.sv | d_cosim tops for the ramp and offset benches |
 | model/vouta_model.sv | real-number model of the macro, and its testbench model/vouta_model_tb.sv |
+| benches/vouta_bench.inc, benches/pin_loads.inc, benches/output_register.inc | surroundings of the whole-quantizer decks: the convert, delay and ramp benches load the output pins and read them at the capture edges, the power and datasheet benches clock them into kit flops |
 | benches/model.py | model bench: block runs at the corner, then the model with the sequencer |
 | benches/logic.py, benches/logic/ | the logic's self-checking bench around the model, and its reset test |
 | flow/ | the logic through the stock OpenROAD flow (flow/flow.sh, SDC and configuration) |
