@@ -157,17 +157,17 @@ clear and settle no later than the last decision:
 =======================================  ==========  ================================
 Edge after the sampling edge             Time        Where
 =======================================  ==========  ================================
-Earliest change (the clear)              0.205 ns    ff, 1.71 V, 85 C
-Latest decision, 12.5 mV from threshold  4.813 ns    ss, 1.71 V, -40 C
+Earliest change (the clear)              0.211 ns    ff, 1.71 V, 85 C
+Latest decision, 12.5 mV from threshold  4.842 ns    ss, 1.71 V, -40 C
 Capture edge at 80 MS/s                  6.250 ns
 Next clear at 80 MS/s                    12.71 ns    ff, 1.71 V, 85 C
 =======================================  ==========  ================================
 
-A flop on the rising CLK edge therefore sees at least 1.44 ns of setup and 6.45 ns of
+A flop on the rising CLK edge therefore sees at least 1.41 ns of setup and 6.46 ns of
 hold at the pin at 80 MS/s, less its clock tree's latency and its own setup. The
-figures come from the window that the delay bench prints (``signoff sim
-signoff/vouta.toml delay`` at ss and ff, 1.71 V, 80 MS/s, on the commit that added the
-held outputs), and flow/vouta_logic.sdc uses 0.15 ns, which leaves room for the faster
+figures come from the window that the delay bench prints (its runs at ss and ff,
+1.71 V, 80 MS/s, in ``.ci/run`` on a clean clone of 538035e, where the bench reads the
+pins with a kit flop's pins as their load), and flow/vouta_logic.sdc uses 0.15 ns, which leaves room for the faster
 clear at 1.89 V, and 5.0 ns.
 
 The encoder counts the ones of each thermometer. A single bubble in the first-stage
@@ -255,8 +255,8 @@ are tt (1.80 V, 27 C), ss (1.71 V, -40 C, high-resistance passives) and ff (1.89
 other block is its schematic with estimated wire loads. A row that stands at one
 corner shows n/a at the others.
 
-The figures come from ``.ci/run`` on a clean clone of 172099a, whose circuits, benches
-and logic are those of this release (a run of bb60c85 gave the same values). The logic rows stand in the tt column: their
+The figures come from ``.ci/run`` on a clean clone of 538035e, whose circuits, benches
+and logic are those of this release. The logic rows stand in the tt column: their
 figures are the flow's worst over its own slow and fast corners, or the RTL
 simulation's. "No value" means that a run gave no finite figure, as delay_100m does
 at ss, -40 C, where a conversion after a far jump gave a wrong code. Its other runs in
@@ -423,7 +423,7 @@ its comparator's counter registers.
 The routed block has no routing or antenna violation and meets setup and hold at both
 corners: setup +0.184 ns and hold +1.016 ns at the slow corner, setup +0.808 ns and
 hold +0.276 ns at the fast one (the flow run of ``.ci/run`` on a clean clone of
-bb60c85).
+bb60c85; 538035e gave the same setup and hold slack rows).
 
 Open items
 ----------

@@ -1240,3 +1240,38 @@ The ladder fault ran the model at ss for four mismatch samples on two cores, sev
 eight minutes after every row had ended. It now fails convert_typical, which sees a ladder
 error directly: on a copy with the patch applied, the convert bench at tt gave 19 code
 errors.
+
+``.ci/run`` on a clean clone of 538035e, with a copy of the shared folder beside it, an
+empty HOME and nothing else running, took 43 min 7 s of wall time and 290.1
+CPU-minutes (``time -v``: 17296 s user, 112 s system), against 45 min 16 s and 300.1
+CPU-minutes for bb60c85. It ended in SIGNOFF PASS for both configurations, every row
+of the quantizer met and all four planted faults caught. The quantizer's rows took
+2293 s and its three faults 272 s (399 s before). Each run's time from deck to last
+output:
+
+=============  ====  =================  ================
+Bench          Runs  Sum of wall time   Longest run
+=============  ====  =================  ================
+ramp           3     86.2 min           30.1 min
+offset_coarse  12    62.7 min           5.9 min
+offset_fine    12    36.3 min           3.4 min
+model          7     31.5 min           4.7 min
+delay          12    30.0 min           2.8 min
+convert        3     18.6 min           6.4 min
+power          1     6.3 min            6.3 min
+flow           1     4.4 min            4.4 min
+trim_coarse    3     3.3 min            1.1 min
+trim_fine      3     2.0 min            0.7 min
+=============  ====  =================  ================
+
+With eight runs sharing the machine the gains measured side by side mostly did not
+show: the ramps took 1624 to 1797 s of analysis (1360 s for the same deck at tt in the
+``signoff sim`` run above, most of it with fewer runs beside it), and the offset runs
+took as long as before. The saving is in the fault phase and the shorter offset
+searches. The budget of 45 minutes and 300 CPU-minutes is met in this run with 1.9
+minutes and 9.9 CPU-minutes to spare, which is less than the 4 to 6 minutes by which
+the machine alone moved the earlier runs. The ramps still take 27 to 30 of their 45
+minutes, which stays in signoff/pending (ramp_time). The rows' figures are those of
+bb60c85 except where the benches changed: delay 4.7768 ns at ss, 1.71 V, -40 C;
+offset_fine 3.625 mV at ff, sample 2; model_delay 9.937 % at ff; the held-output window
+0.211 to 4.842 ns.

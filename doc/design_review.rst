@@ -311,9 +311,11 @@ previous sample, which is the next step of the work, and stay open until then.
      - major
      - The whole-quantizer decks no longer cap their time step at the print step, and
        the co-simulated decks take a 250 ps step limit. Every row, corner and
-       mismatch sample stays. Two clean-clone runs took 45.3 and 47.3 minutes and
-       300.1 and 307.7 CPU-minutes, at the budget rather than inside it, so ci_time
-       stays in signoff/pending.
+       mismatch sample stays. The convert, delay and ramp benches read the held pins
+       in place of kit flops, the offset decks start with the clock high, and the
+       ladder fault fails convert_typical. A clean-clone run of 538035e took 43.1
+       minutes and 290.1 CPU-minutes. The ramps still take 27 to 30 of their 45
+       minutes (signoff/pending, ramp_time).
      - CI's own run time (design notes, "Run time against 45 minutes")
    * - R25
      - The tracking target leaves out the shared 500 ohm source, which adds about

@@ -20,6 +20,10 @@ Number  Change and run                                                  Wall    
         quantizer's; 172099a
 3       no change to circuits or benches (documents and the pending     51 min 17   350.2 min
         list only); 932d695
+4       the row benches read the held pins in place of ten kit flops,   43 min 7    290.1 min
+        the offset decks start with the clock high and release the
+        first-stage search at 20 ns, the second-stage offset deck loses
+        its three flops, the ladder fault fails convert_typical; 538035e
 ======  ==============================================================  ==========  ==========
 
 Every run ended in SIGNOFF PASS for both configurations. Runs 2 and 3 simulate the same
@@ -31,3 +35,11 @@ decks. The shares of each bench are in the design notes, "Run time against 45
 minutes". The ramps (about 30 minutes each) and the twelve first-stage offset runs
 (59 CPU-minutes) are the largest items. Their cost lies in the edges of each cycle,
 so a further cut needs fewer events a cycle rather than longer steps.
+
+Run 4 meets the budget, with 1.9 minutes and 9.9 CPU-minutes to spare. Before it,
+device bypass, the default truncation tolerance and Verilator in place of Icarus were
+measured and set aside (design notes, "Where a cycle of the co-simulated decks goes").
+The ramps, which the issue asks to end within half of their 45 minutes, took 27.2 to
+30.1 minutes in run 4, after three recorded attempts on them: the 250 ps step limit of
+run 2, device bypass (1655 s of analysis at tt, not adopted) and the pin reading of
+run 4. They stay in signoff/pending (ramp_time).

@@ -38,7 +38,7 @@ rtl/vouta_logic.sv. `signoff/pending` lists every row that is not met, with its
 reason, and the items found on the way.
 
 Each figure below is the worst over the corners and mismatch samples that the row
-names, from `.ci/run` on a clean clone of bb60c85 with an empty HOME (SIGNOFF PASS for
+names, from `.ci/run` on a clean clone of 538035e with an empty HOME (SIGNOFF PASS for
 both signoff/coarse_slice.toml and signoff/vouta.toml). The figures in brackets and the sweeps come from the `signoff sim` runs
 named in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner.
 
@@ -46,11 +46,11 @@ named in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner
 |---|---|---|---|---|---|
 | convert_typical | at most 0 errors | 0 | tt | yes | transistors, drawn slice |
 | convert | at most 0 errors | 0 | tt, ss, ff | yes | transistors, drawn slice |
-| delay | at most 5.0 ns | 4.771 ns | ss, -40 C | yes | transistors, drawn slice |
-| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump); 4.251 ns at ss, 85 C | ss | no | transistors, drawn slice |
+| delay | at most 5.0 ns | 4.777 ns | ss, -40 C | yes | transistors, drawn slice |
+| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump); 4.259 ns at ss, 85 C | ss | no | transistors, drawn slice |
 | offset_coarse | at most 4.0 mV | 3.625 mV | ss, sample 2 | yes | transistors, drawn slice |
 | offset_coarse_raw (reported) | | 29.6 mV | | | transistors, drawn slice |
-| offset_fine | at most 4.0 mV | 3.875 mV | ff, sample 2 | yes | transistors, schematic |
+| offset_fine | at most 4.0 mV | 3.625 mV | ff, sample 2 | yes | transistors, schematic |
 | offset_fine_raw (reported) | | 23.1 mV | | | transistors, schematic |
 | trim_coarse | at least 40 mV | 41.375 mV | ss | yes | transistors, drawn slice |
 | trim_fine | at least 40 mV | 41.875 mV | ss | yes | transistors, schematic |
@@ -60,7 +60,7 @@ named in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner
 | power | at most 2.0 mW | 1.198 mW | tt | yes | transistors, drawn slice |
 | power_stretch (stretch) | at most 1.2 mW | 1.198 mW | tt | yes | transistors, drawn slice |
 | sndr | at least 28.5 dB | 30.858 dB | ss, sample 1 | yes | model |
-| model_delay | at most 15 % | 9.940 % (tt 9.045 %, ss 4.961 %) | ff | yes | model against transistors, drawn slice |
+| model_delay | at most 15 % | 9.937 % (tt 9.124 %, ss 4.975 %) | ff | yes | model against transistors, drawn slice |
 | logic_bench | at most 0 failures | 0 | | yes | RTL in Icarus |
 | logic_reset | at most 0 unknown outputs | 0 | | yes | RTL in Icarus |
 | flow_violations | at most 0 | 0 | | yes | routed netlist |
@@ -68,8 +68,8 @@ named in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner
 | flow_hold_slack | at least 0 ns | 0.276 ns | fast corner | yes | routed netlist in OpenSTA |
 
 The comparator outputs C1 to C7 and F1 to F3 hold each decision until the next
-sampling edge and clear just after it, so the logic captures them with 1.44 ns of
-setup and 6.45 ns of hold at the pin at 80 MS/s. An output whose comparator has not
+sampling edge and clear just after it, so the logic captures them with 1.41 ns of
+setup and 6.46 ns of hold at the pin at 80 MS/s. An output whose comparator has not
 decided reads low. The logic's slack rows close on that window
 (doc/attempts/flow_slack.rst).
 
