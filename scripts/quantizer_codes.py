@@ -21,15 +21,21 @@ def read_wrdata(path, columns):
     return time, data[:, 1::2]
 
 
-def sample_bits(time, values, instants, vdd):
-    """Logic levels of every column at each instant; a level between 0.2 and 0.8 VDD fails."""
+def read_levels(time, values, instants, vdd):
+    """Logic level of every column at each instant, and where it lies between 0.2 and 0.8 VDD."""
+    instants = np.asarray(instants, dtype=float)
     if np.min(instants) < time[0] or np.max(instants) > time[-1]:
         raise ValueError("a sampling instant lies outside the simulated time")
     levels = np.array([[np.interp(t, time, column) for column in values.T] for t in instants])
-    undecided = (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
+    return (levels > 0.5 * vdd).astype(int), (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
+
+
+def sample_bits(time, values, instants, vdd):
+    """Logic levels of every column at each instant; a level between 0.2 and 0.8 VDD fails."""
+    bits, undecided = read_levels(time, values, instants, vdd)
     if np.any(undecided):
         raise ValueError(f"{int(undecided.sum())} flop outputs are between logic levels")
-    return (levels > 0.5 * vdd).astype(int)
+    return bits
 
 
 def codes(bits):
@@ -72,12 +78,9 @@ def pin_bits(time, pins, edges, vdd, window=PIN_WINDOW):
     caught a moving pin would give none.
     """
     edges = np.asarray(edges, dtype=float)
-    if np.min(edges) - window < time[0] or np.max(edges) + window > time[-1]:
-        raise ValueError("a capture edge lies outside the simulated time")
-    levels = [np.array([[np.interp(t, time, column) for column in pins.T] for t in edges + shift])
-              for shift in (-window, window)]
-    undecided = np.any([(lv > 0.2 * vdd) & (lv < 0.8 * vdd) for lv in levels], axis=(0, 2))
-    before, after = ((lv > 0.5 * vdd).astype(int) for lv in levels)
+    before, undecided_before = read_levels(time, pins, edges - window, vdd)
+    after, undecided_after = read_levels(time, pins, edges + window, vdd)
+    undecided = np.any(undecided_before | undecided_after, axis=1)
     return before, undecided | np.any(before != after, axis=1)
 
 
