@@ -1237,17 +1237,20 @@ loaded F1 to F3, are pin loads too: at ff, samples 1 and 2, 3.375 and 3.625 mV r
 against 3.625 and 3.875 mV, with the same trim codes.
 
 The ladder fault ran the model at ss for four mismatch samples on two cores, seven to
-eight minutes after every row had ended. It now fails convert_typical, which sees a ladder
-error directly: on a copy with the patch applied, the convert bench at tt gave 19 code
-errors.
+eight minutes after every row had ended. 538035e aimed it at convert_typical instead,
+which sees a ladder error directly: on a copy with the patch applied, the convert bench
+at tt gave 19 code errors. That was a design failure: the specification asks one of the
+two circuit faults to move a figure of the model, and the ladder fault was the one that
+did, so with it aimed at convert_typical no circuit fault reached the model. e7c2bae aims
+it at sndr again, and the fault phase is back to running the model at ss.
 
 ``.ci/run`` on a clean clone of 538035e, with a copy of the shared folder beside it, an
 empty HOME and nothing else running, took 43 min 7 s of wall time and 290.1
 CPU-minutes (``time -v``: 17296 s user, 112 s system), against 45 min 16 s and 300.1
 CPU-minutes for bb60c85. It ended in SIGNOFF PASS for both configurations, every row
 of the quantizer met and all four planted faults caught. The quantizer's rows took
-2293 s and its three faults 272 s (399 s before). Each run's time from deck to last
-output:
+2293 s and its three faults 272 s (399 s before), with the ladder fault then aimed at
+convert_typical (reverted in e7c2bae, above). Each run's time from deck to last output:
 
 =============  ====  =================  ================
 Bench          Runs  Sum of wall time   Longest run
@@ -1267,8 +1270,8 @@ trim_fine      3     2.0 min            0.7 min
 With eight runs sharing the machine the gains measured side by side mostly did not
 show: the ramps took 1624 to 1797 s of analysis (1360 s for the same deck at tt in the
 ``signoff sim`` run above, most of it with fewer runs beside it), and the offset runs
-took as long as before. The saving is in the fault phase and the shorter offset
-searches. The budget of 45 minutes and 300 CPU-minutes is met in this run with 1.9
+took as long as before. Most of the saving was in the fault phase, which e7c2bae gives
+back. The budget of 45 minutes and 300 CPU-minutes is met in this run with 1.9
 minutes and 9.9 CPU-minutes to spare, which is less than the 4 to 6 minutes by which
 the machine alone moved the earlier runs. The ramps still take 27 to 30 of their 45
 minutes, which stays in signoff/pending (ramp_time). The rows' figures are those of

@@ -312,9 +312,10 @@ previous sample, which is the next step of the work, and stay open until then.
      - The whole-quantizer decks no longer cap their time step at the print step, and
        the co-simulated decks take a 250 ps step limit. Every row, corner and
        mismatch sample stays. The convert, delay and ramp benches read the held pins
-       in place of kit flops, the offset decks start with the clock high, and the
-       ladder fault fails convert_typical. A clean-clone run of 538035e took 43.1
-       minutes and 290.1 CPU-minutes. The ramps still take 27 to 30 of their 45
+       in place of kit flops and the offset decks start with the clock high. A
+       clean-clone run of 538035e took 43.1 minutes and 290.1 CPU-minutes, with the
+       ladder fault aimed at convert_typical, which e7c2bae reverts (see the CI record
+       in doc/attempts/ci_time.rst). The ramps still take 27 to 30 of their 45
        minutes (signoff/pending, ramp_time).
      - CI's own run time (design notes, "Run time against 45 minutes")
    * - R25

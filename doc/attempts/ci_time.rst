@@ -23,7 +23,9 @@ Number  Change and run                                                  Wall    
 4       the row benches read the held pins in place of ten kit flops,   43 min 7    290.1 min
         the offset decks start with the clock high and release the
         first-stage search at 20 ns, the second-stage offset deck loses
-        its three flops, the ladder fault fails convert_typical; 538035e
+        its three flops, the ladder fault fails convert_typical (reverted
+        in e7c2bae, since the specification asks it to reach the model);
+        538035e
 ======  ==============================================================  ==========  ==========
 
 Every run ended in SIGNOFF PASS for both configurations. Runs 2 and 3 simulate the same
@@ -36,10 +38,18 @@ minutes". The ramps (about 30 minutes each) and the twelve first-stage offset ru
 (59 CPU-minutes) are the largest items. Their cost lies in the edges of each cycle,
 so a further cut needs fewer events a cycle rather than longer steps.
 
-Run 4 meets the budget, with 1.9 minutes and 9.9 CPU-minutes to spare. Before it,
+Run 4 meets the budget, with 1.9 minutes and 9.9 CPU-minutes to spare, but with the
+ladder fault aimed at convert_typical, which the specification does not allow (design
+notes, "Where a cycle of the co-simulated decks goes"). Run 5, of e7c2bae, has the
+fault on the model again; its figures are below. Before it,
 device bypass, the default truncation tolerance and Verilator in place of Icarus were
 measured and set aside (design notes, "Where a cycle of the co-simulated decks goes").
 The ramps, which the issue asks to end within half of their 45 minutes, took 27.2 to
 30.1 minutes in run 4, after three recorded attempts on them: the 250 ps step limit of
 run 2, device bypass (1655 s of analysis at tt, not adopted) and the pin reading of
 run 4. They stay in signoff/pending (ramp_time).
+
+Run 5, of e7c2bae (the fault on the model again), on a clean clone with a copy of the
+shared folder beside it and an empty HOME: 42 min 22 s and 282.2 CPU-minutes (16820 s
+user, 112 s system), SIGNOFF PASS for both configurations, rows 2135 s, faults 379 s.
+Ramps: ff 26 min; ss 28 min; tt 28 min;  which stays above half of their 45 minutes.
