@@ -7,7 +7,7 @@ COSIM = build/cosim
 RTL = rtl/vouta_calibration.sv
 
 .PHONY: all cosim convert layout layout-plot flow test signoff pytest logic clean crossings common_mode offset_sweep
-.PHONY: overdrive kickback power_blocks ramp_plot spectrum_plot
+.PHONY: overdrive kickback power_blocks ramp_plot spectrum_plot memory_100m
 
 all: cosim
 
@@ -86,6 +86,11 @@ crossings: cosim layout
 # the ramp with the input common mode 10 mV high and low
 common_mode: cosim layout
 	signoff sim signoff/vouta.toml ramp --corner ss,ff --at cm_error=-0.01,0.01 --out build/signoff/common_mode
+
+# the delay deck's memory cycles at 100 MS/s, at both temperature ends of every corner
+# The memory row runs them at 80 MS/s only; cycles=31 makes the deck run them at 100 MS/s.
+memory_100m: cosim layout
+	signoff sim signoff/vouta.toml delay --corner tt,ss,ff --at fs=1e8 --at cycles=31 -j 6 --out build/signoff/memory_100m
 
 # sixteen mismatch samples of both offset benches
 offset_sweep: cosim layout

@@ -738,6 +738,154 @@ with the same circuit and the extracted slice, gave 4.774 ns at 80 MS/s and no v
 adds about 0.57 ns, which takes the delay row from 16 % to 4.5 % of margin. Where the
 time goes (the XA and XB wiring, the hold nodes, or the outputs) has not been probed.
 
+Memory of the previous sample
+-----------------------------
+
+The overdrive runs found the first-stage thresholds about 15 mV apart after samples at
++775 and -775 mV (see "Datasheet runs"), and the review of the built specification
+traced it to first-stage tracking that does not settle and to ladder taps that keep the
+previous range. The delay deck now measures it: after its twelve delay conversions it
+runs, for each near level, a far jump from the level's own side and then the level
+twice, so that each level has a conversion after a far jump of each sign and one after
+itself. benches/delay.py takes each first-stage comparator's held differences, GIP - GIN
+and GRP - GRN, where PHI1 rises through a tenth of VDD (every sampling switch is off and
+the tail has not yet kicked), and prints the largest deviation of a far-jump conversion
+from the steady one, for the input pair and the reference pair apart (memory_input_mv,
+memory_reference_mv and memory_mv, their larger). The project row memory asks 1.0 mV or
+less at every corner at 80 MS/s, at both temperature ends. The cycles run at 80 MS/s
+only, so that CI's 100 MS/s runs keep their length; ``make memory_100m`` runs them at
+100 MS/s.
+
+Unless named otherwise, every figure in this section is the delay deck at ss, 1.71 V,
+-40 C and 80 MS/s (``signoff sim signoff/vouta.toml delay --corner ss --at temp=-40 --at
+vdd=1.71 --at fs=8e7``) on an uncommitted copy of the tree with one attempt's change,
+numbered as in doc/attempts/memory.rst; the debug figures come from copies of such a
+run's deck with more nodes written out, run by ngspice directly.
+
+Timing of a conversion
+~~~~~~~~~~~~~~~~~~~~~~
+
+The timing table of the plan, brought up to date for each step. Times are from the
+sampling edge, at ss, 1.71 V, -40 C, 80 MS/s: for attempt 6 from the debug copies of
+its delay run (30 conversions), for attempt 10 from a debug copy of its delay deck cut
+to seven conversions, with the delay row's range from its full run. The circuit of main
+is attempt 6 without the early track: its input switches close at the rising CLK, and
+its lines park on range 4 from the first-stage reset.
+
+==================================================  ================  ================
+Event                                               Attempt 6         Attempt 10
+==================================================  ================  ================
+PHI1 rises (every sampling switch off)              0.88 ns           0.88 ns
+DONE1 (all seven first-stage decisions)             2.40 to 3.05 ns   2.42 to 2.92 ns
+First-stage input switches close (early track)      DONE1 + 0.32 ns   DONE1 + 0.32 ns
+REFON closes, range selected                        DONE1 + 0.26 ns   DONE1 + 0.26 ns
+PHI2                                                DONE1 + 1.45 ns   DONE1 + 1.46 ns
+DONE2 (delay row, near levels)                      4.34 to 4.87 ns   4.35 to 4.88 ns
+REFON opens                                         rising CLK +      DONE2 + 0.27 ns
+                                                    0.4 ns
+Lines leave their range                             DONE2 + 0.07 ns,  DONE2 + 0.44 ns
+                                                    to range 4        (EN falls)
+Lines shorted in pairs                              no                DONE2 + 0.67 ns
+Fine top-plate switches close                       rising CLK        DONE2 + 0.83 ns
+Fine input switches close                           rising CLK +      DONE2 + 0.95 ns
+                                                    0.8 ns
+Rising CLK, reference and CAL switches close        6.23 ns           6.23 ns
+First-stage input track before the next edge        9.3 to 9.8 ns     9.3 to 9.8 ns
+==================================================  ================  ================
+
+The delay row's margin is the gap between DONE2 and 5.0 ns; the issue's aim is 4.5 ns
+on the extracted slice, which neither column reaches: the end thresholds (codes 3, 4, 27
+and 28) take 4.75 to 4.88 ns, the middle ones 4.35 ns.
+
+Input pair
+~~~~~~~~~~
+
+The first-stage input switches used to track from the rising CLK, 6.25 ns at 80 MS/s.
+Measured on the held nodes, a 1.55 V step left the sampled input of every comparator
+10.7 mV off (attempt 0 of doc/attempts/memory.rst), and 10.9 mV on attempt 7's circuit
+with that clock restored (attempt 8). The tracking network (500 ohm source, the VINP
+wire, ten slices on 0.81 pF, each switch into its 50 fF) thus settles with an effective
+time constant near 1.3 ns at ss, -40 C (ln(1550 / 10.7) = 5.0 time constants in about
+6.3 ns), so 6.25 ns cannot reach 0.5 mV. In attempts 6, 7 and 9 to 12 the input switches close
+again 0.32 ns after DONE1, once every first-stage comparator has decided, which gives 9.3 to 9.8 ns
+of track: the input pair's memory fell to 2.0 mV, and to 1.35 to 1.37 mV once the fine
+bottom plates stopped kicking VINP late in the track (below). The reference and CAL
+switches keep the rising CLK: with them on DONE1 too (attempt 2), offset_coarse missed
+4 mV in all twelve runs of its CI (4.6 to 7.1 mV), so calibration and conversion then
+differed.
+
+The rest needs a faster network: 0.5 mV of a 1.55 V step in 9.3 ns needs a time
+constant of 1.16 ns or less, and at 100 MS/s, with about 7 ns of track, 0.9 ns. That
+means wider first-stage input switches and a redrawn slice, with the kick on the shared
+VINP that R26 warns of; it is not done here.
+
+Fine bottom plates on VINP
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A debug copy of the attempt-6 run wrote VINP, VINN, REFON, SMPF and the bottom plates of
+fine slice 1 around each rising CLK. REFON opened 0.3 to 0.5 ns after CLK rose and SMPF
+closed 0.8 ns after it, and in between the floating bottom plates moved by up to 0.3 V
+as TOP reset the top plates. When SMPF closed they dropped onto VINP and VINN, which
+jumped by 77 and -127 mV after a sample at -775 mV, 5.5 ns before the next sampling
+edge. The first-stage holds, tracking VINP since DONE1, carried a few millivolts of that
+kick to the edge. From attempt 7 on, the fine slices go back to tracking at DONE2
+(REFON opens, then TOP and the fine input switches close), so the same kick comes about
+7 ns before the edge.
+
+Reference pair: the lines and the ladder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same debug run wrote the first-stage taps. Against each tap pair's median, the
+difference T8 - T24 at each sampling edge followed the previous sample almost alone: a
+least-squares fit over the 30 conversions gives 0.42 - 2.40 mV x (previous input / 775
+mV), with 0.43 mV of scatter, and T4 - T28 and T12 - T20 follow in the ratio 0.7 : 1 :
+0.8. Through the cycle the difference moved in three steps that depend on the range:
+when the lines joined their range after DONE1, when they parked on range 4 after DONE2,
+and at the rising CLK. In the first two the lines drew the charge of their own swing
+from the ladder; in the attempt-6 variant REFON stayed closed until the rising CLK, so
+the park at DONE2 dragged the three fine bottom plates of each side along with the
+lines, and the charge on the middle taps, tens of fC, had 7.5 ns to spread over taps
+decoupled by 2 pF each. That left 5.3 mV of reference memory.
+
+Three changes remove most of it:
+
+* REFON opens at DONE2, before the lines leave their range, so the lines move alone
+  (attempt 7: 2.8 mV).
+* The lines no longer park on range 4. From DONE2 until comparator 4 resolves in the
+  next conversion, each REFPj is shorted to its REFNj. The two sit at mirrored levels,
+  so they meet near VCM with no charge from the ladder, and the next range is still at
+  most four ranges away (attempt 9: 1.25 mV).
+* The short is taken from EN, so it closes only once the range switches are off and
+  opens before any range switch closes, and DONE2 reaches range select six inverters
+  late, after REFON has opened (attempt 10: 0.55 mV). In attempt 9 the short and the
+  range switches' opening came from the same delayed DONE2, the short one gate sooner,
+  so it could join two taps for a moment.
+
+What remains of the reference pair, 0.22 to 0.55 mV, is the charge that the lines draw
+from their new range after DONE1, about 10 ns before the next edge, and the hold
+capacitors' own part: comparator 4, whose reference pair is VCM on both sides, shows
+0.53 mV, since the decision kicks its hold capacitors and they track again only from
+the rising CLK.
+
+What landed
+~~~~~~~~~~~
+
+The memory row and its deck landed; the circuit did not. Attempt 10 met the row at tt
+and ff and at ss, 85 C (0.22 to 0.46 mV) and missed it at ss, -40 C with 1.37 mV, but
+it and attempts 9, 11 and 12 each left offset_fine above 4 mV at one or two of the
+twelve mismatch runs, 4.125 to 4.625 mV (13.375 mV in attempt 9, whose sample drew a
+raw offset past the trim's reach). The circuit of main gives 1.625 to 3.625 mV with its
+own draws. Every circuit, main included, carries the second stage's systematic
+difference between calibration and conversion (R23, +1.2 to +2.7 mV at range 4 on
+average), and any change of control or range select draws new fine-slice samples, so
+these changes cannot land until that systematic is lowered. doc/attempts/memory.rst
+gives every run, and doc/attempts/memory_attempt10.patch keeps attempt 10 for that
+step. Attempt 7's control, which attempts 9 to 12 share, gave offset_coarse 1.125 to
+3.375 mV at tt, ss and ff with its own draws; attempt 6's gave 2.125 to 4.625 mV.
+
+The memory row on the circuit of main is in signoff/pending with the figures of the CI
+run recorded in doc/attempts/ci_time.rst.
+
 Sweeps outside CI
 -----------------
 
@@ -951,8 +1099,9 @@ Threshold  After a sample at +775 mV   After a sample at -775 mV
 =========  ==========================  ==========================
 
 About 15 mV for a 1.55 V step of the previous sample, 1 %. A level 12.5 mV above
-threshold 12 after a low jump would read code 11. The cause has not been traced, and
-calibration, whose reads follow one another at one level, cannot remove it. It stands
+threshold 12 after a low jump would read code 11. Calibration, whose reads follow one
+another at one level, cannot remove it. Its causes were traced later (see "Memory of the
+previous sample"); this threshold deck has not been run on the circuit that followed. It stands
 in signoff/pending. The overdrive runs then placed every level from the threshold of
 its own jump direction (the overdrive runs of benches/datasheet.toml on ca9ac68, with
 the bisected offsets as parameters). Every code was right down to 12.5 uV, and the

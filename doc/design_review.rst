@@ -265,7 +265,11 @@ The circuits were read again once every row but the logic's slack was met, and t
 delay bench was run at ss, 1.71 V, -40 C with the first-stage hold nodes, the ladder
 taps and the reference lines saved. The changed plan was then reviewed by hand. R22,
 R24 and R30 are fixed. The other findings describe a quantizer that remembers its
-previous sample, which is the next step of the work, and stay open until then.
+previous sample. The project row memory now measures it (10.7 mV at ss, -40 C). An early
+input track, REFON opening at DONE2 and reference lines shorted in pairs took it to
+1.37 mV in a recorded attempt, which did not land because the second stage's
+systematic (R23) left offset_fine above 4 mV at some mismatch samples; the findings stay
+open until the row is met.
 
 .. list-table::
    :header-rows: 1
@@ -280,14 +284,19 @@ previous sample, which is the next step of the work, and stay open until then.
      - The first stage does not finish tracking at ss, -40 C, 1.71 V: comparator 4's
        sampled input after a far jump is 2.7 mV off at 80 MS/s and 9.1 mV at 100 MS/s.
      - critical
-     - Open: the quantizer's memory, the next step.
-     - delay_100m (no value at ss, -40 C); signoff/pending (threshold_memory)
+     - Open. Measured by the memory row: 10.7 mV on the input pair at ss, -40 C,
+       80 MS/s. Tracking from DONE1, about 3.5 ns longer, took it to 1.37 mV in the
+       attempts, which did not land (offset_fine, see R23); the 0.5 mV asked needs wider
+       switches and a redrawn slice.
+     - memory (project row, signoff/pending); delay_100m; doc/attempts/memory.rst
    * - R21
      - The decoupled ladder taps keep the previous range (slowest mode near 13 ns),
        3.8 to 4.8 mV at comparators 1 to 3 after a far jump.
      - major
-     - Open: the quantizer's memory, the next step.
-     - signoff/pending (threshold_memory)
+     - Open. Measured by the memory row: 5.6 mV on the reference pair at ss, -40 C.
+       REFON opening at DONE2 and the lines shorted in pairs instead of parking on range
+       4 took it to 0.55 mV in attempt 10, which did not land (offset_fine, see R23).
+     - memory (project row, signoff/pending)
    * - R22
      - The outputs returned to zero 0.3 ns after CLK rose, and the logic's clock tree
        adds 0.72 to 0.87 ns at the slow corner, so no placement met both setup and
@@ -303,8 +312,11 @@ previous sample, which is the next step of the work, and stay open until then.
      - The second stage's residual depends on the range, so 3 of 32 runs of the
        16-sample sweep miss 4 mV.
      - major
-     - Open: the quantizer's memory, the next step.
-     - signoff/pending (sweep_offset_16)
+     - Open. It now blocks the fixes of R20 and R21: every circuit, main included,
+       has +1.2 to +2.7 mV at range 4 on average, so each change that draws new
+       fine-slice samples left offset_fine above 4 mV somewhere
+       (doc/attempts/memory.rst).
+     - signoff/pending (sweep_offset_16); offset_fine
    * - R24
      - A clean-clone CI took 89.6 minutes and 575 CPU-minutes, and the ramps passed
        45 minutes with three more simulations beside CI.
@@ -322,32 +334,40 @@ previous sample, which is the next step of the work, and stay open until then.
      - The tracking target leaves out the shared 500 ohm source, which adds about
        0.4 ns to the time constant.
      - major
-     - Open: the quantizer's memory, the next step.
-     - signoff/pending (threshold_memory)
+     - The memory row measures the whole network, with the bench's 500 ohm source, the
+       VINP wire and all ten slices. Open until that row is met.
+     - memory (project row, signoff/pending)
    * - R26
      - Wider first-stage switches scale the kick on the shared VINP that only
        conversion sees.
      - critical
-     - Open: the quantizer's memory, the next step.
-     - signoff/pending (threshold_memory)
+     - Open: no switch was widened; the early track was tried first because it costs
+       no kick (design notes, "Memory of the previous sample").
+     - memory; offset_coarse
    * - R27
      - A fast ladder alone breaks the power budget or brings back the first-stage tap
        kick.
      - major
-     - Open: the quantizer's memory, the next step.
-     - signoff/pending (threshold_memory)
+     - Open. Attempt 10 kept the 2 pF and the ladder and made the lines draw charge
+       from it only once a conversion, when they join their range; it did not land.
+     - memory; offset_coarse; power
    * - R28
      - A memory figure taken as the difference of the two far-jump directions cancels
        memory of the same sign.
      - major
-     - Open: the quantizer's memory, the next step.
-     - signoff/pending (threshold_memory)
+     - The delay deck gives each near level a conversion after a far jump of each sign
+       and one after itself, and the memory row takes the largest deviation of a
+       far-jump conversion from the steady one, for the input and reference pairs apart,
+       at each first-stage comparator.
+     - memory (benches/delay.py, scripts/memory.py, tests/test_memory.py)
    * - R29
      - The delay at ss, -40 C had 0.23 ns to spare on the extracted slice, and the
        planned fixes add 0.1 to 0.3 ns.
      - major
-     - Open: the quantizer's memory, the next step. The held outputs move DONE2 by
-       no more than the step limits do (design notes, "Held outputs").
+     - Open: the timing table in the design notes ("Memory of the previous sample") is
+       up to date with the attempts. The delay at ss, -40 C is 4.80 ns on main's circuit
+       and 4.88 ns in attempt 10, against the 4.5 ns aimed for; the end thresholds set
+       it.
      - delay
    * - R30
      - With held outputs, an unresolved first-stage comparator or an unfired second
@@ -364,5 +384,5 @@ previous sample, which is the next step of the work, and stay open until then.
      - Wider switches and a faster ladder cost power that the stretch row does not
        have.
      - minor
-     - Open: the quantizer's memory, the next step.
+     - Open: no switch was widened and no ladder sped up.
      - power, power_stretch
