@@ -255,12 +255,12 @@ are tt (1.80 V, 27 C), ss (1.71 V, -40 C, high-resistance passives) and ff (1.89
 other block is its schematic with estimated wire loads. A row that stands at one
 corner shows n/a at the others.
 
-The figures come from ``.ci/run`` on a clean clone of 538035e, whose circuits, benches
+The figures come from ``.ci/run`` on a clean clone of ce6d010, whose circuits, benches
 and logic are those of this release. The logic rows stand in the tt column: their
 figures are the flow's worst over its own slow and fast corners, or the RTL
 simulation's. "No value" means that a run gave no finite figure, as delay_100m does
 at ss, -40 C, where a conversion after a far jump gave a wrong code. Its other runs in
-the same CI gave 4.251 ns at ss, 85 C, 4.021 ns at tt, -40 C and 3.485 ns at ff, -40 C.
+the same CI gave 4.319 ns at ss, 85 C, 4.026 ns at tt, -40 C and 3.488 ns at ff, -40 C.
 
 .. include:: datasheet_rows.rst
 
@@ -301,6 +301,27 @@ Delay against overdrive
    full scale before each level (the threshold runs of benches/datasheet.toml on
    23f2bf7 and its overdrive runs on ca9ac68, which ``make overdrive`` chains). The capture edge at 80 MS/s is the
    line at 6.25 ns. Every code was right.
+
+Memory of the previous sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The project row memory gives, for each first-stage comparator, the largest deviation of
+its held difference after a far jump (+/-775 mV) from the same level's steady state, for
+the input pair and the reference pair apart, at 80 MS/s and 1.71 V (``.ci/run`` on a
+clean clone of ce6d010). The limit asked is 1.0 mV; every corner misses it.
+
+==========  ==================  ==================
+Corner      -40 C               85 C
+==========  ==================  ==================
+tt          4.018 mV            4.418 mV
+ss          10.714 mV           5.857 mV
+ff          2.742 mV            3.039 mV
+==========  ==================  ==================
+
+At ss, -40 C the input pair sets it (10.7 mV: the first stage tracks for only 6.25 ns);
+elsewhere the reference pair does (2.7 to 5.9 mV: the reference lines move charge set by
+the previous sample's range through the ladder). The design notes describe both and the
+attempts that did not land.
 
 Kickback
 ~~~~~~~~
@@ -433,8 +454,9 @@ These items are open in this release:
 - offset_fine exceeds 4 mV in 3 of 32 runs of the 16-sample sweep at ss and ff.
 - The uncalibrated first-stage thresholds at ss move by about 15 mV between a
   conversion after a sample at +775 mV and one after a sample at -775 mV (thresholds
-  12 and 16, trims at code 32). Calibration does not remove this memory, whose cause
-  has not been traced.
+  12 and 16, trims at code 32). Calibration does not remove this memory. The memory
+  row puts it at up to 10.7 mV on the held differences (see "Memory of the previous
+  sample"), against the 1.0 mV it asks.
 - The stretch rows: delay_100m has no value at ss, -40 C.
 - The model gives every near-threshold conversion the same first-stage decision time,
   while the transistors at the end positions decide about 0.4 ns later.

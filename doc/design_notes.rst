@@ -883,8 +883,14 @@ gives every run, and doc/attempts/memory_attempt10.patch keeps attempt 10 for th
 step. Attempt 7's control, which attempts 9 to 12 share, gave offset_coarse 1.125 to
 3.375 mV at tt, ss and ff with its own draws; attempt 6's gave 2.125 to 4.625 mV.
 
-The memory row on the circuit of main is in signoff/pending with the figures of the CI
-run recorded in doc/attempts/ci_time.rst.
+The memory row on the circuit of main is in signoff/pending with the figures of
+``.ci/run`` on a clean clone of ce6d010: 10.714 mV at ss, -40 C (input pair; reference
+pair 5.637 mV), 5.857 mV at ss, 85 C, 4.018 and 4.418 mV at tt and 2.742 and 3.039 mV at
+ff (-40 and 85 C), with the reference pair setting it everywhere but at ss, -40 C. That
+run took 48 min 59.6 s and 321.6 CPU-minutes, rows 2463 s and faults 456 s: the delay
+runs at 80 MS/s, 31 cycles in place of 13, took 320 to 376 s of analysis each, about 22
+CPU-minutes more in all, which takes CI past its 45 minutes and 300 CPU-minutes
+(doc/attempts/ci_time.rst; signoff/pending, ci_time).
 
 Sweeps outside CI
 -----------------

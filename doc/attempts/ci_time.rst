@@ -53,3 +53,15 @@ Run 5, of e7c2bae (the fault on the model again), on a clean clone with a copy o
 shared folder beside it and an empty HOME: 42 min 22 s and 282.2 CPU-minutes (16820 s
 user, 112 s system), SIGNOFF PASS for both configurations, rows 2135 s, faults 379 s.
 Ramps: ff 26 min; ss 28 min; tt 28 min;  which stays above half of their 45 minutes.
+
+Run 6, of ce6d010 (the memory row and the delay deck's 18 memory cycles at 80 MS/s, the
+circuit unchanged), on a clean clone with a copy of the shared folder beside it and an
+empty HOME: 48 min 59.6 s and 321.6 CPU-minutes (19168.8 s user, 130.0 s system),
+SIGNOFF PASS for coarse_slice and SIGNOFF OPEN for vouta, whose only failing row is the
+project row memory, on the pending list; every row of the specification was met, and
+all planted faults were caught. Rows 2463 s, faults 456 s. The six delay runs at 80 MS/s
+took 320 to 376 s of analysis each against 120 to 140 s for the 13-cycle runs at
+100 MS/s, about 22 CPU-minutes more than before. Both the 45 minutes and the 300
+CPU-minutes are missed, by 4.0 minutes and 21.6 CPU-minutes; signoff/pending lists it
+(ci_time). Nothing was cut to make room, since the memory row asks for both far-jump
+signs and the steady state at every level, corner and temperature end.

@@ -38,16 +38,17 @@ rtl/vouta_logic.sv. `signoff/pending` lists every row that is not met, with its
 reason, and the items found on the way.
 
 Each figure below is the worst over the corners and mismatch samples that the row
-names, from `.ci/run` on a clean clone of 538035e with an empty HOME (SIGNOFF PASS for
-both signoff/coarse_slice.toml and signoff/vouta.toml). The figures in brackets and the sweeps come from the `signoff sim` runs
+names, from `.ci/run` on a clean clone of ce6d010 with an empty HOME (SIGNOFF PASS for
+signoff/coarse_slice.toml; SIGNOFF OPEN for signoff/vouta.toml, whose one failing row,
+the project row memory, is on the pending list). The figures in brackets and the sweeps come from the `signoff sim` runs
 named in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Figure | Worst at | Met | Source |
 |---|---|---|---|---|---|
 | convert_typical | at most 0 errors | 0 | tt | yes | transistors, drawn slice |
 | convert | at most 0 errors | 0 | tt, ss, ff | yes | transistors, drawn slice |
-| delay | at most 5.0 ns | 4.777 ns | ss, -40 C | yes | transistors, drawn slice |
-| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump); 4.259 ns at ss, 85 C | ss | no | transistors, drawn slice |
+| delay | at most 5.0 ns | 4.796 ns | ss, -40 C | yes | transistors, drawn slice |
+| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump); 4.319 ns at ss, 85 C | ss | no | transistors, drawn slice |
 | offset_coarse | at most 4.0 mV | 3.625 mV | ss, sample 2 | yes | transistors, drawn slice |
 | offset_coarse_raw (reported) | | 29.6 mV | | | transistors, drawn slice |
 | offset_fine | at most 4.0 mV | 3.625 mV | ff, sample 2 | yes | transistors, schematic |
@@ -60,12 +61,13 @@ named in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner
 | power | at most 2.0 mW | 1.198 mW | tt | yes | transistors, drawn slice |
 | power_stretch (stretch) | at most 1.2 mW | 1.198 mW | tt | yes | transistors, drawn slice |
 | sndr | at least 28.5 dB | 30.858 dB | ss, sample 1 | yes | model |
-| model_delay | at most 15 % | 9.937 % (tt 9.124 %, ss 4.975 %) | ff | yes | model against transistors, drawn slice |
+| model_delay | at most 15 % | 9.96 % (tt 9.142 %, ss 5.375 %) | ff | yes | model against transistors, drawn slice |
 | logic_bench | at most 0 failures | 0 | | yes | RTL in Icarus |
 | logic_reset | at most 0 unknown outputs | 0 | | yes | RTL in Icarus |
 | flow_violations | at most 0 | 0 | | yes | routed netlist |
 | flow_setup_slack | at least 0 ns | 0.184 ns | slow corner | yes | routed netlist in OpenSTA |
 | flow_hold_slack | at least 0 ns | 0.276 ns | fast corner | yes | routed netlist in OpenSTA |
+| memory (project row) | at most 1.0 mV | 10.714 mV (ff 3.039 mV, tt 4.418 mV) | ss, -40 C | no, pending | transistors, drawn slice |
 
 The comparator outputs C1 to C7 and F1 to F3 hold each decision until the next
 sampling edge and clear just after it, so the logic captures them with 1.41 ns of
@@ -81,8 +83,15 @@ signoff/pending lists the misses.
 The drawn slice's own configuration (signoff/coarse_slice.toml) passed whole in the
 same run: DRC clean, LVS match, 2237 um2, trim_coarse on the extracted slice, and its
 planted layout fault caught. All four planted faults were caught in that run, which
-took 45 min 16 s and 300.1 CPU-minutes on 8 cores; a run of 172099a, with the same
-values, took 47 min 18 s and 307.7 (design notes, "Run time against 45 minutes").
+took 48 min 59.6 s and 321.6 CPU-minutes on 8 cores, over the 45 minutes and 300
+CPU-minutes set for CI: the delay deck's memory cycles added about 22 CPU-minutes
+(doc/attempts/ci_time.rst; signoff/pending, ci_time).
+
+The memory row measures how far each first-stage comparator's held input and reference
+differences lie, after a far jump, from the same level's steady state. The circuit
+remembers its previous sample by up to 10.7 mV at ss, -40 C; attempts that brought it to
+1.37 mV did not land, because each left offset_fine above 4 mV at some mismatch sample
+(design notes, "Memory of the previous sample").
 
 ![the drawn first-stage slice](doc/coarse_slice_layout.png)
 
