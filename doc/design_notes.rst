@@ -756,6 +756,16 @@ less at every corner at 80 MS/s, at both temperature ends. The cycles run at 80 
 only, so that CI's 100 MS/s runs keep their length; ``make memory_100m`` runs them at
 100 MS/s.
 
+The deck's levels also moved in time. They used to step at the rising CLK, together
+with the start of tracking; they now arrive 1.5 ns after the sampling edge before them,
+once the first stage has sampled and before it decides, as a continuous input would
+have moved by then. An early track from DONE1 can only help if the input has moved
+before it, which the old timing never let happen. On the circuit of main this moved
+the delay row at ss, -40 C from 4.777 ns (``.ci/run`` on a clean clone of 538035e) to
+4.796 ns (the same on ce6d010), and model_delay at ss from 4.975 to 5.375 %, since the
+model bench runs the same deck's first 13 cycles. tests/test_memory.py checks that the
+deck's hand-written sources give the levels that benches/delay.py checks.
+
 Unless named otherwise, every figure in this section is the delay deck at ss, 1.71 V,
 -40 C and 80 MS/s (``signoff sim signoff/vouta.toml delay --corner ss --at temp=-40 --at
 vdd=1.71 --at fs=8e7``) on an uncommitted copy of the tree with one attempt's change,

@@ -285,7 +285,7 @@ open until the row is met.
        sampled input after a far jump is 2.7 mV off at 80 MS/s and 9.1 mV at 100 MS/s.
      - critical
      - Open. Measured by the memory row: 10.7 mV on the input pair at ss, -40 C,
-       80 MS/s. Tracking from DONE1, about 3.5 ns longer, took it to 1.37 mV in the
+       80 MS/s (``.ci/run`` on a clean clone of ce6d010). Tracking from DONE1, about 3.5 ns longer, took it to 1.37 mV in the
        attempts, which did not land (offset_fine, see R23); the 0.5 mV asked needs wider
        switches and a redrawn slice.
      - memory (project row, signoff/pending); delay_100m; doc/attempts/memory.rst
@@ -293,7 +293,8 @@ open until the row is met.
      - The decoupled ladder taps keep the previous range (slowest mode near 13 ns),
        3.8 to 4.8 mV at comparators 1 to 3 after a far jump.
      - major
-     - Open. Measured by the memory row: 5.6 mV on the reference pair at ss, -40 C.
+     - Open. Measured by the memory row: 5.6 mV on the reference pair at ss, -40 C
+       (the same run).
        REFON opening at DONE2 and the lines shorted in pairs instead of parking on range
        4 took it to 0.55 mV in attempt 10, which did not land (offset_fine, see R23).
      - memory (project row, signoff/pending)
@@ -314,8 +315,8 @@ open until the row is met.
      - major
      - Open. It now blocks the fixes of R20 and R21: every circuit, main included,
        has +1.2 to +2.7 mV at range 4 on average, so each change that draws new
-       fine-slice samples left offset_fine above 4 mV somewhere
-       (doc/attempts/memory.rst).
+       fine-slice samples left offset_fine above 4 mV somewhere (the offset_fine runs
+       of doc/attempts/memory.rst).
      - signoff/pending (sweep_offset_16); offset_fine
    * - R24
      - A clean-clone CI took 89.6 minutes and 575 CPU-minutes, and the ramps passed
@@ -366,7 +367,7 @@ open until the row is met.
      - major
      - Open: the timing table in the design notes ("Memory of the previous sample") is
        up to date with the attempts. The delay at ss, -40 C is 4.80 ns on main's circuit
-       and 4.88 ns in attempt 10, against the 4.5 ns aimed for; the end thresholds set
+       (``.ci/run`` of ce6d010) and 4.88 ns in attempt 10, against the 4.5 ns aimed for; the end thresholds set
        it.
      - delay
    * - R30

@@ -1,5 +1,8 @@
 """Known answers of the first-stage memory figure."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -57,3 +60,23 @@ def test_bench_rows_pair_each_level():
         # one far jump from each side
         assert {np.sign(levels[first - 1]), np.sign(levels[second - 1])} == {-1.0, 1.0}
         assert abs(levels[first - 1]) == abs(levels[second - 1]) == delay.FAR
+
+
+def deck_levels(name):
+    """Values and step times of one input source's PWL in benches/delay.sp, as written."""
+    text = Path(__file__).resolve().parents[1].joinpath("benches/delay.sp").read_text()
+    body = re.search(rf"^{name} {name}_SRC 0 PWL\((.*?)\)", text, re.S | re.M).group(1)
+    body = re.sub(r"^\+", " ", body, flags=re.M)
+    steps = re.findall(r"\{([\d.]+)/fs\+1\.7n\}\s+([\d.]+)", body)
+    return [float(t) for t, _ in steps], [float(v) for _, v in steps]
+
+
+def test_deck_sources_match_the_levels_that_delay_py_checks():
+    # the deck's inputs are written by hand, so both sides must give the same 30 levels
+    want = delay.input_levels() + delay.memory_levels()
+    times_p, vinp = deck_levels("VINP")
+    times_n, vinn = deck_levels("VINN")
+    assert len(vinp) == len(vinn) == len(want)
+    assert times_p == times_n == [k + 0.5 for k in range(len(want))]
+    assert np.array(vinp) - np.array(vinn) == pytest.approx(want, abs=1e-9)
+    assert (np.array(vinp) + np.array(vinn)) / 2 == pytest.approx(0.9, abs=1e-9)
