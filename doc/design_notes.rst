@@ -800,7 +800,7 @@ Fine top-plate switches close                       rising CLK        DONE2 + 0.
 Fine input switches close                           rising CLK +      DONE2 + 0.95 ns
                                                     0.8 ns
 Rising CLK, reference and CAL switches close        6.23 ns           6.23 ns
-First-stage input track before the next edge        9.3 to 9.8 ns     9.3 to 9.8 ns
+First-stage input track before the next edge        9.1 to 9.8 ns     9.3 to 9.8 ns
 ==================================================  ================  ================
 
 The delay row's margin is the gap between DONE2 and 5.0 ns; the issue's aim is 4.5 ns
@@ -836,8 +836,8 @@ A debug copy of the attempt-6 run wrote VINP, VINN, REFON, SMPF and the bottom p
 fine slice 1 around each rising CLK. REFON opened 0.3 to 0.5 ns after CLK rose and SMPF
 closed 0.8 ns after it, and in between the floating bottom plates moved by up to 0.3 V
 as TOP reset the top plates. When SMPF closed they dropped onto VINP and VINN, which
-jumped by 77 and -127 mV after a sample at -775 mV, 5.5 ns before the next sampling
-edge. The first-stage holds, tracking VINP since DONE1, carried a few millivolts of that
+jumped by +77 and -127 mV when a sample at +775 mV was followed by one at -612.5 mV,
+5.5 ns before the next sampling edge. The first-stage holds, tracking VINP since DONE1, carried a few millivolts of that
 kick to the edge. From attempt 7 on, the fine slices go back to tracking at DONE2
 (REFON opens, then TOP and the fine input switches close), so the same kick comes about
 7 ns before the edge.
@@ -854,8 +854,8 @@ when the lines joined their range after DONE1, when they parked on range 4 after
 and at the rising CLK. In the first two the lines drew the charge of their own swing
 from the ladder; in the attempt-6 variant REFON stayed closed until the rising CLK, so
 the park at DONE2 dragged the three fine bottom plates of each side along with the
-lines, and the charge on the middle taps, tens of fC, had 7.5 ns to spread over taps
-decoupled by 2 pF each. That left 5.3 mV of reference memory.
+lines, and the charge on the middle taps (tens of fC by estimate, not measured) had
+7.5 ns to spread over taps decoupled by 2 pF each. That left 5.3 mV of reference memory.
 
 Three changes remove most of it:
 
