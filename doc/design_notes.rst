@@ -847,7 +847,7 @@ Reference pair: the lines and the ladder
 
 The same debug run wrote the first-stage taps. Against each tap pair's median, the
 difference T8 - T24 at each sampling edge followed the previous sample almost alone: a
-least-squares fit over the 30 conversions gives 0.42 - 2.40 mV x (previous input / 775
+least-squares fit over 28 of the conversions gives 0.42 - 2.40 mV x (previous input / 775
 mV), with 0.43 mV of scatter, and T4 - T28 and T12 - T20 follow in the ratio 0.7 : 1 :
 0.8. Through the cycle the difference moved in three steps that depend on the range:
 when the lines joined their range after DONE1, when they parked on range 4 after DONE2,
