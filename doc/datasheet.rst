@@ -455,8 +455,8 @@ These items are open in this release:
 - The uncalibrated first-stage thresholds at ss move by about 15 mV between a
   conversion after a sample at +775 mV and one after a sample at -775 mV (thresholds
   12 and 16, trims at code 32). Calibration does not remove this memory. The memory
-  row puts it at up to 10.7 mV on the held differences (see "Memory of the previous
-  sample"), against the 1.0 mV it asks.
+  row measures it on the held differences instead: up to 10.7 mV, against the 1.0 mV
+  it asks (see "Memory of the previous sample").
 - The stretch rows: delay_100m has no value at ss, -40 C.
 - The model gives every near-threshold conversion the same first-stage decision time,
   while the transistors at the end positions decide about 0.4 ns later.

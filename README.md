@@ -89,9 +89,10 @@ CPU-minutes set for CI: the delay deck's memory cycles added about 22 CPU-minute
 
 The memory row measures how far each first-stage comparator's held input and reference
 differences lie, after a far jump, from the same level's steady state. The circuit
-remembers its previous sample by up to 10.7 mV at ss, -40 C; attempts that brought it to
-1.37 mV did not land, because each left offset_fine above 4 mV at some mismatch sample
-(design notes, "Memory of the previous sample").
+remembers its previous sample by up to 10.7 mV at ss, -40 C. Recorded attempts brought
+it down to 1.35 to 1.37 mV there but did not land: the four run through offset_fine each
+left it above 4 mV at some mismatch sample (design notes, "Memory of the previous
+sample").
 
 ![the drawn first-stage slice](doc/coarse_slice_layout.png)
 
