@@ -6,8 +6,8 @@ IVERILOG ?= iverilog
 COSIM = build/cosim
 RTL = rtl/vouta_calibration.sv
 
-.PHONY: all cosim convert layout layout-plot flow test signoff pytest logic clean crossings common_mode offset_sweep
-.PHONY: overdrive kickback power_blocks ramp_plot spectrum_plot memory_100m
+.PHONY: all cosim cosim_step convert layout layout-plot flow test signoff pytest logic clean crossings common_mode offset_sweep
+.PHONY: overdrive kickback power_blocks ramp_plot spectrum_plot memory_100m plate_probe
 
 all: cosim
 
@@ -26,6 +26,17 @@ $(COSIM)/vouta_offset_coarse.vvp: $(RTL) rtl/vouta_offset_top.sv
 $(COSIM)/vouta_offset_fine.vvp: $(RTL) rtl/vouta_offset_top.sv
 	mkdir -p $(COSIM)
 	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=1 -o $@ -s vouta_offset_top $^
+
+# the same with a search one code below each calibrated trim, for the sweep
+cosim_step: $(COSIM)/vouta_offset_coarse_step.vvp $(COSIM)/vouta_offset_fine_step.vvp
+
+$(COSIM)/vouta_offset_coarse_step.vvp: $(RTL) rtl/vouta_offset_top.sv
+	mkdir -p $(COSIM)
+	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=0 -P vouta_offset_top.LOCAL_STEP=1 -o $@ -s vouta_offset_top $^
+
+$(COSIM)/vouta_offset_fine_step.vvp: $(RTL) rtl/vouta_offset_top.sv
+	mkdir -p $(COSIM)
+	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=1 -P vouta_offset_top.LOCAL_STEP=1 -o $@ -s vouta_offset_top $^
 
 # whole quantizer converting at the typical corner
 # signoff prints nothing until the run ends, so a line every 30 s shows that it is alive.
@@ -88,13 +99,14 @@ common_mode: cosim layout
 	signoff sim signoff/vouta.toml ramp --corner ss,ff --at cm_error=-0.01,0.01 --out build/signoff/common_mode
 
 # the delay deck's memory cycles at 100 MS/s, at both temperature ends of every corner
-# The memory row runs them at 80 MS/s only; cycles=31 makes the deck run them at 100 MS/s.
+# The memory row runs them at 80 MS/s only; cycles=19 makes the deck run them at 100 MS/s.
 memory_100m: cosim layout
-	signoff sim signoff/vouta.toml delay --corner tt,ss,ff --at fs=1e8 --at cycles=31 -j 6 --out build/signoff/memory_100m
+	signoff sim signoff/vouta.toml delay --corner tt,ss,ff --at fs=1e8 --at cycles=19 -j 6 --out build/signoff/memory_100m
 
-# sixteen mismatch samples of both offset benches
-offset_sweep: cosim layout
-	signoff sim signoff/vouta.toml offset_coarse offset_fine --corner ss,ff --samples 16 --out build/signoff/offset_sweep
+# sixteen mismatch samples of both offset benches, each with the step at its stop code
+# The step decks draw the same samples as the rows' decks, whose devices they share.
+offset_sweep: cosim_step layout
+	signoff sim benches/offset_step.toml offset_coarse_step offset_fine_step --corner ss,ff --samples 16 --out build/signoff/offset_sweep
 
 # Datasheet runs outside CI, each from benches/datasheet.toml
 
@@ -109,6 +121,10 @@ overdrive: layout
 	    --out build/signoff/overdrive_ss/$$k & \
 	done; wait
 	$(PYTHON) scripts/plot_overdrive.py build/signoff/overdrive_ss doc/overdrive_ss.png
+
+# fine plate and line errors at PHI2, in calibration and at ranges 0, 4 and 7
+plate_probe: layout
+	signoff sim benches/datasheet.toml plate_probe --corner tt,ss,ff -j 3 --out build/signoff/plate_probe
 
 # input kickback at every corner, and the sampling edges after TOP
 kickback: layout

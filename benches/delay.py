@@ -13,6 +13,13 @@ from scripts import timing
 THRESHOLDS = [(4, -1), (16, 1), (28, -1), (4, 1), (16, -1), (28, 1)]
 FAR = 0.775
 
+# Levels of THRESHOLDS that the memory cycles repeat. The level at the middle threshold
+# sets the input pair's memory, where both switch devices are weakest, and the end level
+# sets the reference pair's, where the lines swing furthest. Every conversion measures
+# all seven first-stage holds. The end level comes first, so that the input still jumps
+# by 1.39 V during the last delay conversion, as it did with all six levels.
+MEMORY = [0, 1]
+
 
 def input_levels():
     """Differential input of cycles 1 to 12, a far jump before each near-threshold level."""
@@ -24,18 +31,18 @@ def input_levels():
 
 
 def memory_levels():
-    """Differential input of cycles 13 to 30: a far jump from each level's own side, then the level twice."""
+    """Differential input of cycles 13 to 18: a far jump from each level's own side, then the level twice."""
     levels = []
-    for level in input_levels()[1::2]:
+    for n in MEMORY:
+        level = input_levels()[2 * n + 1]
         levels += [FAR if level > 0 else -FAR, level, level]
     return levels
 
 
 def memory_rows():
     """Conversion rows, from cycle 1, of each level's steady state and of its far-jump conversions."""
-    count = len(THRESHOLDS)
-    steady = [len(input_levels()) + 3 * n + 2 for n in range(count)]
-    jumps = [[2 * n + 1, len(input_levels()) + 3 * n + 1] for n in range(count)]
+    steady = [len(input_levels()) + 3 * k + 2 for k in range(len(MEMORY))]
+    jumps = [[2 * n + 1, len(input_levels()) + 3 * k + 1] for k, n in enumerate(MEMORY)]
     return steady, jumps
 
 
@@ -69,13 +76,14 @@ def main():
     pins = values[:, 2:]
 
     # conversions of cycles 1 to 12, a far jump before each near-threshold level, then at
-    # 80 MS/s the memory cycles 13 to 30
+    # 80 MS/s the memory cycles 13 to 18
     cycles = int(round((time[-1] - 2e-9) * fs))
     levels = input_levels()
     if cycles >= 1 + len(input_levels()) + len(memory_levels()):
         levels = levels + memory_levels()
     elif cycles != 1 + len(levels):
-        raise SystemExit(f"the run ends after {cycles} cycles, neither 13 nor 31")
+        raise SystemExit(f"the run ends after {cycles} cycles, neither 13 nor"
+                         f" {1 + len(levels) + len(memory_levels())}")
     measured = np.arange(1, len(input_levels()), 2)
 
     # sampling edges and delays

@@ -1,9 +1,9 @@
 * Vouta conversion delay and memory bench
 .param fs=80e6
-* The memory cycles 13 to 30 run at 80 MS/s, the specification's rate. At other rates
-* the deck stops after cycle 12 unless cycles=31 is given (make memory_100m), which keeps
+* The memory cycles 13 to 18 run at 80 MS/s, the specification's rate. At other rates
+* the deck stops after cycle 12 unless cycles=19 is given (make memory_100m), which keeps
 * the 100 MS/s runs of CI to the delay's own cycles.
-.param cycles={fs < 9e7 ? 31 : 13}
+.param cycles={fs < 9e7 ? 19 : 13}
 .csparam tstop={cycles/fs + 2n}
 .include $ROOT/benches/vouta_bench.inc
 .include $ROOT/benches/pin_loads.inc
@@ -14,8 +14,9 @@
 * (+/-775 mV, codes 31 and 0), and the even cycle after it sits 12.5 mV below or above
 * threshold 4, 16 or 28 on the other side, so that the references and the bottom plates
 * take the longest swing into every measured conversion.
-* Cycles 13 to 30 take the same six levels again, each after a far jump from its own
-* side and then once more after itself, the steady state that calibration also sees.
+* Cycles 13 to 18 take two of the levels again (12.5 mV below threshold 4 and above 16),
+* each after a far jump from its own side and then once more after itself, the steady
+* state that calibration also sees.
 * The memory is the difference of the held samples between the three.
 * Each level arrives 1.5 ns after the sampling edge before it, once the first stage has
 * sampled and before it decides, as a continuous input would have moved by then.
@@ -38,19 +39,7 @@ VINP VINP_SRC 0 PWL(
 + {14.5/fs+1.5n} 0.59375 {14.5/fs+1.7n} 0.59375
 + {15.5/fs+1.5n} 0.59375 {15.5/fs+1.7n} 1.28750
 + {16.5/fs+1.5n} 1.28750 {16.5/fs+1.7n} 0.90625
-+ {17.5/fs+1.5n} 0.90625 {17.5/fs+1.7n} 0.90625
-+ {18.5/fs+1.5n} 0.90625 {18.5/fs+1.7n} 1.28750
-+ {19.5/fs+1.5n} 1.28750 {19.5/fs+1.7n} 1.19375
-+ {20.5/fs+1.5n} 1.19375 {20.5/fs+1.7n} 1.19375
-+ {21.5/fs+1.5n} 1.19375 {21.5/fs+1.7n} 0.51250
-+ {22.5/fs+1.5n} 0.51250 {22.5/fs+1.7n} 0.60625
-+ {23.5/fs+1.5n} 0.60625 {23.5/fs+1.7n} 0.60625
-+ {24.5/fs+1.5n} 0.60625 {24.5/fs+1.7n} 0.51250
-+ {25.5/fs+1.5n} 0.51250 {25.5/fs+1.7n} 0.89375
-+ {26.5/fs+1.5n} 0.89375 {26.5/fs+1.7n} 0.89375
-+ {27.5/fs+1.5n} 0.89375 {27.5/fs+1.7n} 1.28750
-+ {28.5/fs+1.5n} 1.28750 {28.5/fs+1.7n} 1.20625
-+ {29.5/fs+1.5n} 1.20625 {29.5/fs+1.7n} 1.20625 )
++ {17.5/fs+1.5n} 0.90625 {17.5/fs+1.7n} 0.90625 )
 VINN VINN_SRC 0 PWL(
 + 0 0.90000
 + {0.5/fs+1.5n} 0.90000 {0.5/fs+1.7n} 0.51250
@@ -70,19 +59,7 @@ VINN VINN_SRC 0 PWL(
 + {14.5/fs+1.5n} 1.20625 {14.5/fs+1.7n} 1.20625
 + {15.5/fs+1.5n} 1.20625 {15.5/fs+1.7n} 0.51250
 + {16.5/fs+1.5n} 0.51250 {16.5/fs+1.7n} 0.89375
-+ {17.5/fs+1.5n} 0.89375 {17.5/fs+1.7n} 0.89375
-+ {18.5/fs+1.5n} 0.89375 {18.5/fs+1.7n} 0.51250
-+ {19.5/fs+1.5n} 0.51250 {19.5/fs+1.7n} 0.60625
-+ {20.5/fs+1.5n} 0.60625 {20.5/fs+1.7n} 0.60625
-+ {21.5/fs+1.5n} 0.60625 {21.5/fs+1.7n} 1.28750
-+ {22.5/fs+1.5n} 1.28750 {22.5/fs+1.7n} 1.19375
-+ {23.5/fs+1.5n} 1.19375 {23.5/fs+1.7n} 1.19375
-+ {24.5/fs+1.5n} 1.19375 {24.5/fs+1.7n} 1.28750
-+ {25.5/fs+1.5n} 1.28750 {25.5/fs+1.7n} 0.90625
-+ {26.5/fs+1.5n} 0.90625 {26.5/fs+1.7n} 0.90625
-+ {27.5/fs+1.5n} 0.90625 {27.5/fs+1.7n} 0.51250
-+ {28.5/fs+1.5n} 0.51250 {28.5/fs+1.7n} 0.59375
-+ {29.5/fs+1.5n} 0.59375 {29.5/fs+1.7n} 0.59375 )
++ {17.5/fs+1.5n} 0.89375 {17.5/fs+1.7n} 0.89375 )
 
 .option klu trtol=1
 .control

@@ -111,7 +111,7 @@ rsmpib{p} smpbsrc smpib{p} 2k
 rsmpc{p} smpc{p} 0 2k
 rsmpcb{p} smpcb{p} vdd 2k
 rphi{p} phisrc phi{p} 2k
-x{p} vdd 0 vinp{p} vinn{p} refp{p} refn{p} smp{p} smpb{p} smpi{p} smpib{p} smpc{p} smpcb{p} phi{p} nbias{p}
+x{p} vdd 0 vinp{p} vinn{p} refp{p} refn{p} smp{p} smpb{p} smpi{p} smpib{p} smpc{p} smpcb{p} phi{p} 0 nbias{p}
 + trim0 trim1 trim2 trim3 trim4 trim5 outp{p} outn{p} valid{p} coarse_slice
 coutp{p} outp{p} 0 10f
 coutn{p} outn{p} 0 10f
@@ -208,7 +208,7 @@ rsmpb{s} smpbsrc smpib{s} 2k
 rref{s} refonsrc refon{s} 2k
 rrefb{s} refonbsrc refonb{s} 2k
 rphi{s} phisrc phi{s} 2k
-x{s} vdd 0 vinp{s} vinn{s} refp{s} refn{s} vb top{s} topb{s} smpi{s} smpib{s} refon{s} refonb{s} phi{s} nbias{s}
+x{s} vdd 0 vinp{s} vinn{s} refp{s} refn{s} vb top{s} topb{s} smpi{s} smpib{s} 0 vdd refon{s} refonb{s} phi{s} 0 nbias{s}
 + trim0 trim1 trim2 trim3 trim4 trim5 outp{s} outn{s} valid{s} fine_slice
 coutp{s} outp{s} 0 10f
 coutn{s} outn{s} 0 10f
@@ -313,8 +313,8 @@ ibc vdd nbiasc 10u
 xbiasc nbiasc nbiasc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ibf vdd nbiasf 10u
 xbiasf nbiasf nbiasf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc vdd 0 vinp vinn ref ref smp smpb smp smpb 0 vdd phi nbiasc 0 0 0 0 0 vdd coutp coutn cvalid coarse_slice
-xf vdd 0 vinp vinn ref ref vb top topb smp smpb refon refonb phi nbiasf 0 0 0 0 0 vdd foutp foutn fvalid fine_slice
+xc vdd 0 vinp vinn ref ref smp smpb smp smpb 0 vdd phi 0 nbiasc 0 0 0 0 0 vdd coutp coutn cvalid coarse_slice
+xf vdd 0 vinp vinn ref ref vb top topb smp smpb 0 vdd refon refonb phi 0 nbiasf 0 0 0 0 0 vdd foutp foutn fvalid fine_slice
 .control
 noise v(xc.gip) vinp dec 20 1k 200g
 setplot noise2

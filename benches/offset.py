@@ -7,20 +7,22 @@ sys.path.insert(0, os.getcwd())
 from scripts import offset
 
 BENCHES = {
-    "coarse": {"slots": range(1, 8), "ranges": [4]},
-    "fine": {"slots": range(1, 4), "ranges": [4, 0, 7]},
+    "coarse": {"slots": range(1, 8), "ranges": [4], "steps": False},
+    "fine": {"slots": range(1, 4), "ranges": [4, 0, 7], "steps": False},
+    "coarse_step": {"slots": range(1, 8), "ranges": [4], "steps": True},
+    "fine_step": {"slots": range(1, 4), "ranges": [4, 0, 7], "steps": True},
 }
 
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        sys.exit("usage: offset.py coarse|fine")
+        sys.exit("usage: offset.py coarse|fine|coarse_step|fine_step")
     bench = BENCHES[sys.argv[1]]
     path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
     try:
         with open(path) as handle:
             log = offset.parse_log(handle.read())
-        result = offset.summarize(log, list(bench["slots"]), bench["ranges"])
+        result = offset.summarize(log, list(bench["slots"]), bench["ranges"], bench["steps"])
     except (OSError, ValueError) as error:
         sys.exit(f"offset: {error}")
 
@@ -28,8 +30,9 @@ def main():
     for row in result["rows"]:
         raw = " ".join(f"{value:+7.3f}" for value in row["raw_mv"])
         residual = " ".join(f"{value:+7.3f}" for value in row["residual_mv"])
+        step = "" if row["step_mv"] is None else f", step {row['step_mv']:.3f} mV"
         print(f"{sys.argv[1]} slot {row['slot']}: raw {raw} mV, trim {row['trim']:2d}"
-              f" (node {row['trim_node']:2d}), error {row['error']}, residual {residual} mV")
+              f" (node {row['trim_node']:2d}), error {row['error']}, signed residual {residual} mV{step}")
 
     # Refuse figures when a trim node disagrees with the sequencer
     if result["mismatches"]:
@@ -37,6 +40,13 @@ def main():
         sys.exit(f"offset: trim nodes of slots {slots} differ from the codes the sequencer reported")
     print(f"raw_offset_mv = {result['raw_mv']:.3f}")
     print(f"residual_mv = {result['residual_mv']:.3f}")
+
+    # Signed spread, which a centred search leaves on both sides of zero
+    print(f"residual_min_mv = {result['residual_min_mv']:.3f}")
+    print(f"residual_max_mv = {result['residual_max_mv']:.3f}")
+    print(f"residual_mean_mv = {result['residual_mean_mv']:.3f}")
+    if bench["steps"]:
+        print(f"step_max_mv = {result['step_max_mv']:.3f}")
 
 
 if __name__ == "__main__":

@@ -25,11 +25,13 @@ XCKBUF CLK_SRC VSS VSS VDDCK VDDCK CLK sky130_fd_sc_hd__clkbuf_4
 
 * control, the fine VALIDs held low
 XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VSS VSS VSS
-+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
++ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
 
 * gates of the three fine slices on the shared clocks
 CLSMPF SMPF VSS 22f
 CLSMPFB SMPFB VSS 105f
+CLSMPFC SMPFC VSS 22f
+CLSMPFCB SMPFCB VSS 105f
 CLTOP TOP VSS 11f
 CLTOPB TOPB VSS 42f
 CLREFON REFON VSS 22f
@@ -39,19 +41,19 @@ CLDONE1 DONE1 VSS 2f
 CLDONE2 DONE2 VSS 2f
 
 * coarse comparators, comparator m at threshold 4m
-XC1 VDD VSS VINP1 VINN1 T4 T28 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS
+XC1 VDD VSS VINP1 VINN1 T4 T28 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS
 + TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 TRIM1_5 C1 CB1 VC1 coarse_slice
-XC2 VDD VSS VINP2 VINN2 T8 T24 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS
+XC2 VDD VSS VINP2 VINN2 T8 T24 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS
 + TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 TRIM2_5 C2 CB2 VC2 coarse_slice
-XC3 VDD VSS VINP3 VINN3 T12 T20 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS
+XC3 VDD VSS VINP3 VINN3 T12 T20 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS
 + TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4 TRIM3_5 C3 CB3 VC3 coarse_slice
-XC4 VDD VSS VINP4 VINN4 T16 T16 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS
+XC4 VDD VSS VINP4 VINN4 T16 T16 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS
 + TRIM4_0 TRIM4_1 TRIM4_2 TRIM4_3 TRIM4_4 TRIM4_5 C4 CB4 VC4 coarse_slice
-XC5 VDD VSS VINP5 VINN5 T20 T12 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS
+XC5 VDD VSS VINP5 VINN5 T20 T12 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS
 + TRIM5_0 TRIM5_1 TRIM5_2 TRIM5_3 TRIM5_4 TRIM5_5 C5 CB5 VC5 coarse_slice
-XC6 VDD VSS VINP6 VINN6 T24 T8 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS
+XC6 VDD VSS VINP6 VINN6 T24 T8 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS
 + TRIM6_0 TRIM6_1 TRIM6_2 TRIM6_3 TRIM6_4 TRIM6_5 C6 CB6 VC6 coarse_slice
-XC7 VDD VSS VINP7 VINN7 T28 T4 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS
+XC7 VDD VSS VINP7 VINN7 T28 T4 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS
 + TRIM7_0 TRIM7_1 TRIM7_2 TRIM7_3 TRIM7_4 TRIM7_5 C7 CB7 VC7 coarse_slice
 
 * outputs into range-select gates and 60 um of wire

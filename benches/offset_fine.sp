@@ -29,7 +29,7 @@ RVALID VALID_SRC VALIDC 2k
 
 * control
 XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3
-+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
++ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
 
 * gates of the seven coarse slices on the shared clocks
 CLSMP SMP VSS 25f
@@ -48,11 +48,14 @@ XRS VDD VSS CAL RH1 RH2 RH3 RH4 RH5 RH6 RH7 RL1 RL2 RL3 RL4 RL5 RL6 RL7
 + REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select
 
 * fine comparators, top plates biased at VCM
-XF1 VDD VSS VINP1 VINN1 REFP1 REFN1 T16 TOP TOPB SMPF SMPFB REFON REFONB PHI2 IBIAS
+XF1 VDD VSS VINP1 VINN1 REFP1 REFN1 T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB
++ REFON REFONB PHI2 CAL IBIAS
 + TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 TRIM1_5 F1 FB1 VF1 fine_slice
-XF2 VDD VSS VINP2 VINN2 REFP2 REFN2 T16 TOP TOPB SMPF SMPFB REFON REFONB PHI2 IBIAS
+XF2 VDD VSS VINP2 VINN2 REFP2 REFN2 T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB
++ REFON REFONB PHI2 CAL IBIAS
 + TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 TRIM2_5 F2 FB2 VF2 fine_slice
-XF3 VDD VSS VINP3 VINN3 REFP3 REFN3 T16 TOP TOPB SMPF SMPFB REFON REFONB PHI2 IBIAS
+XF3 VDD VSS VINP3 VINN3 REFP3 REFN3 T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB
++ REFON REFONB PHI2 CAL IBIAS
 + TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4 TRIM3_5 F3 FB3 VF3 fine_slice
 
 * outputs into the pins of kit flops
@@ -70,8 +73,8 @@ CLFB3 FB3 VSS 2f
 * search inputs
 * Each comparator has its own input, 0.25 mV a search code about its own references,
 * so that every search runs alone. The resistor DAC gives VDD x code / 512.
-* The selected references are quiet at the sampling edge, since the bottom plates
-* reach them only afterwards, so they are copied directly and follow every range.
+* The lines park on range 4 while the first stage resets, so the input follows the
+* taps of the range under search, picked by the search logic's static range code.
 VHALF HALF 0 {vdd/2}
 RSD1_0 S1_0 SD1 256k
 RSD1_1 S1_1 SD1 128k
@@ -83,8 +86,8 @@ RSD1_6 S1_6 SD1 4k
 RSD1_7 S1_7 SD1 2k
 RSD1_8 S1_8 SD1 1k
 RSD1_G SD1 0 256k
-EREFP1 RP1 0 REFP1 0 1
-EREFN1 RN1 0 REFN1 0 1
+BREFP1 RP1 0 V={v(RANGE) < 0.5 ? v(T1) : v(RANGE) < 1.5 ? v(T5) : v(RANGE) < 2.5 ? v(T9) : v(RANGE) < 3.5 ? v(T13) : v(RANGE) < 4.5 ? v(T17) : v(RANGE) < 5.5 ? v(T21) : v(RANGE) < 6.5 ? v(T25) : v(T29)}
+BREFN1 RN1 0 V={v(RANGE) < 0.5 ? v(T31) : v(RANGE) < 1.5 ? v(T27) : v(RANGE) < 2.5 ? v(T23) : v(RANGE) < 3.5 ? v(T19) : v(RANGE) < 4.5 ? v(T15) : v(RANGE) < 5.5 ? v(T11) : v(RANGE) < 6.5 ? v(T7) : v(T3)}
 EINP1 INP_SRC1 RP1 SD1 HALF {0.064/vdd}
 EINN1 INN_SRC1 RN1 HALF SD1 {0.064/vdd}
 RINP1 INP_SRC1 VINP1 500
@@ -101,8 +104,8 @@ RSD2_6 S2_6 SD2 4k
 RSD2_7 S2_7 SD2 2k
 RSD2_8 S2_8 SD2 1k
 RSD2_G SD2 0 256k
-EREFP2 RP2 0 REFP2 0 1
-EREFN2 RN2 0 REFN2 0 1
+BREFP2 RP2 0 V={v(RANGE) < 0.5 ? v(T2) : v(RANGE) < 1.5 ? v(T6) : v(RANGE) < 2.5 ? v(T10) : v(RANGE) < 3.5 ? v(T14) : v(RANGE) < 4.5 ? v(T18) : v(RANGE) < 5.5 ? v(T22) : v(RANGE) < 6.5 ? v(T26) : v(T30)}
+BREFN2 RN2 0 V={v(RANGE) < 0.5 ? v(T30) : v(RANGE) < 1.5 ? v(T26) : v(RANGE) < 2.5 ? v(T22) : v(RANGE) < 3.5 ? v(T18) : v(RANGE) < 4.5 ? v(T14) : v(RANGE) < 5.5 ? v(T10) : v(RANGE) < 6.5 ? v(T6) : v(T2)}
 EINP2 INP_SRC2 RP2 SD2 HALF {0.064/vdd}
 EINN2 INN_SRC2 RN2 HALF SD2 {0.064/vdd}
 RINP2 INP_SRC2 VINP2 500
@@ -119,8 +122,8 @@ RSD3_6 S3_6 SD3 4k
 RSD3_7 S3_7 SD3 2k
 RSD3_8 S3_8 SD3 1k
 RSD3_G SD3 0 256k
-EREFP3 RP3 0 REFP3 0 1
-EREFN3 RN3 0 REFN3 0 1
+BREFP3 RP3 0 V={v(RANGE) < 0.5 ? v(T3) : v(RANGE) < 1.5 ? v(T7) : v(RANGE) < 2.5 ? v(T11) : v(RANGE) < 3.5 ? v(T15) : v(RANGE) < 4.5 ? v(T19) : v(RANGE) < 5.5 ? v(T23) : v(RANGE) < 6.5 ? v(T27) : v(T31)}
+BREFN3 RN3 0 V={v(RANGE) < 0.5 ? v(T29) : v(RANGE) < 1.5 ? v(T25) : v(RANGE) < 2.5 ? v(T21) : v(RANGE) < 3.5 ? v(T17) : v(RANGE) < 4.5 ? v(T13) : v(RANGE) < 5.5 ? v(T9) : v(RANGE) < 6.5 ? v(T5) : v(T1)}
 EINP3 INP_SRC3 RP3 SD3 HALF {0.064/vdd}
 EINN3 INN_SRC3 RN3 HALF SD3 {0.064/vdd}
 RINP3 INP_SRC3 VINP3 500
@@ -188,10 +191,32 @@ ASEARCH [DS1_0 DS1_1 DS1_2 DS1_3 DS1_4 DS1_5 DS1_6 DS1_7 DS1_8 DS2_0 DS2_1 DS2_2
 + S2_3 S2_4 S2_5 S2_6 S2_7 S2_8 S3_0 S3_1 S3_2 S3_3 S3_4 S3_5
 + S3_6 S3_7 S3_8] drive
 ADONE [DDONE] [DONE] drive
-ARANGE [DRH1 DRH2 DRH3 DRH4 DRH5 DRH6 DRH7
-+ DRL1 DRL2 DRL3 DRL4 DRL5 DRL6 DRL7]
+* Range lines return to zero each cycle, as the first-stage outputs do. They rise
+* and clear with the coarse VALIDs, so the lines park on range 4 while the first
+* stage resets and leave it again after each decision, as in the quantizer.
+AVALID [VALID_SRC] [DVALID] sense
+AGATEH1 [DRH1 DVALID] DGH1 gate
+AGATEH2 [DRH2 DVALID] DGH2 gate
+AGATEH3 [DRH3 DVALID] DGH3 gate
+AGATEH4 [DRH4 DVALID] DGH4 gate
+AGATEH5 [DRH5 DVALID] DGH5 gate
+AGATEH6 [DRH6 DVALID] DGH6 gate
+AGATEH7 [DRH7 DVALID] DGH7 gate
+AGATEL1 [DRL1 DVALID] DGL1 gate
+AGATEL2 [DRL2 DVALID] DGL2 gate
+AGATEL3 [DRL3 DVALID] DGL3 gate
+AGATEL4 [DRL4 DVALID] DGL4 gate
+AGATEL5 [DRL5 DVALID] DGL5 gate
+AGATEL6 [DRL6 DVALID] DGL6 gate
+AGATEL7 [DRL7 DVALID] DGL7 gate
+.model gate d_and rise_delay=10p fall_delay=10p
+ARANGE [DGH1 DGH2 DGH3 DGH4 DGH5 DGH6 DGH7
++ DGL1 DGL2 DGL3 DGL4 DGL5 DGL6 DGL7]
 + [LRH1 LRH2 LRH3 LRH4 LRH5 LRH6 LRH7
 + LRL1 LRL2 LRL3 LRL4 LRL5 LRL6 LRL7] drive
+ACODE [DRH1 DRH2 DRH3 DRH4 DRH5 DRH6 DRH7]
++ [RC1 RC2 RC3 RC4 RC5 RC6 RC7] drive
+BRANGE RANGE 0 V={(v(RC1) + v(RC2) + v(RC3) + v(RC4) + v(RC5) + v(RC6) + v(RC7)) / vdd}
 RRH1 LRH1 RH1 2k
 RRH2 LRH2 RH2 2k
 RRH3 LRH3 RH3 2k

@@ -43,7 +43,7 @@ rsmpib1 smpbsrc smpib1 2k
 rsmpc1 smpc1 0 2k
 rsmpcb1 smpcb1 vdd 2k
 rphi1 phisrc phi1 2k
-x1 vdd 0 vinp1 vinn1 refp1 refn1 smp1 smpb1 smpi1 smpib1 smpc1 smpcb1 phi1 nbias1
+x1 vdd 0 vinp1 vinn1 refp1 refn1 smp1 smpb1 smpi1 smpib1 smpc1 smpcb1 phi1 0 nbias1
 + trim0 trim1 trim2 trim3 trim4 trim5 outp1 outn1 valid1 coarse_slice
 coutp1 outp1 0 10f
 coutn1 outn1 0 10f
@@ -68,7 +68,7 @@ rsmpib4 smpbsrc smpib4 2k
 rsmpc4 smpc4 0 2k
 rsmpcb4 smpcb4 vdd 2k
 rphi4 phisrc phi4 2k
-x4 vdd 0 vinp4 vinn4 refp4 refn4 smp4 smpb4 smpi4 smpib4 smpc4 smpcb4 phi4 nbias4
+x4 vdd 0 vinp4 vinn4 refp4 refn4 smp4 smpb4 smpi4 smpib4 smpc4 smpcb4 phi4 0 nbias4
 + trim0 trim1 trim2 trim3 trim4 trim5 outp4 outn4 valid4 coarse_slice
 coutp4 outp4 0 10f
 coutn4 outn4 0 10f
@@ -93,7 +93,7 @@ rsmpib7 smpbsrc smpib7 2k
 rsmpc7 smpc7 0 2k
 rsmpcb7 smpcb7 vdd 2k
 rphi7 phisrc phi7 2k
-x7 vdd 0 vinp7 vinn7 refp7 refn7 smp7 smpb7 smpi7 smpib7 smpc7 smpcb7 phi7 nbias7
+x7 vdd 0 vinp7 vinn7 refp7 refn7 smp7 smpb7 smpi7 smpib7 smpc7 smpcb7 phi7 0 nbias7
 + trim0 trim1 trim2 trim3 trim4 trim5 outp7 outn7 valid7 coarse_slice
 coutp7 outp7 0 10f
 coutn7 outn7 0 10f
@@ -105,23 +105,31 @@ set num_threads=1
 save outp1 outn1 outp4 outn4 outp7 outn7
 echo "supply = $&supply"
 
-* offsets at the carry codes, positions 1, 4 and 7 searched side by side
-let codes = vector(8)
+* offsets at both sides of every carry, positions 1, 4 and 7 searched side by side
+let codes = vector(16)
 let codes[0] = 0
-let codes[1] = 15
-let codes[2] = 16
-let codes[3] = 31
-let codes[4] = 32
-let codes[5] = 47
-let codes[6] = 48
-let codes[7] = 63
-let offset = vector(24)
+let codes[1] = 7
+let codes[2] = 8
+let codes[3] = 15
+let codes[4] = 16
+let codes[5] = 23
+let codes[6] = 24
+let codes[7] = 31
+let codes[8] = 32
+let codes[9] = 39
+let codes[10] = 40
+let codes[11] = 47
+let codes[12] = 48
+let codes[13] = 55
+let codes[14] = 56
+let codes[15] = 63
+let offset = vector(48)
 let threshold1 = -0.6
 let threshold4 = 0
 let threshold7 = 0.6
 let runs = 0
 let index = 0
-while index < 8
+while index < 16
   * set the trim bits
   let code = codes[index]
   let bit = 0
@@ -168,7 +176,7 @@ while index < 8
     let result = (low$position + high$position) * 500
     let offset[slot + index] = result
     echo "position $position code $&code offset_mv $&result"
-    let slot = slot + 8
+    let slot = slot + 16
   end
   let index = index + 1
 end
@@ -180,8 +188,8 @@ let sys_offset = 0
 let reversals = 0
 let r = 0
 while r < 3
-  let first = offset[8 * r]
-  let last = offset[8 * r + 7]
+  let first = offset[16 * r]
+  let last = offset[16 * r + 15]
   let side = -first
   if last < side
     let side = last
@@ -190,33 +198,33 @@ while r < 3
     let span = side
   end
 
-  * carry steps, and the mean unit step inside each quarter of the code range
+  * carry steps, and the mean unit step inside each eighth of the code range
   let carry = 1
-  while carry < 7
-    let step = abs(offset[8 * r + carry + 1] - offset[8 * r + carry])
+  while carry < 15
+    let step = abs(offset[16 * r + carry + 1] - offset[16 * r + carry])
     if step > step_max
       let step_max = step
     end
     let carry = carry + 2
   end
-  let quarter = 0
-  while quarter < 8
-    let step = abs(offset[8 * r + quarter + 1] - offset[8 * r + quarter]) / 15
+  let eighth = 0
+  while eighth < 16
+    let step = abs(offset[16 * r + eighth + 1] - offset[16 * r + eighth]) / 7
     if step > step_max
       let step_max = step
     end
-    let quarter = quarter + 2
+    let eighth = eighth + 2
   end
 
   let pair = 0
-  while pair < 7
-    if offset[8 * r + pair + 1] <= offset[8 * r + pair]
+  while pair < 15
+    if offset[16 * r + pair + 1] <= offset[16 * r + pair]
       let reversals = reversals + 1
     end
     let pair = pair + 1
   end
-  if abs(offset[8 * r + 4]) > sys_offset
-    let sys_offset = abs(offset[8 * r + 4])
+  if abs(offset[16 * r + 8]) > sys_offset
+    let sys_offset = abs(offset[16 * r + 8])
   end
   let r = r + 1
 end

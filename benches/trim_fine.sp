@@ -49,7 +49,7 @@ rt3 t3src trim3 2k
 rt4 t4src trim4 2k
 rt5 t5src trim5 2k
 
-xdut vdd 0 vinp vinn refp refn vb top topb smpi smpib refon refonb phi2 nbias
+xdut vdd 0 vinp vinn refp refn vb top topb smpi smpib 0 vdd refon refonb phi2 0 nbias
 + trim0 trim1 trim2 trim3 trim4 trim5 outp outn valid fine_slice
 
 * flop gates on the outputs
@@ -69,17 +69,25 @@ setplot const
 let supply = $supply
 echo "supply = $&supply"
 
-* offsets at the carry codes of ranges 0, 4 and 7
-let codes = vector(8)
+* offsets at both sides of every carry, ranges 0, 4 and 7
+let codes = vector(16)
 let codes[0] = 0
-let codes[1] = 15
-let codes[2] = 16
-let codes[3] = 31
-let codes[4] = 32
-let codes[5] = 47
-let codes[6] = 48
-let codes[7] = 63
-let offset = vector(24)
+let codes[1] = 7
+let codes[2] = 8
+let codes[3] = 15
+let codes[4] = 16
+let codes[5] = 23
+let codes[6] = 24
+let codes[7] = 31
+let codes[8] = 32
+let codes[9] = 39
+let codes[10] = 40
+let codes[11] = 47
+let codes[12] = 48
+let codes[13] = 55
+let codes[14] = 56
+let codes[15] = 63
+let offset = vector(48)
 let runs = 0
 let span = 1000
 let step_max = 0
@@ -93,7 +101,7 @@ foreach threshold 2 18 30
   alter vrefp dc = $&refp
   alter vrefn dc = $&refn
   let index = 0
-  while index < 8
+  while index < 16
     * set the trim bits
     let code = codes[index]
     let bit = 0
@@ -138,8 +146,8 @@ end
 * summary over the ranges
 let r = 0
 while r < 3
-  let first = offset[8 * r]
-  let last = offset[8 * r + 7]
+  let first = offset[16 * r]
+  let last = offset[16 * r + 15]
   let side = -first
   if last < side
     let side = last
@@ -148,22 +156,22 @@ while r < 3
     let span = side
   end
   let carry = 1
-  while carry < 7
-    let step = abs(offset[8 * r + carry + 1] - offset[8 * r + carry])
+  while carry < 15
+    let step = abs(offset[16 * r + carry + 1] - offset[16 * r + carry])
     if step > step_max
       let step_max = step
     end
     let carry = carry + 2
   end
   let pair = 0
-  while pair < 7
-    if offset[8 * r + pair + 1] <= offset[8 * r + pair]
+  while pair < 15
+    if offset[16 * r + pair + 1] <= offset[16 * r + pair]
       let reversals = reversals + 1
     end
     let pair = pair + 1
   end
-  if abs(offset[8 * r + 4]) > sys_offset
-    let sys_offset = abs(offset[8 * r + 4])
+  if abs(offset[16 * r + 8]) > sys_offset
+    let sys_offset = abs(offset[16 * r + 8])
   end
   let r = r + 1
 end
@@ -181,7 +189,7 @@ alter vt1 dc = 0
 alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = 0
-let vin = vref + offset[12] / 1000 + 0.0125
+let vin = vref + offset[24] / 1000 + 0.0125
 let inp = 0.9 + vin / 2
 let inn = 0.9 - vin / 2
 alter vinp dc = $&inp

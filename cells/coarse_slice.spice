@@ -1,6 +1,6 @@
 * Vouta coarse comparator slice
 
-.subckt coarse_slice VDD VSS VINP VINN REFP REFN SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 NBIAS
+.subckt coarse_slice VDD VSS VINP VINN REFP REFN SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL NBIAS
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUTP OUTN VALID
 
 * input sampling switches
@@ -101,6 +101,15 @@ XMTA4 TE4 XA TE4 VSS sky130_fd_pr__nfet_01v8 w=7.795 l=0.16 ad=2.2605 as=2.2605 
 XMTB4 TD4 XB TD4 VSS sky130_fd_pr__nfet_01v8 w=7.795 l=0.16 ad=2.2605 as=2.2605 pd=16.17 ps=16.17
 XMTA5 TE5 XA TE5 VSS sky130_fd_pr__nfet_01v8 w=15.555 l=0.16 ad=4.5109 as=4.5109 pd=31.69 ps=31.69
 XMTB5 TD5 XB TD5 VSS sky130_fd_pr__nfet_01v8 w=15.555 l=0.16 ad=4.5109 as=4.5109 pd=31.69 ps=31.69
+
+* half-step unit, on only in calibration
+* It loads XA while CAL is high, so calibration reads every code half a step higher, the
+* counter stops half a step early, and conversion sees the stop code's threshold within
+* half a step either way of the input. Present in both modes it would be absorbed.
+XMEH TEH CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEPH TEH CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTAH TEH XA TEH VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.16 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ one bit-0 unit, half of a code step
+XMTBH VDD XB VDD VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.16 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ dummy held depleted, so XA and XB carry the same load in conversion
 
 * outputs, low in reset
 XMOPN OUTP LA VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives 10 fF of flop gates

@@ -41,7 +41,7 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps
 .ends ctl_nor2
 
 .subckt control VDD VSS CLK CAL IBIAS VALIDC1 VALIDC2 VALIDC3 VALIDC4 VALIDC5 VALIDC6 VALIDC7
-+ VALIDF1 VALIDF2 VALIDF3 SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2
++ VALIDF1 VALIDF2 VALIDF3 SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2
 
 * bias reference
 * 10 uA into w=2 l=1 sets 5 uA per um of width for every l=1 mirror in the slices.
@@ -79,10 +79,12 @@ XDSCB VDD VSS SMPC SMPCB ctl_inv wn=6 wp=12
 
 * fine reference clock
 * REFON closes on DONE1, once the range gates have switched, so the bottom plates never
-* join lines that still hold the previous range. It opens on the early track request.
-* In calibration it stays closed, because range 4 is forced and the lines never move.
-XR1 VDD VSS SMPIBI TRK ctl_inv wn=1 wp=2
-XR2 VDD VSS DONE1 CAL REFWAIT ctl_nor2
+* join lines that still hold the previous range. It opens on the early track request from
+* a NAND of its own, so it keeps this timing in calibration too. The NOR with its input on
+* VSS keeps the DONE1 load and the edge of the earlier gate, which took CAL there.
+XNR VDD VSS CK2 VDD TRKBI ctl_nand2
+XR1 VDD VSS TRKBI TRK ctl_inv wn=1 wp=2
+XR2 VDD VSS DONE1 VSS REFWAIT ctl_nor2
 XR3 VDD VSS TRK REFWAIT REFON ctl_nor2
 XR4 VDD VSS REFON REFONB ctl_inv wn=1 wp=2
 
@@ -107,13 +109,16 @@ XP1 VDD VSS OFFN L7 PHI1X ctl_nand2
 XP2 VDD VSS PHI1X PHI1Y ctl_inv wn=1 wp=2
 XP3 VDD VSS PHI1Y PHI1 ctl_inv wn=4 wp=8
 
-* fine input clock
+* fine input and calibration clocks
 * The fine input switches open only once every first-stage switch is off (OFFN low), so
 * their charge never reaches a first-stage hold capacitor. The fine sample is already
-* fixed by TOP. They stay open in CAL, as before.
+* fixed by TOP. In CAL the calibration switches take their place on the same edge.
 XNF VDD VSS OFFN CALB SMPFBI ctl_nand2
 XDF VDD VSS SMPFBI SMPF ctl_inv wn=2 wp=4
 XDFB VDD VSS SMPF SMPFB ctl_inv wn=3 wp=6
+XNFC VDD VSS OFFN CAL SMPFCBI ctl_nand2
+XDFC VDD VSS SMPFCBI SMPFC ctl_inv wn=2 wp=4
+XDFCB VDD VSS SMPFC SMPFCB ctl_inv wn=3 wp=6
 
 * coarse done
 XD1 VDD VSS VALIDC1 VALIDC2 VALIDC3 VALIDC4 DN1 ctl_nand4
@@ -149,6 +154,8 @@ CWPHI1 PHI1 VSS 25f
 * fine-only wiring, 80 um each
 CWSMPF SMPF VSS 8f
 CWSMPFB SMPFB VSS 8f
+CWSMPFC SMPFC VSS 8f
+CWSMPFCB SMPFCB VSS 8f
 CWTOP TOP VSS 8f
 CWTOPB TOPB VSS 8f
 CWREFON REFON VSS 8f

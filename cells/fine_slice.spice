@@ -1,5 +1,5 @@
 * fine comparator slice
-.subckt fine_slice VDD VSS VINP VINN REFP REFN VB TOP TOPB SMPI SMPIB REFON REFONB PHI2 NBIAS
+.subckt fine_slice VDD VSS VINP VINN REFP REFN VB TOP TOPB SMPI SMPIB SMPC SMPCB REFON REFONB PHI2 CAL NBIAS
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUTP OUTN VALID
 
 * sampling capacitors, top plates are the preamplifier gates
@@ -20,6 +20,14 @@ XMSPP BP SMPIB VINP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 XMSNN BN SMPI VINN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSPN BN SMPIB VINN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* calibration switches, each plate from its own reference line
+* Sized and clocked like the input switches, so a calibration read takes the same switch
+* charge, float and REFON sequence as a conversion.
+XMCNP BP SMPC REFP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCPP BP SMPCB REFP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCNN BN SMPC REFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCPN BN SMPCB REFN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * bottom plates to the references
 XMRNP BP REFON REFP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pfet w=5, half the input one: a wider pfet loaded the reference line more than its Ron saved
 XMRPP BP REFONB REFP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -27,8 +35,8 @@ XMRNN BN REFON REFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 XMRPN BN REFONB REFN VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * plate wiring
-CWBP BP VSS 5f  $ bottom plate m3 to substrate and 30 um to four switches
-CWBN BN VSS 5f  $ bottom plate m3 to substrate and 30 um to four switches
+CWBP BP VSS 6f  $ bottom plate m3 to substrate and 40 um to six switches
+CWBN BN VSS 6f  $ bottom plate m3 to substrate and 40 um to six switches
 CWGP GP VSS 1.5f  $ top plate to gate, 15 um
 CWGN GN VSS 1.5f  $ top plate to gate, 15 um
 
@@ -60,6 +68,19 @@ XMU4 SINK4 NBIAS US4 VSS sky130_fd_pr__nfet_01v8 w=1 l=12.5 ad=0.29 as=0.29 pd=2
 XMW4 US4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 XMU5 SINK5 NBIAS US5 VSS sky130_fd_pr__nfet_01v8 w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
 XMW5 US5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+
+* half-step unit, steered by CAL
+* Four units in series give half a unit's current. It goes to KP, the side that a rising
+* code feeds, while CAL is high and to KN otherwise, so calibration reads every code half a
+* step higher and the stop code's threshold lies within half a step either way of the input.
+XMUH SINKH NBIAS UH1 VSS sky130_fd_pr__nfet_01v8 w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVH UH1 NBIAS UH2 VSS sky130_fd_pr__nfet_01v8 w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWH UH2 NBIAS UH3 VSS sky130_fd_pr__nfet_01v8 w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXH UH3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKPH KP CAL SINKH VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKNH KN CALB SINKH VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMINH CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIPH CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim cascodes
 * The cascodes hide the 30 fF of unit drains and switches from the preamplifier outputs, where a switch in triode would not.

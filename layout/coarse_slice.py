@@ -72,6 +72,8 @@ XMEN5 3.36 0.15 2
 XMEP5 6.72 0.15 4
 XMDN5 3.36 0.15 2
 XMDP5 6.72 0.15 4
+XMEH 0.42 0.15 1
+XMEPH 0.84 0.15 1
 XMTA0 0.52 0.16 1
 XMTB0 0.52 0.16 1
 XMTA1 1.005 0.16 1
@@ -84,6 +86,8 @@ XMTA4 7.795 0.16 2
 XMTB4 7.795 0.16 2
 XMTA5 15.555 0.16 4
 XMTB5 15.555 0.16 4
+XMTAH 0.52 0.16 1
+XMTBH 0.52 0.16 1
 XCIP 5 5 1
 XCIN 5 5 1
 XCRP 5 5 1
@@ -138,6 +142,9 @@ SPINES = {
     "TRIM2": [-3.85], "TE3": [-4.55], "TRIM3": [-5.25], "TE4": [-5.95], "TRIM4": [-9.9],
     "TE5": [-10.6], "TRIM5": [-11.3],
     "TD0": [0.35], "TD1": [1.75], "TD2": [3.15], "TD3": [4.55], "TD4": [5.95], "TD5": [10.6],
+    # CAL stands just inside the substrate ring, because every column nearer the axis
+    # on the left is taken where the driver rows stand.
+    "TEH": [-9.2], "CAL": [-12.0],
 }
 
 # XA and XB rise on met4 and touch met3 only at their vias, and their met2 tracks
@@ -156,9 +163,10 @@ LANE_ORDER = {
     ("latch_n", "sd"): ["VSS", "XA", "XB", "LA", "LB", "OUTP", "OUTN", "NV", "VALID"],
     ("latch_p", "sd"): ["VDD", "XA", "XB", "LA", "LB", "OUTP", "OUTN", "VALID"],
     ("latch_p", "gate"): ["LA", "PHI1", "LB"],
+    ("trim_bank", "sd"): [f"T{side}{b}" for b in range(6) for side in "DE"] + ["TEH", "VDD"],
 }
 
-PORTS = ("VDD VSS VINP VINN REFP REFN SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 NBIAS "
+PORTS = ("VDD VSS VINP VINN REFP REFN SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL NBIAS "
          "TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUTP OUTN VALID").split()
 
 layout = db.Layout()
@@ -308,17 +316,18 @@ class Row:
         self.pins.append(("gate", net, centre, self.pad_y))
 
 
-def mirror_row(name, centre, right, swap, flip=False, strap=True, tail=(), align_top=False):
+def mirror_row(name, centre, right, swap, flip=False, strap=True, tail=(), head=(), align_top=False):
     """Places `right` outward from the axis and its mirror image, nets swapped, on the left.
 
-    The `tail` islands follow on the right without a mirror image."""
+    The `tail` islands follow on the right and the `head` islands, drawn left to right,
+    on the left, without a mirror image."""
     def rename(item):
         return swap.get(item, item)
 
     left = [dict(island, contacts=[rename(n) for n in reversed(island["contacts"])],
                  gates=[(rename(d), rename(g)) for d, g in reversed(island["gates"])])
             for island in reversed(right)]
-    islands = left + centre + right + list(tail)
+    islands = list(head) + left + centre + right + list(tail)
     centre_width = sum(island_width(i) for i in centre) + ISLAND_GAP * max(0, len(centre) - 1)
     half = ISLAND_GAP / 2 if not centre else centre_width / 2 + ISLAND_GAP
     positions, x = [], half
@@ -332,8 +341,12 @@ def mirror_row(name, centre, right, swap, flip=False, strap=True, tail=(), align
     for island in centre:
         centre_positions.append(x)
         x += island_width(island) + ISLAND_GAP
-    return Row(name, islands, left_positions + centre_positions + right_positions + tail_positions,
-               flip, strap, align_top)
+    head_positions, x = [], min(left_positions + centre_positions, default=ISLAND_GAP - half)
+    for island in reversed(list(head)):
+        x -= ISLAND_GAP + island_width(island)
+        head_positions.insert(0, x)
+    positions = head_positions + left_positions + centre_positions + right_positions + tail_positions
+    return Row(name, islands, positions, flip, strap, align_top)
 
 
 def swaps(*pairs):
@@ -377,10 +390,13 @@ rows.append(mirror_row(
 
 # Trim capacitors, bit 0 next to the axis, XB bank on the right. Their diffusions line
 # up on the gate side, so the XA and XB poly runs no further over field than it must.
+# The half-step unit stands outside bit 5, and its XB image is the dummy on VDD.
 trim_swap = swaps(("XA", "XB"), *[(f"TE{b}", f"TD{b}") for b in BITS], *[(f"XMTA{b}", f"XMTB{b}") for b in BITS])
+trim_swap.update(swaps(("TEH", "VDD"), ("XMTAH", "XMTBH")))
 rows.append(mirror_row(
     "trim_bank", [],
-    [mos([f"TD{b}"] * (SIZE[f"XMTB{b}"][2] + 1), [(f"XMTB{b}", "XB")] * SIZE[f"XMTB{b}"][2]) for b in BITS],
+    [mos([f"TD{b}"] * (SIZE[f"XMTB{b}"][2] + 1), [(f"XMTB{b}", "XB")] * SIZE[f"XMTB{b}"][2]) for b in BITS]
+    + [mos(["VDD", "VDD"], [("XMTBH", "XB")])],
     trim_swap, flip=True, align_top=True))
 
 
@@ -390,16 +406,18 @@ def inverter(device, supply, gate, out, kind):
     return mos(contacts, [(device, gate)] * fingers, kind)
 
 
-# trim drivers: TE inverters on the left, TD inverters on the right, bit by bit
+# trim drivers: TE inverters on the left, TD inverters on the right, bit by bit, and
+# the CAL inverter for the half-step unit beyond bit 5 on the left
 driver_swap = {}
 for b in BITS:
     driver_swap.update({f"TE{b}": f"TRIM{b}", f"TD{b}": f"TE{b}",
                         f"XMDN{b}": f"XMEN{b}", f"XMDP{b}": f"XMEP{b}"})
 rows.append(mirror_row(
-    "driver_n", [], [inverter(f"XMDN{b}", "VSS", f"TE{b}", f"TD{b}", "n") for b in BITS], driver_swap))
+    "driver_n", [], [inverter(f"XMDN{b}", "VSS", f"TE{b}", f"TD{b}", "n") for b in BITS], driver_swap,
+    head=[mos(["TEH", "VSS"], [("XMEH", "CAL")])]))
 rows.append(mirror_row(
-    "driver_p", [], [inverter(f"XMDP{b}", "VDD", f"TE{b}", f"TD{b}", "p") for b in BITS] + [tap("VDD", "p")],
-    driver_swap, flip=True))
+    "driver_p", [], [inverter(f"XMDP{b}", "VDD", f"TE{b}", f"TD{b}", "p") for b in BITS], driver_swap,
+    flip=True, tail=[tap("VDD", "p")], head=[tap("VDD", "p"), mos(["TEH", "VDD"], [("XMEPH", "CAL")], "p")]))
 
 
 # hold switches, one unit under each capacitor, all drawn alike
@@ -473,7 +491,10 @@ for row in rows:
                 xs += [-RING_X, RING_X]
             if net != "VSS" and (len(channel_nets[net]) > 1 or net == "VDD"):
                 assert net in SPINES, f"{net} needs a spine"
-                xs += SPINES[net]
+                # A net with pins on one side of the axis only stops at that side's spine,
+                # so the VDD of the XB half-step dummy stays out of the XA bank.
+                near = [x for x in SPINES[net] if all(x * pin > 0 for pin in spans[net])]
+                xs += near or SPINES[net]
             if net in CAPS_ABOVE.get(row.name, ()) and kind == "sd":
                 xs += SPINES[net]
             low, high = min(xs) - 0.25, max(xs) + 0.25
@@ -576,8 +597,8 @@ for ly, low, high in track_y["VSS"]:
 # spines on met3, with via2 onto every track of their net
 spine_ranges = []
 for net, xs in SPINES.items():
-    levels = [ly for ly, _, _ in track_y.get(net, [])]
     for x in xs:
+        levels = [ly for ly, low, high in track_y.get(net, []) if low <= x <= high]
         ends = list(levels)
         if net == "XA":
             ends.append(min(ly for ly, _, _ in track_y["XB"]))

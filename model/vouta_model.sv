@@ -24,7 +24,7 @@ module vouta_model (
     endfunction
 
     // Table segment that holds a code, and the position inside it
-    function automatic int segment(input int code);
+    function automatic int segment(input real code);
         int point;
         point = 0;
         while (point < 6 && code > point_code(point + 1))
@@ -32,8 +32,8 @@ module vouta_model (
         return point;
     endfunction
 
-    function automatic real fraction(input int code, input int point);
-        return real'(code - point_code(point)) / real'(point_code(point + 1) - point_code(point));
+    function automatic real fraction(input real code, input int point);
+        return (code - point_code(point)) / real'(point_code(point + 1) - point_code(point));
     endfunction
 
     // Thresholds
@@ -46,21 +46,23 @@ module vouta_model (
     endfunction
 
     // Offsets at any trim code and range
-    function automatic real coarse_offset(input int i, input int code);
+    // Calibration reads every code half a step higher through the half-step unit, so the
+    // code is real, and code + 0.5 is taken between the table points.
+    function automatic real coarse_offset(input int i, input real code);
         int point;
         point = segment(code);
         return COARSE_OFFSET(i, point) + fraction(code, point)
                * (COARSE_OFFSET(i, point + 1) - COARSE_OFFSET(i, point));
     endfunction
 
-    function automatic real fine_offset_at(input int j, input int range_index, input int code);
+    function automatic real fine_offset_at(input int j, input int range_index, input real code);
         int point;
         point = segment(code);
         return FINE_OFFSET(j, range_index, point) + fraction(code, point)
                * (FINE_OFFSET(j, range_index, point + 1) - FINE_OFFSET(j, range_index, point));
     endfunction
 
-    function automatic real fine_offset(input int j, input int r, input int code);
+    function automatic real fine_offset(input int j, input int r, input real code);
         real at0, at4, at7;
         at0 = fine_offset_at(j, 0, code);
         at4 = fine_offset_at(j, 1, code);
@@ -128,7 +130,7 @@ module vouta_model (
 
         // Coarse decisions, inputs shorted to the references in calibration
         for (int i = 1; i <= 7; i++) begin
-            offset = coarse_offset(i, trim_coarse[6 * (i - 1) +: 6]);
+            offset = coarse_offset(i, trim_coarse[6 * (i - 1) +: 6] + (calibrating ? 0.5 : 0.0));
             coarse_overdrive[i] = (calibrating ? coarse_threshold(i) : vin)
                                   - coarse_threshold(i) - offset - coarse_noise[i];
             coarse_high[i] = coarse_overdrive[i] > 0.0;
@@ -162,7 +164,8 @@ module vouta_model (
             for (int r = 0; r <= 7; r++) begin
                 if (calibrating ? r == CAL_RANGE : thermometer[r] && !thermometer[r + 1]) begin
                     trip = trip + fine_threshold(j, r)
-                                + fine_offset(j, r, trim_fine[6 * (j - 1) +: 6]);
+                                + fine_offset(j, r, trim_fine[6 * (j - 1) +: 6]
+                                                    + (calibrating ? 0.5 : 0.0));
                     selected = selected + 1;
                 end
             end

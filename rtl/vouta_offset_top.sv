@@ -6,9 +6,12 @@
 // bench (slots 1 to 3 are F1 to F3, the other slots idle). Search code c puts
 // (c - 256) x 0.25 mV on a comparator's input, and a finished search leaves the
 // last code that read low. Results are printed rather than bridged back, since
-// every bridged output adds to the cost of the transient.
+// every bridged output adds to the cost of the transient. LOCAL_STEP=1 adds a
+// search at range 4 with every trim one code below its calibrated code, which
+// gives each comparator's step at its stop code.
 module vouta_offset_top #(
-    parameter FINE = 0
+    parameter FINE = 0,
+    parameter LOCAL_STEP = 0
 ) (
     input  wire       clk,
     input  wire       rst_n,
@@ -37,10 +40,11 @@ module vouta_offset_top #(
     localparam integer USED = FINE ? 3 : 7;
     localparam [8:0] MID_CODE = 9'd256;
 
-    localparam [1:0] RAW = 2'd0;
-    localparam [1:0] CALIBRATE = 2'd1;
-    localparam [1:0] RESIDUAL = 2'd2;
-    localparam [1:0] FINISHED = 2'd3;
+    localparam [2:0] RAW = 3'd0;
+    localparam [2:0] CALIBRATE = 3'd1;
+    localparam [2:0] RESIDUAL = 3'd2;
+    localparam [2:0] BELOW = 3'd3;
+    localparam [2:0] FINISHED = 3'd4;
 
     wire [6:0]  coarse = FINE ? 7'd0 : decision;
     wire [2:0]  fine = FINE ? decision[2:0] : 3'd0;
@@ -50,16 +54,19 @@ module vouta_offset_top #(
     wire        ready;
     wire [9:0]  error;
 
-    reg  [1:0] state;
+    reg  [2:0] state;
+    reg  [41:0] trim_out;
     reg  [3:0] step;
     reg  [2:0] range_code;
     reg  [8:0] trial [0:SLOTS-1];
     reg  [8:0] settled;
-    wire       searching = state == RAW || state == RESIDUAL || (state == CALIBRATE && ready);
+    wire       searching = state == RAW || state == RESIDUAL || state == BELOW
+                           || (state == CALIBRATE && ready);
     wire       last_step = step == 4'd8;
     wire       start = state == RAW && last_step && (!FINE || range_code == 3'd7);
 
     integer i;
+    integer slot;
 
     vouta_calibration sequencer (
         .clk         (clk),
@@ -114,15 +121,18 @@ module vouta_offset_top #(
                     if (state == RAW)
                         $display("offset_search slot=%0d pass=raw range=%0d code=%0d",
                                  i + 1, range_code, settled);
-                    else
+                    else if (state == RESIDUAL)
                         $display("offset_search slot=%0d pass=residual range=%0d code=%0d",
+                                 i + 1, range_code, settled);
+                    else
+                        $display("offset_search slot=%0d pass=below range=%0d code=%0d",
                                  i + 1, range_code, settled);
                     trial[i] <= MID_CODE;
                 end
                 step <= 4'd0;
 
                 // Fine builds search at ranges 4, 0 and 7 in turn
-                if (FINE && range_code == 3'd4) begin
+                if (FINE && state != BELOW && range_code == 3'd4) begin
                     range_code <= 3'd0;
                 end else if (FINE && range_code == 3'd0) begin
                     range_code <= 3'd7;
@@ -130,24 +140,41 @@ module vouta_offset_top #(
                     range_code <= 3'd4;
                     if (state == RAW) begin
                         state <= CALIBRATE;
+                    end else if (state == RESIDUAL && LOCAL_STEP) begin
+                        state <= BELOW;
                     end else begin
                         state <= FINISHED;
-                        done  <= 1'b1;
-                        $display("offset_done");
+                        done  <= state == RESIDUAL;
                     end
                 end
             end
+        end else if (state == FINISHED && !done) begin
+            // The trims return to their codes one cycle before DONE, for the read-back
+            done <= 1'b1;
         end
     end
 
+    always @(posedge done)
+        $display("offset_done");
+
+    // Step every trim one code down below its calibrated code
+    // The fine bench searches the step at range 4 alone.
+    always @* begin
+        trim_out = trim_slots;
+        if (state == BELOW)
+            for (slot = 0; slot < SLOTS; slot = slot + 1)
+                if (trim_slots[6*slot +: 6] != 6'd0)
+                    trim_out[6*slot +: 6] = trim_slots[6*slot +: 6] - 6'd1;
+    end
+
     // Fan out the slots
-    assign trim1 = trim_slots[5:0];
-    assign trim2 = trim_slots[11:6];
-    assign trim3 = trim_slots[17:12];
-    assign trim4 = trim_slots[23:18];
-    assign trim5 = trim_slots[29:24];
-    assign trim6 = trim_slots[35:30];
-    assign trim7 = trim_slots[41:36];
+    assign trim1 = trim_out[5:0];
+    assign trim2 = trim_out[11:6];
+    assign trim3 = trim_out[17:12];
+    assign trim4 = trim_out[23:18];
+    assign trim5 = trim_out[29:24];
+    assign trim6 = trim_out[35:30];
+    assign trim7 = trim_out[41:36];
 
     assign search1 = trial[0];
     assign search2 = trial[1];

@@ -1,4 +1,4 @@
-"""Write the two offset decks, benches/offset_coarse.sp and benches/offset_fine.sp."""
+"""Write the offset decks of both stages, with and without the search one code below the trim."""
 
 import os
 
@@ -34,6 +34,13 @@ VCLK CLK_SRC 0 PULSE({{vdd}} 0 6.25n 50p 50p 6.2n 12.5n)
 XCKBUF CLK_SRC VSS VSS VDDCK VDDCK CLK sky130_fd_sc_hd__clkbuf_4
 """
 
+def select(taps):
+    """B-source expression of the tap that the range code on RANGE picks."""
+    expression = f"v(T{taps[-1]})"
+    for r in range(len(taps) - 2, -1, -1):
+        expression = f"v(RANGE) < {r + 0.5} ? v(T{taps[r]}) : {expression}"
+    return expression
+
 def inputs(slots, refs, note):
     out = ["* search inputs",
            "* Each comparator has its own input, 0.25 mV a search code about its own references,",
@@ -48,8 +55,8 @@ def inputs(slots, refs, note):
             out += [f"BREFP{m} RP{m} 0 V={{v(VREFN) + {kp}/32 * (v(VREFP) - v(VREFN))}}",
                     f"BREFN{m} RN{m} 0 V={{v(VREFN) + {kn}/32 * (v(VREFP) - v(VREFN))}}"]
         else:
-            out += [f"EREFP{m} RP{m} 0 {refp} 0 1",
-                    f"EREFN{m} RN{m} 0 {refn} 0 1"]
+            out += [f"BREFP{m} RP{m} 0 V={{{select([4 * r + m for r in range(8)])}}}",
+                    f"BREFN{m} RN{m} 0 V={{{select([32 - 4 * r - m for r in range(8)])}}}"]
         out += [f"EINP{m} INP_SRC{m} RP{m} SD{m} HALF {{0.064/vdd}}",
                 f"EINN{m} INN_SRC{m} RN{m} HALF SD{m} {{0.064/vdd}}",
                 f"RINP{m} INP_SRC{m} VINP{m} 500",
@@ -94,10 +101,20 @@ def logic(sense, slots, build, fine, release_ns=20):
     out += wrap("+ [", [f"S{m}_{b}" for m in slots for b in range(9)], "] drive")
     out += ["ADONE [DDONE] [DONE] drive"]
     if fine:
-        out += ["ARANGE [" + ' '.join(f"DRH{k}" for k in range(1, 8)) + "",
-                "+ " + ' '.join(f"DRL{k}" for k in range(1, 8)) + "]",
+        out += ["* Range lines return to zero each cycle, as the first-stage outputs do. They rise",
+                "* and clear with the coarse VALIDs, so the lines park on range 4 while the first",
+                "* stage resets and leave it again after each decision, as in the quantizer.",
+                "AVALID [VALID_SRC] [DVALID] sense"]
+        out += [f"AGATEH{k} [DRH{k} DVALID] DGH{k} gate" for k in range(1, 8)]
+        out += [f"AGATEL{k} [DRL{k} DVALID] DGL{k} gate" for k in range(1, 8)]
+        out += [".model gate d_and rise_delay=10p fall_delay=10p",
+                "ARANGE [" + ' '.join(f"DGH{k}" for k in range(1, 8)) + "",
+                "+ " + ' '.join(f"DGL{k}" for k in range(1, 8)) + "]",
                 "+ [" + ' '.join(f"LRH{k}" for k in range(1, 8)),
                 "+ " + ' '.join(f"LRL{k}" for k in range(1, 8)) + "] drive"]
+        out += ["ACODE [" + ' '.join(f"DRH{k}" for k in range(1, 8)) + "]",
+                "+ [" + ' '.join(f"RC{k}" for k in range(1, 8)) + "] drive",
+                "BRANGE RANGE 0 V={(" + " + ".join(f"v(RC{k})" for k in range(1, 8)) + ") / vdd}"]
         out += [f"RRH{k} LRH{k} RH{k} 2k" for k in range(1, 8)]
         out += [f"RRL{k} LRL{k} RL{k} 2k" for k in range(1, 8)]
     out.append(".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p")
@@ -137,18 +154,21 @@ def control(slots, kind, stop_ns, cycles, usage=False):
             ".end"]
     return out
 
-def coarse():
+def coarse(step=False):
     slots = list(range(1, 8))
     refs = {m: (f"T{4*m}", f"T{32-4*m}") for m in slots}
     refs[4] = ("T16", "T16")
-    out = HEAD.format(title="Vouta coarse offset bench").split('\n')
+    title = "Vouta coarse offset and step bench" if step else "Vouta coarse offset bench"
+    out = HEAD.format(title=title).split('\n')
     out += ["* control, the fine VALIDs held low",
             "XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VSS VSS VSS",
-            "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
+            "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
             "",
             "* gates of the three fine slices on the shared clocks",
             "CLSMPF SMPF VSS 22f",
             "CLSMPFB SMPFB VSS 105f",
+            "CLSMPFC SMPFC VSS 22f",
+            "CLSMPFCB SMPFCB VSS 105f",
             "CLTOP TOP VSS 11f",
             "CLTOPB TOPB VSS 42f",
             "CLREFON REFON VSS 22f",
@@ -160,7 +180,7 @@ def coarse():
             "* coarse comparators, comparator m at threshold 4m"]
     for m in slots:
         rp, rn = refs[m]
-        out += [f"XC{m} VDD VSS VINP{m} VINN{m} {rp} {rn} SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 IBIAS",
+        out += [f"XC{m} VDD VSS VINP{m} VINN{m} {rp} {rn} SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS",
                 f"+ " + ' '.join(f"TRIM{m}_{b}" for b in range(6)) + f" C{m} CB{m} VC{m} coarse_slice"]
     out += ["", "* outputs into range-select gates and 60 um of wire",
             "* The output flops are left out, since the search logic reads C directly. Their D and",
@@ -177,21 +197,22 @@ def coarse():
         "* The search logic is released at 20 ns, as in the fine bench: with the clock high at",
         "* the operating point the decoupled taps start settled."]) + [""]
     out += logic(["CLK", "RST_SRC"] + [f"C{m}" for m in range(7, 0, -1)], slots,
-                 "vouta_offset_coarse.vvp", False)
-    out += [""] + control(slots, "coarse", 1150, 90)
+                 "vouta_offset_coarse_step.vvp" if step else "vouta_offset_coarse.vvp", False)
+    out += [""] + control(slots, "coarse", 1300 if step else 1150, 102 if step else 90)
     return out
 
-def fine():
+def fine(step=False):
     slots = [1, 2, 3]
     refs = {m: (f"REFP{m}", f"REFN{m}") for m in slots}
-    out = HEAD.format(title="Vouta fine offset bench").split('\n')
+    title = "Vouta fine offset and step bench" if step else "Vouta fine offset bench"
+    out = HEAD.format(title=title).split('\n')
     out += ["* coarse VALIDs at the end of their 1.45 ns budget, cleared with PHI1",
             "VVALID VALID_SRC 0 PULSE(0 {vdd} 7.7n 50p 50p 5.25n 12.5n)",
             "RVALID VALID_SRC VALIDC 2k",
             "",
             "* control",
             "XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3",
-            "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
+            "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
             "",
             "* gates of the seven coarse slices on the shared clocks",
             "CLSMP SMP VSS 25f",
@@ -211,7 +232,8 @@ def fine():
             "",
             "* fine comparators, top plates biased at VCM"]
     for m in slots:
-        out += [f"XF{m} VDD VSS VINP{m} VINN{m} REFP{m} REFN{m} T16 TOP TOPB SMPF SMPFB REFON REFONB PHI2 IBIAS",
+        out += [f"XF{m} VDD VSS VINP{m} VINN{m} REFP{m} REFN{m} T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB",
+                "+ REFON REFONB PHI2 CAL IBIAS",
                 f"+ " + ' '.join(f"TRIM{m}_{b}" for b in range(6)) + f" F{m} FB{m} VF{m} fine_slice"]
     out += ["", "* outputs into the pins of kit flops",
             "* The flops are left out, as in the coarse bench, since the search logic reads F",
@@ -221,17 +243,19 @@ def fine():
     out += ["CLCLK CLK VSS 5.37f"]
     out += [f"CLFB{m} FB{m} VSS 2f" for m in slots]
     out += [""] + inputs(slots, refs, [
-        "* The selected references are quiet at the sampling edge, since the bottom plates",
-        "* reach them only afterwards, so they are copied directly and follow every range."]) + [""]
+        "* The lines park on range 4 while the first stage resets, so the input follows the",
+        "* taps of the range under search, picked by the search logic's static range code."]) + [""]
     out += logic(["CLK", "RST_SRC", "VSS", "VSS", "VSS", "VSS", "F3", "F2", "F1"], slots,
-                 "vouta_offset_fine.vvp", True)
-    out += [""] + control(slots, "fine", 1600, 125, usage=True)
+                 "vouta_offset_fine_step.vvp" if step else "vouta_offset_fine.vvp", True)
+    out += [""] + control(slots, "fine", 1750 if step else 1600, 137 if step else 125, usage=True)
     return out
 
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    for name, lines in (("offset_coarse.sp", coarse()), ("offset_fine.sp", fine())):
+    decks = (("offset_coarse.sp", coarse()), ("offset_fine.sp", fine()),
+             ("offset_coarse_step.sp", coarse(True)), ("offset_fine_step.sp", fine(True)))
+    for name, lines in decks:
         path = os.path.join(root, "benches", name)
         print(f"writing {path}")
         with open(path, "w") as handle:

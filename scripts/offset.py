@@ -7,7 +7,7 @@ MID_CODE = 256
 TOP_CODE = 511
 TRIM_BITS = 6
 
-SEARCH = re.compile(r"^offset_search slot=(\d+) pass=(raw|residual) range=(\d+) code=(\d+)\s*$")
+SEARCH = re.compile(r"^offset_search slot=(\d+) pass=(raw|residual|below) range=(\d+) code=(\d+)\s*$")
 TRIM = re.compile(r"^offset_trim slot=(\d+) code=(\d+) error=([01])\s*$")
 NODE = re.compile(r"^offset_trim_node slot=(\d+) code=([-+0-9.eE]+)\s*$")
 DONE = re.compile(r"^offset_done\s*$")
@@ -50,11 +50,13 @@ def parse_log(text):
     return {"searches": searches, "trims": trims, "nodes": nodes, "done": done}
 
 
-def summarize(log, slots, ranges):
+def summarize(log, slots, ranges, steps=False):
     """Worst raw and residual offsets and the trim comparison.
 
     Raw and residual searches run at every range in `ranges`. A missing result, or a
     search that ended on its first or last code, raises ValueError, and a trim node that disagrees with the sequencer is listed in mismatches.
+    With steps, every slot whose trim is above code 0 must have a search one code below
+    its trim at the first range, and its step is the residual less that offset.
     """
     if not log["done"]:
         raise ValueError("the search logic never finished")
@@ -65,10 +67,10 @@ def summarize(log, slots, ranges):
             raise ValueError(f"no calibrated trim reported for slot {slot}")
         if slot not in log["nodes"]:
             raise ValueError(f"no trim node read back for slot {slot}")
-        code, error = log["trims"][slot]
+        trim, error = log["trims"][slot]
         if not 0 <= log["nodes"][slot] < 2 ** TRIM_BITS:
             raise ValueError(f"trim node code {log['nodes'][slot]} of slot {slot} out of range")
-        if log["nodes"][slot] != code:
+        if log["nodes"][slot] != trim:
             mismatches.append(slot)
         found = {}
         for kind in ("raw", "residual"):
@@ -82,14 +84,27 @@ def summarize(log, slots, ranges):
                     raise ValueError(f"{kind} search of slot {slot} at range {range_index} ran into"
                                      f" its end (code {code}), so the offset lies outside it")
                 found[kind].append(offset_mv(code))
+        # The step at the stop code, where a search one code below ran
+        below = log["searches"].get((slot, "below", ranges[0]))
+        step = None
+        if steps and below is None and trim > 0:
+            raise ValueError(f"no search one code below the trim of slot {slot}")
+        if steps and below is not None:
+            if below in (0, TOP_CODE):
+                raise ValueError(f"search one code below the trim of slot {slot} ran into its end")
+            step = found["residual"][0] - offset_mv(below)
         rows.append({
             "slot": slot,
+            "step_mv": step,
             "raw_mv": found["raw"],
-            "trim": code,
+            "trim": trim,
             "trim_node": log["nodes"][slot],
             "error": error,
             "residual_mv": found["residual"],
         })
     raw_worst = max(abs(value) for row in rows for value in row["raw_mv"])
-    residual_worst = max(abs(value) for row in rows for value in row["residual_mv"])
-    return {"rows": rows, "raw_mv": raw_worst, "residual_mv": residual_worst, "mismatches": mismatches}
+    residuals = [value for row in rows for value in row["residual_mv"]]
+    measured = [row["step_mv"] for row in rows if row["step_mv"] is not None]
+    return {"rows": rows, "raw_mv": raw_worst, "step_max_mv": max(measured) if measured else None, "residual_mv": max(abs(value) for value in residuals),
+            "residual_min_mv": min(residuals), "residual_max_mv": max(residuals),
+            "residual_mean_mv": sum(residuals) / len(residuals), "mismatches": mismatches}

@@ -53,7 +53,7 @@ def test_memory_needs_jumps_for_every_level():
 def test_bench_rows_pair_each_level():
     levels = delay.input_levels() + delay.memory_levels()
     steady, jumps = delay.memory_rows()
-    assert len(levels) == 30
+    assert len(levels) == 18
     for row, (first, second) in zip(steady, jumps):
         assert levels[row] == levels[first] == levels[second]
         assert levels[row - 1] == levels[row]
@@ -72,7 +72,7 @@ def deck_levels(name):
 
 
 def test_deck_sources_match_the_levels_that_delay_py_checks():
-    # the deck's inputs are written by hand, so both sides must give the same 30 levels
+    # the deck's inputs are written by hand, so both sides must give the same 18 levels
     want = delay.input_levels() + delay.memory_levels()
     times_p, vinp = deck_levels("VINP")
     times_n, vinn = deck_levels("VINN")

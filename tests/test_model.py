@@ -44,7 +44,10 @@ def test_ideal_sndr(tmp_path):
     figure, output = sine_sndr(tmp_path, model_params.ideal())
     codes, ready, error = model_sim.trims(output)
     assert ready == 1 and error == "0" * 10
-    assert set(codes.values()) == {32}
+
+    # Calibration reads every code half a step higher, so a trim centred between codes
+    # 31 and 32 stops at 31, the first code that reads low.
+    assert set(codes.values()) == {31}
     assert abs(figure - IDEAL_SNDR) < 0.5
 
 

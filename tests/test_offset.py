@@ -100,3 +100,29 @@ def test_search_at_its_end_fails(end):
     text = bench_log({1: {4: 256}}, {1: {4: end}}, {1: (32, 0)}, {1: 32})
     with pytest.raises(ValueError):
         offset.summarize(offset.parse_log(text), [1], [4])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_calibrated_trim_in_both_orders(order):
+    print(f"checking that each slot reports its own calibrated trim, slots in order {order}")
+    trim_codes = [17, 44][::order]
+    trims = {1: (trim_codes[0], 0), 2: (trim_codes[1], 1)}
+    nodes = {1: trim_codes[0], 2: trim_codes[1]}
+    text = bench_log({1: {4: 250}, 2: {4: 262}}, {1: {4: 259}, 2: {4: 254}}, trims, nodes)
+    result = offset.summarize(offset.parse_log(text), [1, 2], [4])
+    assert [row["trim"] for row in result["rows"]] == trim_codes
+    assert [row["trim_node"] for row in result["rows"]] == trim_codes
+    assert [row["error"] for row in result["rows"]] == [0, 1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_signed_spread(order):
+    print(f"checking the signed residual spread, slots in order {order}")
+    codes = [250, 263][::order]
+    residual = {1: {4: codes[0]}, 2: {4: codes[1]}}
+    text = bench_log({1: {4: 256}, 2: {4: 256}}, residual, {1: (32, 0), 2: (32, 0)}, {1: 32, 2: 32})
+    result = offset.summarize(offset.parse_log(text), [1, 2], [4])
+    assert result["residual_min_mv"] == pytest.approx(-1.375)
+    assert result["residual_max_mv"] == pytest.approx(1.875)
+    assert result["residual_mean_mv"] == pytest.approx(0.25)
+    assert result["residual_mv"] == pytest.approx(1.875)

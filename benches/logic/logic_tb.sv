@@ -84,7 +84,7 @@ module logic_tb;
     endfunction
 
     // Offset the parameters give a comparator at a code, fine ones at range 4
-    function automatic real offset(input int comparator, input int code);
+    function automatic real offset(input int comparator, input real code);
         int  points [8];
         real low, high;
         int  p;
@@ -102,10 +102,11 @@ module logic_tb;
         return low + (high - low) * (code - points[p]) / (points[p + 1] - points[p]);
     endfunction
 
-    // First code whose decision flips (offset no longer negative), 64 if none
+    // First code whose calibration read flips (offset no longer negative), 64 if none
+    // Calibration reads each code half a step higher, through the half-step unit.
     function automatic int flip_code(input int comparator);
         for (int c = 0; c < 64; c++)
-            if (offset(comparator, c) >= 0.0)
+            if (offset(comparator, c + 0.5) >= 0.0)
                 return c;
         return 64;
     endfunction

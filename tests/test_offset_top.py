@@ -1,0 +1,51 @@
+"""Tests of the offset benches' search logic around ideal comparators."""
+
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, ROOT)
+from scripts import offset
+
+# raw offset at code 32 and trim step of each ideal comparator, as in the testbench (mV)
+COMPARATORS = {1: (-10.0, 1.5), 2: (7.3, -0.8), 3: (-21.0, 2.6)}
+
+
+def run_bench(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed to run the search logic")
+    build = tmp_path / "offset_top_tb.vvp"
+    sources = [os.path.join(ROOT, name) for name in
+               ("rtl/vouta_calibration.sv", "rtl/vouta_offset_top.sv", "tests/cases/offset_top_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), "-s", "offset_top_tb", *sources], check=True)
+    result = subprocess.run(["vvp", "-n", str(build)], check=True, capture_output=True, text=True)
+    return result.stdout
+
+
+def test_half_step_and_local_step(tmp_path):
+    print("running the search logic with the half-step unit and the search one code below")
+    text = run_bench(tmp_path)
+    assert "never finished" not in text
+    result = offset.summarize(offset.parse_log(text), [1, 2, 3], [4, 0, 7], steps=True)
+    assert result["mismatches"] == []
+    for row in result["rows"]:
+        raw, step = COMPARATORS[row["slot"]]
+        print(f"slot {row['slot']}: trim {row['trim']}, residual {row['residual_mv']}, step {row['step_mv']}")
+
+        # centred: within half a step and one search code either way
+        for value in row["residual_mv"]:
+            assert abs(value) <= abs(step) / 2 + 0.25
+        assert row["step_mv"] == pytest.approx(step, abs=0.25)
+        assert row["error"] == 0
+
+
+def test_missing_step_search_fails(tmp_path):
+    print("checking that a log without the search one code below fails")
+    text = run_bench(tmp_path)
+    lines = [line for line in text.splitlines() if "pass=below" not in line]
+    with pytest.raises(ValueError):
+        offset.summarize(offset.parse_log("\n".join(lines)), [1, 2, 3], [4, 0, 7], steps=True)
