@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 COSIM = build/cosim
 RTL = rtl/vouta_calibration.sv
 
-.PHONY: all cosim cosim_step convert layout layout-plot flow test signoff pytest logic clean crossings common_mode offset_sweep
+.PHONY: all cosim cosim_step cosim_history offset_history convert layout layout-plot flow test signoff pytest logic clean crossings common_mode offset_sweep
 .PHONY: overdrive kickback power_blocks ramp_plot spectrum_plot memory_100m plate_probe
 
 all: cosim
@@ -37,6 +37,17 @@ $(COSIM)/vouta_offset_coarse_step.vvp: $(RTL) rtl/vouta_offset_top.sv
 $(COSIM)/vouta_offset_fine_step.vvp: $(RTL) rtl/vouta_offset_top.sv
 	mkdir -p $(COSIM)
 	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=1 -P vouta_offset_top.LOCAL_STEP=1 -o $@ -s vouta_offset_top $^
+
+# and with the searches after forced decisions in place of the residual ones
+cosim_history: $(COSIM)/vouta_offset_coarse_history.vvp $(COSIM)/vouta_offset_fine_history.vvp
+
+$(COSIM)/vouta_offset_coarse_history.vvp: $(RTL) rtl/vouta_offset_top.sv
+	mkdir -p $(COSIM)
+	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=0 -P vouta_offset_top.HISTORY=1 -o $@ -s vouta_offset_top $^
+
+$(COSIM)/vouta_offset_fine_history.vvp: $(RTL) rtl/vouta_offset_top.sv
+	mkdir -p $(COSIM)
+	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=1 -P vouta_offset_top.HISTORY=1 -o $@ -s vouta_offset_top $^
 
 # whole quantizer converting at the typical corner
 # signoff prints nothing until the run ends, so a line every 30 s shows that it is alive.
@@ -107,6 +118,10 @@ memory_100m: cosim layout
 # The step decks draw the same samples as the rows' decks, whose devices they share.
 offset_sweep: cosim_step layout
 	signoff sim benches/offset_step.toml offset_coarse_step offset_fine_step --corner ss,ff --samples 16 --out build/signoff/offset_sweep
+
+# whether a read at the stop code depends on the decision before it
+offset_history: cosim_history layout
+	signoff sim benches/offset_step.toml offset_coarse_history offset_fine_history --corner tt,ss,ff --samples 4 --out build/signoff/offset_history
 
 # Datasheet runs outside CI, each from benches/datasheet.toml
 

@@ -11,17 +11,31 @@ BENCHES = {
     "fine": {"slots": range(1, 4), "ranges": [4, 0, 7], "steps": False},
     "coarse_step": {"slots": range(1, 8), "ranges": [4], "steps": True},
     "fine_step": {"slots": range(1, 4), "ranges": [4, 0, 7], "steps": True},
+    "coarse_history": {"slots": range(1, 8), "history": True},
+    "fine_history": {"slots": range(1, 4), "history": True},
 }
+
+
+def report_history(rows):
+    """Every comparator's offsets after forced high and low decisions, and the largest move."""
+    for row in rows:
+        print(f"{sys.argv[1]} slot {row['slot']}: trim {row['trim']:2d}, after a high decision"
+              f" {row['after_high_mv']:+7.3f} mV, after a low one {row['after_low_mv']:+7.3f} mV,"
+              f" difference {row['history_mv']:+7.3f} mV")
+    print(f"history_max_mv = {max(abs(row['history_mv']) for row in rows):.3f}")
 
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        sys.exit("usage: offset.py coarse|fine|coarse_step|fine_step")
+        sys.exit("usage: offset.py " + "|".join(BENCHES))
     bench = BENCHES[sys.argv[1]]
     path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
     try:
         with open(path) as handle:
             log = offset.parse_log(handle.read())
+        if bench.get("history"):
+            report_history(offset.history(log, list(bench["slots"])))
+            return
         result = offset.summarize(log, list(bench["slots"]), bench["ranges"], bench["steps"])
     except (OSError, ValueError) as error:
         sys.exit(f"offset: {error}")

@@ -8,10 +8,14 @@
 // last code that read low. Results are printed rather than bridged back, since
 // every bridged output adds to the cost of the transient. LOCAL_STEP=1 adds a
 // search at range 4 with every trim one code below its calibrated code, which
-// gives each comparator's step at its stop code.
+// gives each comparator's step at its stop code. HISTORY=1 replaces the residual
+// searches by two at range 4 whose every trial follows a decision forced high
+// (+32 mV), then low (-32 mV), so that a read that depends on the decision before
+// it shows as the difference of the two.
 module vouta_offset_top #(
     parameter FINE = 0,
-    parameter LOCAL_STEP = 0
+    parameter LOCAL_STEP = 0,
+    parameter HISTORY = 0
 ) (
     input  wire       clk,
     input  wire       rst_n,
@@ -45,6 +49,10 @@ module vouta_offset_top #(
     localparam [2:0] RESIDUAL = 3'd2;
     localparam [2:0] BELOW = 3'd3;
     localparam [2:0] FINISHED = 3'd4;
+    localparam [2:0] AFTER_HIGH = 3'd5;
+    localparam [2:0] AFTER_LOW = 3'd6;
+    localparam [8:0] HIGH_CODE = 9'd384;
+    localparam [8:0] LOW_CODE = 9'd128;
 
     wire [6:0]  coarse = FINE ? 7'd0 : decision;
     wire [2:0]  fine = FINE ? decision[2:0] : 3'd0;
@@ -60,8 +68,10 @@ module vouta_offset_top #(
     reg  [2:0] range_code;
     reg  [8:0] trial [0:SLOTS-1];
     reg  [8:0] settled;
+    reg        priming;
+    wire       history = state == AFTER_HIGH || state == AFTER_LOW;
     wire       searching = state == RAW || state == RESIDUAL || state == BELOW
-                           || (state == CALIBRATE && ready);
+                           || (state == CALIBRATE && ready && !HISTORY);
     wire       last_step = step == 4'd8;
     wire       start = state == RAW && last_step && (!FINE || range_code == 3'd7);
 
@@ -103,6 +113,7 @@ module vouta_offset_top #(
             step       <= 4'd0;
             range_code <= 3'd4;
             done       <= 1'b0;
+            priming    <= 1'b0;
             for (i = 0; i < SLOTS; i = i + 1)
                 trial[i] <= MID_CODE;
         end else if (searching) begin
@@ -148,6 +159,40 @@ module vouta_offset_top #(
                     end
                 end
             end
+        end else if (state == CALIBRATE && ready) begin
+            // Start the searches after forced decisions, each trial one cycle after its force
+            state   <= AFTER_HIGH;
+            priming <= 1'b1;
+            for (i = 0; i < USED; i = i + 1)
+                $display("offset_trim slot=%0d code=%0d error=%0d",
+                         i + 1, trim_slots[6*i +: 6], error[FINE ? 7 + i : i]);
+        end else if (history) begin
+            // A read of a forced decision is dropped, a read of a trial settles one bit
+            priming <= !priming;
+            if (!priming) begin
+                for (i = 0; i < SLOTS; i = i + 1)
+                    trial[i] <= bisect(trial[i], step, decision[i]);
+                step <= step + 4'd1;
+                if (last_step) begin
+                    for (i = 0; i < USED; i = i + 1) begin
+                        settled = bisect(trial[i], step, decision[i]);
+                        if (state == AFTER_HIGH)
+                            $display("offset_search slot=%0d pass=after_high range=%0d code=%0d",
+                                     i + 1, range_code, settled);
+                        else
+                            $display("offset_search slot=%0d pass=after_low range=%0d code=%0d",
+                                     i + 1, range_code, settled);
+                        trial[i] <= MID_CODE;
+                    end
+                    step <= 4'd0;
+                    if (state == AFTER_HIGH) begin
+                        state <= AFTER_LOW;
+                    end else begin
+                        state <= FINISHED;
+                        done  <= 1'b1;
+                    end
+                end
+            end
         end else if (state == FINISHED && !done) begin
             // The trims return to their codes one cycle before DONE, for the read-back
             done <= 1'b1;
@@ -167,6 +212,8 @@ module vouta_offset_top #(
                     trim_out[6*slot +: 6] = trim_slots[6*slot +: 6] - 6'd1;
     end
 
+    wire [8:0] force_code = state == AFTER_HIGH ? HIGH_CODE : LOW_CODE;
+
     // Fan out the slots
     assign trim1 = trim_out[5:0];
     assign trim2 = trim_out[11:6];
@@ -176,13 +223,13 @@ module vouta_offset_top #(
     assign trim6 = trim_out[35:30];
     assign trim7 = trim_out[41:36];
 
-    assign search1 = trial[0];
-    assign search2 = trial[1];
-    assign search3 = trial[2];
-    assign search4 = trial[3];
-    assign search5 = trial[4];
-    assign search6 = trial[5];
-    assign search7 = trial[6];
+    assign search1 = history && priming ? force_code : trial[0];
+    assign search2 = history && priming ? force_code : trial[1];
+    assign search3 = history && priming ? force_code : trial[2];
+    assign search4 = history && priming ? force_code : trial[3];
+    assign search5 = history && priming ? force_code : trial[4];
+    assign search6 = history && priming ? force_code : trial[5];
+    assign search7 = history && priming ? force_code : trial[6];
 
     // Range lines as the coarse outputs would set them, C1 to C7 and CB1 to CB7
     genvar k;

@@ -1,4 +1,4 @@
-"""Write the offset decks of both stages, with and without the search one code below the trim."""
+"""Write the offset decks of both stages: the rows' own, and those of the sweep and the history runs."""
 
 import os
 
@@ -154,12 +154,20 @@ def control(slots, kind, stop_ns, cycles, usage=False):
             ".end"]
     return out
 
-def coarse(step=False):
+TITLES = {"": "offset bench", "step": "offset and step bench", "history": "offset history bench"}
+# stop time (ns) and cycles of each variant: the step search adds 10 cycles, the two
+# searches after forced decisions add 28 in place of the residual searches
+STOPS = {"coarse": {"": (1150, 90), "step": (1300, 102), "history": (1500, 118)},
+         "fine": {"": (1600, 125), "step": (1750, 137), "history": (1700, 135)}}
+
+def build(stage, variant):
+    return f"vouta_offset_{stage}_{variant}.vvp" if variant else f"vouta_offset_{stage}.vvp"
+
+def coarse(variant=""):
     slots = list(range(1, 8))
     refs = {m: (f"T{4*m}", f"T{32-4*m}") for m in slots}
     refs[4] = ("T16", "T16")
-    title = "Vouta coarse offset and step bench" if step else "Vouta coarse offset bench"
-    out = HEAD.format(title=title).split('\n')
+    out = HEAD.format(title="Vouta coarse " + TITLES[variant]).split('\n')
     out += ["* control, the fine VALIDs held low",
             "XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VSS VSS VSS",
             "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
@@ -197,15 +205,14 @@ def coarse(step=False):
         "* The search logic is released at 20 ns, as in the fine bench: with the clock high at",
         "* the operating point the decoupled taps start settled."]) + [""]
     out += logic(["CLK", "RST_SRC"] + [f"C{m}" for m in range(7, 0, -1)], slots,
-                 "vouta_offset_coarse_step.vvp" if step else "vouta_offset_coarse.vvp", False)
-    out += [""] + control(slots, "coarse", 1300 if step else 1150, 102 if step else 90)
+                 build("coarse", variant), False)
+    out += [""] + control(slots, "coarse", *STOPS["coarse"][variant])
     return out
 
-def fine(step=False):
+def fine(variant=""):
     slots = [1, 2, 3]
     refs = {m: (f"REFP{m}", f"REFN{m}") for m in slots}
-    title = "Vouta fine offset and step bench" if step else "Vouta fine offset bench"
-    out = HEAD.format(title=title).split('\n')
+    out = HEAD.format(title="Vouta fine " + TITLES[variant]).split('\n')
     out += ["* coarse VALIDs at the end of their 1.45 ns budget, cleared with PHI1",
             "VVALID VALID_SRC 0 PULSE(0 {vdd} 7.7n 50p 50p 5.25n 12.5n)",
             "RVALID VALID_SRC VALIDC 2k",
@@ -246,15 +253,15 @@ def fine(step=False):
         "* The lines park on range 4 while the first stage resets, so the input follows the",
         "* taps of the range under search, picked by the search logic's static range code."]) + [""]
     out += logic(["CLK", "RST_SRC", "VSS", "VSS", "VSS", "VSS", "F3", "F2", "F1"], slots,
-                 "vouta_offset_fine_step.vvp" if step else "vouta_offset_fine.vvp", True)
-    out += [""] + control(slots, "fine", 1750 if step else 1600, 137 if step else 125, usage=True)
+                 build("fine", variant), True)
+    out += [""] + control(slots, "fine", *STOPS["fine"][variant], usage=True)
     return out
 
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    decks = (("offset_coarse.sp", coarse()), ("offset_fine.sp", fine()),
-             ("offset_coarse_step.sp", coarse(True)), ("offset_fine_step.sp", fine(True)))
+    decks = [(f"offset_{stage}{'_' + variant if variant else ''}.sp", make(variant))
+             for variant in ("", "step", "history") for stage, make in (("coarse", coarse), ("fine", fine))]
     for name, lines in decks:
         path = os.path.join(root, "benches", name)
         print(f"writing {path}")

@@ -7,7 +7,8 @@ MID_CODE = 256
 TOP_CODE = 511
 TRIM_BITS = 6
 
-SEARCH = re.compile(r"^offset_search slot=(\d+) pass=(raw|residual|below) range=(\d+) code=(\d+)\s*$")
+SEARCH = re.compile(r"^offset_search slot=(\d+) pass=(raw|residual|below|after_high|after_low)"
+                    r" range=(\d+) code=(\d+)\s*$")
 TRIM = re.compile(r"^offset_trim slot=(\d+) code=(\d+) error=([01])\s*$")
 NODE = re.compile(r"^offset_trim_node slot=(\d+) code=([-+0-9.eE]+)\s*$")
 DONE = re.compile(r"^offset_done\s*$")
@@ -108,3 +109,31 @@ def summarize(log, slots, ranges, steps=False):
     return {"rows": rows, "raw_mv": raw_worst, "step_max_mv": max(measured) if measured else None, "residual_mv": max(abs(value) for value in residuals),
             "residual_min_mv": min(residuals), "residual_max_mv": max(residuals),
             "residual_mean_mv": sum(residuals) / len(residuals), "mismatches": mismatches}
+
+
+def history(log, slots, range_index=4):
+    """Offsets searched after a forced high and after a forced low decision, per slot.
+
+    The difference, after high less after low, is how far a read moves with the
+    decision before it. A missing search or one that ran into its end raises ValueError.
+    """
+    if not log["done"]:
+        raise ValueError("the search logic never finished")
+    rows = []
+    for slot in slots:
+        if slot not in log["trims"]:
+            raise ValueError(f"no calibrated trim reported for slot {slot}")
+        found = {}
+        for kind in ("after_high", "after_low"):
+            key = (slot, kind, range_index)
+            if key not in log["searches"]:
+                raise ValueError(f"no {kind} search result for slot {slot}")
+            code = log["searches"][key]
+            if code in (0, TOP_CODE):
+                raise ValueError(f"{kind} search of slot {slot} ran into its end (code {code})")
+            found[kind] = offset_mv(code)
+        rows.append({"slot": slot, "trim": log["trims"][slot][0], "after_high_mv": found["after_high"],
+                     "after_low_mv": found["after_low"],
+                     "history_mv": found["after_high"] - found["after_low"]})
+    return rows
+

@@ -15,13 +15,15 @@ from scripts import offset
 COMPARATORS = {1: (-10.0, 1.5), 2: (7.3, -0.8), 3: (-21.0, 2.6)}
 
 
-def run_bench(tmp_path):
+def run_bench(tmp_path, *parameters):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp are needed to run the search logic")
     build = tmp_path / "offset_top_tb.vvp"
     sources = [os.path.join(ROOT, name) for name in
                ("rtl/vouta_calibration.sv", "rtl/vouta_offset_top.sv", "tests/cases/offset_top_tb.sv")]
-    subprocess.run(["iverilog", "-g2012", "-o", str(build), "-s", "offset_top_tb", *sources], check=True)
+    options = [f"-Poffset_top_tb.{parameter}" for parameter in parameters]
+    subprocess.run(["iverilog", "-g2012", *options, "-o", str(build), "-s", "offset_top_tb", *sources],
+                   check=True)
     result = subprocess.run(["vvp", "-n", str(build)], check=True, capture_output=True, text=True)
     return result.stdout
 
@@ -49,3 +51,26 @@ def test_missing_step_search_fails(tmp_path):
     lines = [line for line in text.splitlines() if "pass=below" not in line]
     with pytest.raises(ValueError):
         offset.summarize(offset.parse_log("\n".join(lines)), [1, 2, 3], [4, 0, 7], steps=True)
+
+
+@pytest.mark.parametrize("hysteresis_uv", [0, 1000, -600])
+def test_reads_after_forced_decisions(tmp_path, hysteresis_uv):
+    print(f"running the searches after forced decisions, hysteresis {hysteresis_uv} uV")
+    text = run_bench(tmp_path, "LOCAL_STEP=0", "HISTORY=1", f"HYSTERESIS={hysteresis_uv}")
+    assert "never finished" not in text
+    assert "pass=residual" not in text
+    rows = offset.history(offset.parse_log(text), [1, 2, 3])
+    for row in rows:
+        print(f"slot {row['slot']}: after high {row['after_high_mv']}, after low {row['after_low_mv']}")
+
+        # a high decision raises the next threshold by the hysteresis, a low one lowers it
+        assert row["history_mv"] == pytest.approx(2 * hysteresis_uv / 1000, abs=0.25)
+
+
+def test_missing_history_search_fails(tmp_path):
+    print("checking that a log without the search after a forced low decision fails")
+    text = run_bench(tmp_path, "LOCAL_STEP=0", "HISTORY=1")
+    lines = [line for line in text.splitlines() if "pass=after_low" not in line]
+    with pytest.raises(ValueError):
+        offset.history(offset.parse_log("\n".join(lines)), [1, 2, 3])
+

@@ -2,7 +2,11 @@
 
 `timescale 1ps / 1ps
 
-module offset_top_tb;
+module offset_top_tb #(
+    parameter LOCAL_STEP = 1,
+    parameter HISTORY = 0,
+    parameter integer HYSTERESIS = 0
+);
 
     // Raw offset and trim step of each comparator, in microvolts
     localparam integer RAW1 = -10000, STEP1 = 1500;
@@ -18,7 +22,7 @@ module offset_top_tb;
     wire [6:0] range_high, range_low;
     wire       done;
 
-    vouta_offset_top #(.FINE(1), .LOCAL_STEP(1)) dut (
+    vouta_offset_top #(.FINE(1), .LOCAL_STEP(LOCAL_STEP), .HISTORY(HISTORY)) dut (
         .clk(clk), .rst_n(rst_n), .decision(decision), .cal(cal),
         .trim1(trim1), .trim2(trim2), .trim3(trim3), .trim4(trim4), .trim5(trim5),
         .trim6(trim6), .trim7(trim7),
@@ -26,9 +30,11 @@ module offset_top_tb;
         .search5(search5), .search6(search6), .search7(search7),
         .range_high(range_high), .range_low(range_low), .done(done));
 
-    // Threshold in microvolts; calibration adds the half-step unit
-    function integer threshold(input integer raw, input integer step, input [5:0] trim);
-        threshold = raw + step * trim + (cal ? step / 2 : 0);
+    // Threshold in microvolts; calibration adds the half-step unit, and a high
+    // decision raises the next threshold by HYSTERESIS, a low one lowers it
+    function integer threshold(input integer raw, input integer step, input [5:0] trim,
+                               input previous);
+        threshold = raw + step * trim + (cal ? step / 2 : 0) + (previous ? HYSTERESIS : -HYSTERESIS);
     endfunction
 
     // Input in microvolts at a search code, zero while the inputs are shorted in CAL
@@ -39,10 +45,13 @@ module offset_top_tb;
     always #6250 clk = !clk;
 
     // Decide in the low phase on what the last rising edge set
+    // The decisions wait for reset, since CAL and the trims are unknown before it.
     always @(negedge clk) begin
-        decision[0] <= level(search1) > threshold(RAW1, STEP1, trim1);
-        decision[1] <= level(search2) > threshold(RAW2, STEP2, trim2);
-        decision[2] <= level(search3) > threshold(RAW3, STEP3, trim3);
+        if (rst_n) begin
+            decision[0] <= level(search1) > threshold(RAW1, STEP1, trim1, decision[0]);
+            decision[1] <= level(search2) > threshold(RAW2, STEP2, trim2, decision[1]);
+            decision[2] <= level(search3) > threshold(RAW3, STEP3, trim3, decision[2]);
+        end
     end
 
     initial begin
