@@ -104,6 +104,35 @@ module vouta_offset_top #(
         end
     endfunction
 
+    // Name of each search pass in the log
+    function string pass_name(input [2:0] pass);
+        case (pass)
+            RAW:        pass_name = "raw";
+            RESIDUAL:   pass_name = "residual";
+            BELOW:      pass_name = "below";
+            AFTER_HIGH: pass_name = "after_high";
+            default:    pass_name = "after_low";
+        endcase
+    endfunction
+
+    // Print the calibrated trims
+    task report_trims;
+        for (i = 0; i < USED; i = i + 1)
+            $display("offset_trim slot=%0d code=%0d error=%0d",
+                     i + 1, trim_slots[6*i +: 6], error[FINE ? 7 + i : i]);
+    endtask
+
+    // Print every search of a finished pass and start the next at mid code
+    task report_pass;
+        for (i = 0; i < USED; i = i + 1) begin
+            settled = bisect(trial[i], step, decision[i]);
+            $display("offset_search slot=%0d pass=%0s range=%0d code=%0d",
+                     i + 1, pass_name(state), range_code, settled);
+            trial[i] <= MID_CODE;
+        end
+        step <= 4'd0;
+    endtask
+
     // Raw search, calibration from the sequencer, residual searches
     // The decision read on each edge belongs to the trial set on the edge
     // before, so a search starts on the edge after its trial went to 256.
@@ -122,25 +151,10 @@ module vouta_offset_top #(
             step <= step + 4'd1;
             if (state == CALIBRATE) begin
                 state <= RESIDUAL;
-                for (i = 0; i < USED; i = i + 1)
-                    $display("offset_trim slot=%0d code=%0d error=%0d",
-                             i + 1, trim_slots[6*i +: 6], error[FINE ? 7 + i : i]);
+                report_trims;
             end
             if (last_step) begin
-                for (i = 0; i < USED; i = i + 1) begin
-                    settled = bisect(trial[i], step, decision[i]);
-                    if (state == RAW)
-                        $display("offset_search slot=%0d pass=raw range=%0d code=%0d",
-                                 i + 1, range_code, settled);
-                    else if (state == RESIDUAL)
-                        $display("offset_search slot=%0d pass=residual range=%0d code=%0d",
-                                 i + 1, range_code, settled);
-                    else
-                        $display("offset_search slot=%0d pass=below range=%0d code=%0d",
-                                 i + 1, range_code, settled);
-                    trial[i] <= MID_CODE;
-                end
-                step <= 4'd0;
+                report_pass;
 
                 // Fine builds search at ranges 4, 0 and 7 in turn
                 if (FINE && state != BELOW && range_code == 3'd4) begin
@@ -163,9 +177,7 @@ module vouta_offset_top #(
             // Start the searches after forced decisions, each trial one cycle after its force
             state   <= AFTER_HIGH;
             priming <= 1'b1;
-            for (i = 0; i < USED; i = i + 1)
-                $display("offset_trim slot=%0d code=%0d error=%0d",
-                         i + 1, trim_slots[6*i +: 6], error[FINE ? 7 + i : i]);
+            report_trims;
         end else if (history) begin
             // A read of a forced decision is dropped, a read of a trial settles one bit
             priming <= !priming;
@@ -174,17 +186,7 @@ module vouta_offset_top #(
                     trial[i] <= bisect(trial[i], step, decision[i]);
                 step <= step + 4'd1;
                 if (last_step) begin
-                    for (i = 0; i < USED; i = i + 1) begin
-                        settled = bisect(trial[i], step, decision[i]);
-                        if (state == AFTER_HIGH)
-                            $display("offset_search slot=%0d pass=after_high range=%0d code=%0d",
-                                     i + 1, range_code, settled);
-                        else
-                            $display("offset_search slot=%0d pass=after_low range=%0d code=%0d",
-                                     i + 1, range_code, settled);
-                        trial[i] <= MID_CODE;
-                    end
-                    step <= 4'd0;
+                    report_pass;
                     if (state == AFTER_HIGH) begin
                         state <= AFTER_LOW;
                     end else begin
