@@ -18,36 +18,22 @@ $(COSIM)/vouta_cosim_top.vvp: $(RTL) rtl/vouta_cosim_top.sv
 	mkdir -p $(COSIM)
 	$(IVERILOG) -g2012 -o $@ -s vouta_cosim_top $^
 
-# the offset top is built once for the first stage and once for the second
-$(COSIM)/vouta_offset_coarse.vvp: $(RTL) rtl/vouta_offset_top.sv
-	mkdir -p $(COSIM)
-	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=0 -o $@ -s vouta_offset_top $^
+# the offset top, once for each stage and variant
+# The rows' builds search the residual, the step builds add a search one code below each
+# trim, and the history builds search after forced decisions in place of the residual.
+OFFSET_coarse = -P vouta_offset_top.FINE=0
+OFFSET_fine = -P vouta_offset_top.FINE=1
+OFFSET_coarse_step = $(OFFSET_coarse) -P vouta_offset_top.LOCAL_STEP=1
+OFFSET_fine_step = $(OFFSET_fine) -P vouta_offset_top.LOCAL_STEP=1
+OFFSET_coarse_history = $(OFFSET_coarse) -P vouta_offset_top.HISTORY=1
+OFFSET_fine_history = $(OFFSET_fine) -P vouta_offset_top.HISTORY=1
 
-$(COSIM)/vouta_offset_fine.vvp: $(RTL) rtl/vouta_offset_top.sv
-	mkdir -p $(COSIM)
-	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=1 -o $@ -s vouta_offset_top $^
-
-# the same with a search one code below each calibrated trim, for the sweep
 cosim_step: $(COSIM)/vouta_offset_coarse_step.vvp $(COSIM)/vouta_offset_fine_step.vvp
-
-$(COSIM)/vouta_offset_coarse_step.vvp: $(RTL) rtl/vouta_offset_top.sv
-	mkdir -p $(COSIM)
-	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=0 -P vouta_offset_top.LOCAL_STEP=1 -o $@ -s vouta_offset_top $^
-
-$(COSIM)/vouta_offset_fine_step.vvp: $(RTL) rtl/vouta_offset_top.sv
-	mkdir -p $(COSIM)
-	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=1 -P vouta_offset_top.LOCAL_STEP=1 -o $@ -s vouta_offset_top $^
-
-# and with the searches after forced decisions in place of the residual ones
 cosim_history: $(COSIM)/vouta_offset_coarse_history.vvp $(COSIM)/vouta_offset_fine_history.vvp
 
-$(COSIM)/vouta_offset_coarse_history.vvp: $(RTL) rtl/vouta_offset_top.sv
+$(COSIM)/vouta_offset_%.vvp: $(RTL) rtl/vouta_offset_top.sv
 	mkdir -p $(COSIM)
-	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=0 -P vouta_offset_top.HISTORY=1 -o $@ -s vouta_offset_top $^
-
-$(COSIM)/vouta_offset_fine_history.vvp: $(RTL) rtl/vouta_offset_top.sv
-	mkdir -p $(COSIM)
-	$(IVERILOG) -g2012 -P vouta_offset_top.FINE=1 -P vouta_offset_top.HISTORY=1 -o $@ -s vouta_offset_top $^
+	$(IVERILOG) -g2012 $(OFFSET_$*) -o $@ -s vouta_offset_top $^
 
 # whole quantizer converting at the typical corner
 # signoff prints nothing until the run ends, so a line every 30 s shows that it is alive.
