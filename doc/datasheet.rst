@@ -244,6 +244,15 @@ that never changes keeps code 63. Both set their bit of error. A counter never
 returns to code 32. A start while cal is high is ignored, and rst_n low during a
 calibration returns every trim to 32.
 
+While cal is high every comparator runs its conversion sequence with its references
+in place of the input: the first-stage holds and the second-stage bottom plates sample
+their own reference lines through switches like the input ones, on the same edges. Each
+trim also has a half-step unit that acts only while cal is high, so calibration reads
+every code half a step higher than conversion does. The counter therefore stops where
+the threshold in conversion lies within half a step either way of zero, not between
+zero and one step above it. Calibration runs at range 4, so it does not see the
+second stage's error at the other ranges (see Open items).
+
 Performance
 -----------
 
@@ -265,10 +274,10 @@ the same CI gave 4.319 ns at ss, 85 C, 4.026 ns at tt, -40 C and 3.488 ns at ff,
 .. include:: datasheet_rows.rst
 
 The offset rows use the sequencer's own search on single-comparator benches. Over 16
-mismatch samples at ss and ff (``make offset_sweep``), offset_fine reaches 5.625 mV
-in one sample and exceeds 4 mV in three of 32 runs, while offset_coarse stays at
-3.875 mV or less. The delay row's inputs lie 0.25 LSB from thresholds 4, 16 and 28,
-each after a jump from the far end of full scale.
+mismatch samples at ss and ff (``make offset_sweep`` on 46caed9), offset_coarse stays
+within 3.875 mV, and offset_fine stays centred at range 4 in all but three runs but misses 4 mV at ranges 0
+and 7 in every run (see Open items). The delay row's inputs lie 0.25 LSB from
+thresholds 4, 16 and 28, each after a jump from the far end of full scale.
 
 Linearity
 ~~~~~~~~~
@@ -451,7 +460,12 @@ Open items
 
 These items are open in this release:
 
-- offset_fine exceeds 4 mV in 3 of 32 runs of the 16-sample sweep at ss and ff.
+- The second-stage thresholds at ranges 0 and 7 sit up to 26 mV (range 0) and 13 mV
+  (range 7) from their taps after calibration, because the reference lines have not
+  settled from their park on range 4 when the second stage decides, and calibration
+  at range 4 cannot see it. offset_fine misses 4 mV at every corner (see the design
+  notes, "Calibration against conversion"). A full-scale ramp still meets its rows,
+  since a code there spans four samples of 12.5 mV.
 - The uncalibrated first-stage thresholds at ss move by about 15 mV between a
   conversion after a sample at +775 mV and one after a sample at -775 mV (thresholds
   12 and 16, trims at code 32). Calibration does not remove this memory. The memory

@@ -745,9 +745,12 @@ The overdrive runs found the first-stage thresholds about 15 mV apart after samp
 +775 and -775 mV (see "Datasheet runs"), and the review of the built specification
 traced it to first-stage tracking that does not settle and to ladder taps that keep the
 previous range. The delay deck now measures it: after its twelve delay conversions it
-runs, for each near level, a far jump from the level's own side and then the level
-twice, so that each level has a conversion after a far jump of each sign and one after
-itself. benches/delay.py takes each first-stage comparator's held differences, GIP - GIN
+runs, for two of its near levels, a far jump from the level's own side and then the
+level twice, so that each has a conversion after a far jump of each sign and one after
+itself. Until the commit that adds "Calibration against conversion" below it ran all six
+near levels this way, 18 cycles in place of 6; the two kept are the middle level
+(+12.5 mV), which sets the input pair's memory, and an end level (-612.5 mV), which sets
+the reference pair's, and every conversion measures all seven comparators. benches/delay.py takes each first-stage comparator's held differences, GIP - GIN
 and GRP - GRN, where PHI1 rises through a tenth of VDD (every sampling switch is off and
 the tail has not yet kicked), and prints the largest deviation of a far-jump conversion
 from the steady one, for the input pair and the reference pair apart (memory_input_mv,
@@ -803,7 +806,7 @@ Rising CLK, reference and CAL switches close        6.23 ns           6.23 ns
 First-stage input track before the next edge        9.1 to 9.8 ns     9.3 to 9.8 ns
 ==================================================  ================  ================
 
-The delay row's margin is the gap between DONE2 and 5.0 ns; the issue's aim is 4.5 ns
+The delay row's margin is the gap between DONE2 and 5.0 ns; the project's aim is 4.5 ns
 on the extracted slice, which neither column reaches: the end thresholds (codes 3, 4, 27
 and 28) take 4.75 to 4.88 ns, the middle ones 4.35 ns.
 
@@ -901,6 +904,276 @@ run took 48 min 59.6 s and 321.6 CPU-minutes, rows 2463 s and faults 456 s: the 
 runs at 80 MS/s, 31 cycles in place of 13, took 320 to 376 s of analysis each, about 22
 CPU-minutes more in all, which takes CI past its 45 minutes and 300 CPU-minutes
 (doc/attempts/ci_time.rst; signoff/pending, ci_time).
+
+Calibration against conversion
+------------------------------
+
+The search steps each counter up from code 0 and keeps the first code that reads low,
+so where a calibration read agrees with conversion the residual lies between zero and
+one step above the threshold. Two changes make the reads agree and then centre the
+window. Unless named otherwise, every figure in this section is ``signoff sim`` on the
+working tree that was committed as 46caed9, with the command given beside it.
+
+What calibration runs
+~~~~~~~~~~~~~~~~~~~~~
+
+Each fine bottom plate has a calibration switch from its own reference line, an nfet
+of w=2 and a pfet of w=10 like its input switch, clocked by SMPFC and SMPFCB. These
+come from the fine input clock's OFFN through a NAND with CAL, so the calibration
+switches open on the same edge, with the same driver and load, as the input switches
+do in conversion. REFON now opens on the early track request from a NAND of its own
+and closes on DONE1 in both modes. In calibration the plates therefore track the
+range-4 lines, float once SMPFC opens, take that switch's charge and join the lines at
+DONE1 + 0.26 ns, which is the conversion sequence with the line in place of the input.
+The control block's input, reference and CAL phases keep their gates and loads.
+
+The first stage already ran the conversion sequence in calibration.
+
+Half-step unit
+~~~~~~~~~~~~~~
+
+Each trim has one more unit that acts only while CAL is high, on the side that a
+rising code moves:
+
+- the first-stage slice has a bit-0 trim capacitor (nfet_01v8 w=0.52 l=0.16) on XA whose
+  plate is CAL inverted, with its mirror on XB held depleted at VDD, and an inverter
+  like bit 0's driver;
+- the second-stage slice has a current unit of four l=12.5 devices in series, half a
+  unit's current, steered to KP while CAL is high and to KN otherwise.
+
+Calibration thus reads every code half a step higher. The counter stops half a step
+early, and conversion sees the stop code's threshold within half a step either way of
+the input. A shift present in both modes would be absorbed by the search, which is why
+the unit is off in conversion. The real-number model reads its trim tables at the code
+plus one half in calibration, and the logic bench expects each counter to stop at the
+first code whose calibration read, half a step up, flips. The drawn first-stage slice
+carries the unit (layout/coarse_slice.py, 25.55 x 88.77 um, 2267.9 um2 by signoff's
+extraction). ``signoff run signoff/coarse_slice.toml`` on 46caed9 ended in SIGNOFF PASS:
+DRC clean, LVS match, the planted layout fault caught, and trim_coarse 49.375, 41.375
+and 55.875 mV at tt, ss and ff on the extracted slice.
+
+The residuals now straddle zero:
+
+=================================================  ==========================  ===================
+Run (four samples)                                 Signed residual             Mean of the runs
+=================================================  ==========================  ===================
+offset_coarse at tt (schematic slice)              -2.625 to +1.125 mV         -0.59 to +0.05 mV
+offset_coarse at tt (drawn slice, samples 1, 2)    -0.875 to +0.375 mV         -0.05 to +0.02 mV
+offset_coarse at ss (drawn slice)                  -2.875 to +3.625 mV         -0.27 to +0.23 mV
+offset_coarse at ff (drawn slice)                  -1.375 to +2.625 mV         -0.34 to +0.80 mV
+offset_fine at range 4, ss                         -0.375 to +1.125 mV
+offset_fine at range 4, ff                         -1.375 to +0.875 mV
+=================================================  ==========================  ===================
+
+The range-4 residual of the second stage averaged +1.15 mV at ss and +2.22 mV at ff in
+``make offset_sweep`` on a clean clone of 25fe3ea; it is now within about one search
+code of zero on average. The first-stage runs are ``signoff sim signoff/vouta.toml
+offset_coarse --corner tt --schematic``, ``--corner tt --samples 2`` and ``--corner
+ss,ff``; the second-stage runs are ``signoff sim signoff/vouta.toml offset_fine --corner
+ss,ff``. Both offset benches print every
+comparator's signed residual and the signed extremes and mean of the run
+(residual_min_mv, residual_max_mv, residual_mean_mv), and the trim that each
+comparator was calibrated to. The post script used to print the code of the last
+residual search in its place, because one variable held both.
+
+Range lines in the second-stage offset bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset_fine bench held its range lines static through each range's trials, so the
+lines never left their range. They now rise and clear with the coarse VALIDs, as the
+first-stage outputs do: the lines park on range 4 while the first stage resets and
+move to the range under search after each decision, at the moment DONE1 follows. Each
+input follows the ladder taps of the range under search, picked by the search logic's
+static range code, because the lines themselves now sit on range 4 at the sampling
+edge. The other row benches are unchanged.
+
+That sequence costs the row at every corner, on the old circuit as much as on the new
+(doc/attempts/offset_fine.rst, "Moving range lines"): the worst residual over the four
+samples is 18.4, 9.6 and 26.6 mV at tt, ss and ff on the circuit of 25fe3ea, and 17.1,
+9.6 and 25.9 mV on 46caed9, against 3.625 mV with static lines. The range-4
+residuals stay centred. At range 0 every comparator reads +3 to +26 mV high and at
+range 7 -2 to -13 mV low, which the range-4 calibration cannot see.
+
+A fine threshold at range 0 or 7 is set by a first-stage comparator that decides last,
+since the input then lies 50 to 150 mV from threshold 4 or 28 and further from every
+other one. The lines therefore leave the park when DONE1 follows, in the quantizer as in
+the bench, and the error is the quantizer's own. The ramp does not show it, because a
+code there is four samples of 12.5 mV and its rows allow two to six.
+
+Plate probe
+~~~~~~~~~~~
+
+benches/plate_probe.sp runs the control block, range select,
+the ladder and the three fine slices at trim code 32 for 18 cycles with the lines
+returning to zero as above: conversion at range 4, four calibration cycles, then four
+cycles each at ranges 0, 4 and 7, with each input on its own taps. The slices' latches
+are held idle, so nothing kicks the top plates, and the control block's PHI2 marks the
+decision. benches/plate_probe.py reads, in the last cycle of each group, the lines'
+difference, the bottom plates' difference and the top plates' difference (GP - GN, referred to
+the input by the plates' measured ratio of 0.84) at PHI2, each against its value
+0.2 ns before the next rising CLK, with the latch idle. ``make plate_probe`` on 46caed9
+gave:
+
+=================================  ===============  ===============  ===============
+Worst top-plate error at PHI2      tt               ss               ff
+=================================  ===============  ===============  ===============
+calibration, range 4               0.10 mV          0.17 mV          0.34 mV
+range 0                            14.9 mV          8.3 mV           21.3 mV
+range 4                            0.12 mV          0.10 mV          0.56 mV
+range 7                            10.1 mV          5.5 mV           14.2 mV
+=================================  ===============  ===============  ===============
+
+The line difference makes up nearly all of it: at range 0, slot 3 at tt, the line is
+14.2 mV off and the top plates 14.9 mV. The plates' own charge, which a static bench
+saw as the pattern by range, is a small part. A copy of the probe deck with the taps
+saved (T1, T3, T4, T28, T29 and T31, slot 3, range 0 at ff, run by ``signoff sim`` from
+a scratch copy) gave the mechanism. At PHI2 REFN3 is 12.3 mV low, of which its own tap
+T29 is 7.8 mV and the decoupled tap T28 9.4 mV: the three REFN lines draw their 0.4 V
+swing from the taps T29 to T31, the 2 pF on T28 gives most of that charge, dips by
+14.5 mV and recovers with a time constant near 1.1 ns. The other 4.5 mV comes from the
+bottom plate, which floats about 0.3 V above its level at 1.225 V from the input pfet's
+turn-off charge and empties that charge into the line when REFON closes, 0.8 ns before
+PHI2. REFP3 shows the same on the low side (+7.4 mV, T4 +8.5 mV). In calibration the
+lines stay on range 4, so none of this is calibrated out.
+
+The experiments in doc/attempts/offset_fine.rst changed one thing each and ran this
+probe. Larger tap capacitors (8 or 16 pF) or a resistor between each capacitor and
+its ladder node halve the error, but leave 7.5 to 11.7 mV at ff. Wider range switches
+draw more charge from the same capacitors and lose at ss. Dummy gates on the plates and
+narrower plate switches made it worse. None of them is in the circuit. Closing the
+pattern needs the reference network changed: lines whose swing does not come from the
+first-stage tap capacitors, and plates that do not float onto their lines with their
+switch charge. offset_fine is in signoff/pending with these figures, and R23 stays open.
+The model bench takes its second-stage offsets at ranges 0 and 7 from searches with
+static references, so the real-number model does not carry this error either.
+
+Trim carries
+~~~~~~~~~~~~
+
+Both trim benches now search both sides of every carry (codes 0, 7, 8, 15, 16, 23,
+24, 31, 32, 39, 40, 47, 48, 55, 56 and 63), and step_max_mv takes the largest carry
+and the largest mean step inside each run of seven codes. The step at each carry, in
+mV, from the runs' logs:
+
+================================  =====================================  ==============
+Run, position or threshold        Carries 7/8 to 55/56                   Largest step
+================================  =====================================  ==============
+trim_coarse tt, 1 / 4 / 7         1.25 to 1.75                           1.75
+trim_coarse ss, 4                 1.0 to 1.5                             1.5
+trim_coarse ss, 1                 2.75, 0, 0, 1.25, 2.75, 2.5, 2.5        2.75
+trim_coarse ss, 7                 1.25, 1.5, 3.75, 3.5, 1.25, 1.5, 1.5    3.75
+trim_coarse ff, 1 / 4 / 7         1.25 to 1.75                           1.93 (mean)
+ss, 85 C, high RC (both trims)    1.5 to 1.75                            2.0
+ff, -40 C, low RC (both trims)    1.0 to 2.0                             2.0
+ff, 85 C, low RC (both trims)     1.5 to 2.25                            2.29 (mean)
+ff, 85 C, high RC (both trims)    1.25 to 2.25                           2.25
+ss, -40 C, low RC, trim_fine      1.25 to 1.5                            1.5
+ss, -40 C, low RC, trim_coarse 4  1.0 to 1.25                            1.39 (mean)
+ss, -40 C, low RC, trim_coarse 1  1.5, 0, 0, 0, 0.25, 0, 0               1.75 (mean)
+ss, -40 C, low RC, trim_coarse 7  1.25, 1.5, 1.5, 3.5, 3.75, 3.75, 4.0   4.0
+================================  =====================================  ==============
+
+The tt, ss and ff rows of trim_coarse are ``signoff run signoff/coarse_slice.toml`` on
+46caed9 (SIGNOFF PASS, span 49.375, 41.375 and 55.875 mV, the drawn slice); the
+crossings are ``signoff sim benches/crossings.toml trim_coarse trim_fine --corner
+ss_hot,ff_cold,ff_hot,ss_low_rc,ff_high_rc`` on the same tree (``make crossings``, first
+command), with spans of 41.1 to 53.9 mV for the first stage and 43.6 to 64.4 mV for the
+second. Every carry of the second stage at these crossings, and of position 4
+everywhere, is between 1.0 and 2.25 mV; the second stage's tt, ss and ff runs are those
+of CI.
+At ss, -40 C the end positions 1 and 7 are not: position 1 shows no change at several
+carries and position 7 steps of 3.5 to 4.0 mV, with 2 reversals at ss and 5 at ss with
+low RC. Those are the end comparators whose decision is slowest at that corner (the
+delay's end thresholds), and the bench reads their sign 1.8 ns after PHI1; whether a
+slow decision or the units' weights cause it was not traced. No unit was resized.
+
+Local step at the stop code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sweep's decks (benches/offset_coarse_step.sp and benches/offset_fine_step.sp,
+written by scripts/make_offset_decks.py with the offset top built with LOCAL_STEP=1)
+search once more at range 4 with every trim one code below its calibrated code, and
+print each comparator's step there as the residual less that offset. They draw the
+same mismatch samples as the rows' decks: at tt, samples 1 and 2, both give the same
+raw offsets and residuals (``signoff sim benches/offset_step.toml offset_coarse_step
+offset_fine_step --corner tt --samples 2`` against ``signoff sim signoff/vouta.toml
+offset_coarse --corner tt --samples 2`` and the offset_fine run above).
+
+In that run the second stage's steps were 1.75 to 2.0 mV. The first stage's were 2.5,
+3.75 and 2.75 mV at comparators 1 to 3 in both samples, at different codes, and 0.25
+to 1.75 mV at comparators 4 to 7, while trim_coarse at tt steps by 1.25 to 1.75 mV at
+every carry. At the same time 13 of the 14 first-stage residuals lie within 0.25 mV of
+zero. A read that depends on the decisions before it would do both, since the residual
+search follows the calibration's last reads and the search one code below follows the
+residual search; the first-stage taps' capacitors, which keep each decision's kick for
+nanoseconds, are one candidate. The reads were not traced one by one.
+
+The sweep
+~~~~~~~~~
+
+``make offset_sweep`` on 46caed9 (64 runs, 67 minutes of wall time with other runs
+beside it) ran both step decks over 16 mismatch samples at ss and ff. Samples 1 to 4
+are the rows' own draws. A residual more than half its local step and one search code
+from zero is a read where calibration and conversion disagree.
+
+====================  ======================  ==============  ================  ================
+Stage, corner         Signed residual         Mean            Over 3 / 4 mV     Local steps
+====================  ======================  ==============  ================  ================
+first, ss             -3.375 to +3.875 mV     -0.13 mV        3 / 0 of 16       0 to 3.0 mV
+first, ff             -2.125 to +2.625 mV     +0.17 mV        0 / 0 of 16       0.25 to 3.75 mV
+second, ss, range 4   -6.125 to +1.625 mV     -0.09 mV        3 / 1 of 16       0 to 1.75 mV
+second, ss, range 0   +0.625 to +9.875 mV     +5.28 mV        16 of 16
+second, ss, range 7   -8.375 to -0.625 mV     -4.42 mV        16 of 16
+second, ff, range 4   -1.875 to +1.125 mV     -0.62 mV        0 / 0 of 15       1.5 to 2.25 mV
+second, ff, range 0   +7.625 to +25.875 mV    +17.03 mV       15 of 15
+second, ff, range 7   -16.375 to -5.875 mV    -10.80 mV       15 of 15
+====================  ======================  ==============  ================  ================
+
+The first stage's runs are all within 4 mV; at ss samples 4, 9 and 13 reach +3.625,
++3.875 and -3.375 mV (comparators 7, 7 and 2), each two to three times its local step
+from zero, and 46 of the 112 first-stage residuals at ss (21 at ff) lie outside half a
+step. The centring moved the mean but not these disagreements. The second stage at
+range 4 is centred, with three exceptions at ss: sample 8's comparator 2 (raw +38.9 mV)
+ran out of trim at code 0 with its error bit set and left -3.875 mV, sample 9's
+comparator 2 (raw +28.1 mV, code 8) left -3.875 mV, and sample 14's
+comparator 3 stopped at code 32 and left -6.1 mV at range 4 and about 6 mV below the
+others at ranges 0 and 7, the signature that ss sample 16 showed at code 16 on 25fe3ea.
+Both stop codes are the carries of the two largest bits. At ff sample 8 gave no
+figure: its comparator 2's raw search at range 0 ran past the +64 mV of the search. The
+ranges 0 and 7 carry the line error of the probe above, so every second-stage run
+misses 4 mV.
+
+Timing of a conversion with the calibration switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The changes were put in the timing table before they were built. None of them moves an
+edge of the conversion sequence: SMPFC and SMPFCB stay low in conversion, and REFON
+keeps its conversion edges. They add load:
+
+====================================================  =======================================
+Line of the table                                     Change
+====================================================  =======================================
+First-stage decision (XA, XB)                         half-step unit and its dummy, about
+                                                      0.3 fF each when depleted by
+                                                      estimate, against some 40 fF on
+                                                      each node
+REFON closes, range selected (DONE1 + 0.26 ns)        unchanged
+Fine lines settle to PHI2                             8 to 10 fF more on each reference line
+                                                      from the calibration switches' pfet
+                                                      junction (probe attempt 5: 13.6
+                                                      against 14.9 mV at tt, range 0)
+PHI2 (DONE1 + 1.45 ns)                                unchanged
+====================================================  =======================================
+
+The delay row went from 4.796 ns (``.ci/run`` on a clean clone of ce6d010) to 4.824 ns
+at ss, 1.71 V, -40 C on the drawn slice (``signoff sim signoff/vouta.toml delay
+--corner ss --at temp=-40,85 --at vdd=1.71 --at fs=8e7``), which keeps 0.176 ns to
+5.0 ns, more than the 0.1 ns of margin that the project holds, and misses the 4.5 ns
+aimed for. The end thresholds still set it (codes 3 and 28 at 4.77 to 4.82 ns, codes
+15 and 16 at 4.34 and 4.62 ns). The same runs gave the memory row 11.197 mV at -40 C
+(input pair; reference pair 6.796 mV) and 6.916 mV at 85 C (reference pair), against
+10.714 and 5.857 mV on ce6d010 with all six levels: the reference pair grew by about
+1.2 mV with the calibration switches' load on the lines.
 
 Sweeps outside CI
 -----------------

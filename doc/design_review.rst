@@ -313,11 +313,12 @@ open until the row is met.
      - The second stage's residual depends on the range, so 3 of 32 runs of the
        16-sample sweep miss 4 mV.
      - major
-     - Open. It now blocks the fixes of R20 and R21: every circuit, main included,
-       has +1.2 to +2.7 mV at range 4 on average, so each change that draws new
-       fine-slice samples left offset_fine above 4 mV somewhere (the offset_fine runs
-       of doc/attempts/memory.rst).
-     - signoff/pending (sweep_offset_16); offset_fine
+     - Open. The range-4 systematic is gone (R33), but with the bench's lines moving
+       as in the quantizer the pattern is +3 to +26 mV at range 0 and -2 to -13 mV at
+       range 7, from the lines rather than the plates (R34), and offset_fine misses
+       at every corner. It still blocks the fixes of R20 and R21.
+     - signoff/pending (vouta:spec:offset_fine, sweep_offset_16); offset_fine; the
+       plate probe
    * - R24
      - A clean-clone CI took 89.6 minutes and 575 CPU-minutes, and the ramps passed
        45 minutes with three more simulations beside CI.
@@ -387,3 +388,72 @@ open until the row is met.
      - minor
      - Open: no switch was widened and no ladder sped up.
      - power, power_stretch
+
+Review after the memory attempts
+--------------------------------
+
+The memory circuits could not land because calibration had no margin, so the plan was
+changed to put calibration with margin first, and the change was reviewed by reading
+the circuits, the sequencer, the benches and the attempts' records (R32 to R36). The
+offset_fine bench now runs the sequence that the quantizer runs, with its range lines
+returning to zero every cycle, and that shows a pattern by range far larger than the
+one R23 named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - A half-step offset present in both calibration and conversion is absorbed by
+       the search, so the residual still lies between zero and one step.
+     - critical
+     - Each trim has a half-step unit that acts only while CAL is high, on the side a
+       rising code moves: a bit-0 capacitor on XA in the first stage, half a unit's
+       current steered to KP in the second. The residuals straddle zero: -2.875 to
+       +3.625 mV in the first stage at ss and -1.375 to +1.125 mV at range 4 in the
+       second stage at ss and ff (design notes, "Calibration against conversion").
+     - offset_coarse and offset_fine (signed residuals); tests/test_offset_top.py;
+       the logic bench; the sweep (``make offset_sweep``)
+   * - R33
+     - In calibration the fine bottom plates sat on the range-4 lines all cycle, so
+       their float, switch charge and REFON join never ran there.
+     - critical
+     - Each bottom plate has a calibration switch from its own line, sized like its
+       input switch and clocked on the same edge (SMPFC), and REFON keeps its
+       conversion timing in calibration. The range-4 residual is centred (mean within
+       one search code of zero), where it averaged +1.15 and +2.22 mV at ss and ff.
+     - offset_fine at range 4; the plate probe in calibration (0.10 to 0.34 mV)
+   * - R34
+     - The bench that measured R23 held its lines static, and a probe of the plates
+       alone would miss charge on the top plates.
+     - major
+     - The bench's lines return to zero with the coarse VALIDs. The plate probe takes
+       GP - GN, referred to the input, at PHI2 against its settled value, in
+       calibration and at ranges 0, 4 and 7. It finds the lines, not the plates' own
+       charge: 14.9, 8.3 and 21.3 mV at range 0 at tt, ss and ff, from the first-stage
+       tap capacitors' slow recovery and the floating plates' switch charge. Open:
+       sixteen probe attempts (doc/attempts/offset_fine.rst) halve it at best, and
+       offset_fine is in signoff/pending.
+     - offset_fine with moving lines; benches/plate_probe.sp (``make plate_probe``)
+   * - R35
+     - The trim benches searched only the carries of bits 4 and 5, and no bench gave
+       the step at the stop code.
+     - major
+     - The trim benches search both sides of every carry (7/8, 15/16, 23/24, 31/32,
+       39/40, 47/48 and 55/56), and the sweep's decks search once more one code below
+       each calibrated trim and print that local step. ss sample 16's reads at codes
+       15 and 16 were not traced.
+     - trim_coarse and trim_fine; ``make crossings``; ``make offset_sweep``
+   * - R36
+     - The delay had 4 ps of room below the cap the memory work needed.
+     - major
+     - The timing table in the design notes has a line for each change of this step
+       before it was built; none moves an edge of conversion. The delay is 4.824 ns at
+       ss, -40 C on the drawn slice, with 0.176 ns to 5.0 ns; the end comparators'
+       slow decision still sets it and was not changed.
+     - delay; the timing table

@@ -44,7 +44,7 @@ notes, "Where a cycle of the co-simulated decks goes"). Run 5, of e7c2bae, has t
 fault on the model again; its figures are below. Before it,
 device bypass, the default truncation tolerance and Verilator in place of Icarus were
 measured and set aside (design notes, "Where a cycle of the co-simulated decks goes").
-The ramps, which the issue asks to end within half of their 45 minutes, took 27.2 to
+The ramps, which the project aims to end within half of their 45 minutes, took 27.2 to
 30.1 minutes in run 4, after three recorded attempts on them: the 250 ps step limit of
 run 2, device bypass (1655 s of analysis at tt, not adopted) and the pin reading of
 run 4. They stay in signoff/pending (ramp_time).

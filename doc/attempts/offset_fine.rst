@@ -67,3 +67,71 @@ Over 16 samples at ss and ff (``make offset_sweep`` on 91cb8e9), attempt 4 misse
 in 3 of 32 runs: 5.625 mV in ss sample 16 and 4.125 and 4.375 mV in ff samples 7 and 9,
 all on comparator 3 (design notes, "Sweeps outside CI"). Those misses stand in
 signoff/pending as the sweep's, not the row's.
+
+Moving range lines
+------------------
+
+The bench's range lines now return to zero every cycle, as the first-stage outputs
+do, so that the lines park on range 4 while the first stage resets and leave the park
+after each decision (design notes, "Calibration against conversion"). With that
+sequence the row misses at every corner, on the circuit of 25fe3ea and on that of
+46caed9 alike. With static lines, 25fe3ea's circuit met it with 3.625 mV at worst
+(``.ci/run`` on a clean clone of ce6d010, whose circuit is the same). The figures below
+are ``signoff sim signoff/vouta.toml offset_fine --corner CORNER`` over the row's four
+samples, in mV, the first row on a copy of 25fe3ea with only the bench changed.
+
+==========================================  ===================  ===================  ===================
+Circuit, moving lines                       tt                   ss                   ff
+==========================================  ===================  ===================  ===================
+25fe3ea                                     15.875 to 18.375     8.125 to 9.625       22.875 to 26.625
+46caed9                                     13.375 to 17.125     7.375 to 9.625       19.375 to 25.875
+==========================================  ===================  ===================  ===================
+
+The residual at range 4 is centred in the last row (-1.375 to +1.125 mV at ss and ff),
+and nearly all of what is left lies at ranges 0 and 7: +3 to +26 mV at range 0 and
+-2 to -13 mV at range 7. The probe of the design notes traces it to the reference
+lines at PHI2. Attempts 5 to 16 below changed one thing each on an uncommitted copy of
+the tree of 46caed9 and were judged by that probe alone (``signoff sim benches/datasheet.toml
+plate_probe --corner CORNER --schematic``, the worst top-plate error at PHI2 against its
+settled value, referred to the input, at range 0 and range 7, in mV).
+
+=======  ======================================================  ============  ============  ============
+Attempt  Change                                                   tt            ss            ff
+=======  ======================================================  ============  ============  ============
+base     46caed9                                                  14.9 / 10.1   8.3 / 5.5     21.3 / 14.2
+5        no calibration switches on the fine plates               13.6 / 9.5
+6        no capacitors on the first-stage taps                    8.7 / 5.7
+7        every range switch three times as wide                                 19.3 / 12.8
+8        range 0, 1, 6 and 7 switches three times as wide                       8.9 / 6.3
+9        first-stage tap capacitors of 8 pF (MIM 64 x 64 um)      6.3 / 4.7     2.8 / 2.1     10.2 / 7.3
+10       as 9, and every range switch three times as wide                       5.2 / 3.5
+11       first-stage tap capacitors of 16 pF (MIM 90 x 90 um)     4.5 / 3.6     1.8 / 1.4     7.5 / 5.8
+12       as 9, with half-size dummy gates on each bottom plate                  6.1 / 5.1     20.0 / 15.6
+         for the input and calibration switches
+13       the dummies of 12 alone                                                12.0 / 8.9    31.6 / 23.2
+14       input and calibration pfets of w=4 in place of w=10      17.0 / 12.6   9.0 / 6.4     24.5 / 18.0
+15       as 14, with the capacitors of 9                          8.1 / 6.7     3.5 / 2.8     13.0 / 10.5
+16       each first-stage tap capacitor behind 1 kohm of          7.6 / 5.1     3.4 / 2.1     11.7 / 7.4
+         res_high_po, off the ladder node
+=======  ======================================================  ============  ============  ============
+
+Each run took 30 to 75 s. The range-4 figure of the probe stayed within 0.6 mV in every
+attempt but 12 and 13 (1.0 to 2.0 mV), and calibration at range 4 within 0.5 mV. A
+seventeenth attempt slowed the fine input and calibration clocks to 0.42 um drivers, so
+that the switch charge would leave through the input; it made tt 16.2 / 12.8 mV, since
+the switches were still conducting when REFON closed, and was stopped before its other
+corners finished.
+
+No attempt meets the row. The largest share is the first-stage tap capacitors: the
+lines draw their 0.4 V swing from the fine taps between them, the 2 pF capacitors
+give most of that charge, and they recover through the ladder with a time constant
+near 1.1 ns, so the taps themselves are still 3 to 9 mV off at PHI2. Capacitors of 8 and
+16 pF (attempts 9 and 11) or a resistor between each capacitor and the ladder (attempt
+16) halve that, but leave the ff corner near 8 to 12 mV, where the floating bottom
+plates add the rest: the input pfet's turn-off charge lifts the plate at 1.225 V by
+about 0.3 V while it floats, and that charge reaches the line when REFON closes, 0.8 ns
+before PHI2. Wider range switches draw more charge from the same capacitors and lose at
+ss (attempts 7 and 10). Meeting 4 mV therefore needs the reference network itself
+changed, not a size: lines whose swing is not drawn from the first-stage taps, and
+plates that do not float onto their lines with the switch charge. offset_fine stays in
+signoff/pending with these figures.

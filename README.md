@@ -109,8 +109,8 @@ The codes of the convert bench at tt, as plotted by `make convert` on the first 
 | File | Block |
 |---|---|
 | cells/ladder.spice | 32 res_high_po segments of 250 ohm, 100 uA, with the mid tap and the first-stage taps decoupled |
-| cells/coarse_slice.spice | first-stage comparator with its four sampling switches and capacitors and its trim |
-| cells/fine_slice.spice | second-stage comparator with bottom-plate sampling, preamplifier, latch and current trim |
+| cells/coarse_slice.spice | first-stage comparator with its four sampling switches and capacitors, its trim and the trim's half-step unit for calibration |
+| cells/fine_slice.spice | second-stage comparator with bottom-plate sampling, calibration switches on the plates, preamplifier, latch, current trim and its half-step unit |
 | cells/range_select.spice | range decode and the 48 reference switches |
 | cells/control.spice | clocks, bias reference, DONE1, PHI2 delay and DONE2 |
 | cells/output_hold.spice | a set-clear latch behind each comparator, holding C1 to C7 and F1 to F3 until the next sampling edge |
@@ -119,10 +119,11 @@ The codes of the convert bench at tt, as plotted by `make convert` on the first 
 | rtl/vouta_calibration.sv | calibration sequencer |
 | rtl/vouta_encoder.sv | thermometer to binary encoder (counts the ones) |
 | rtl/vouta_logic.sv | output logic: output register, encoder and sequencer |
-| rtl/vouta_cosim_top.sv, rtl/vouta_offset_top.sv | d_cosim tops for the ramp and offset benches |
+| rtl/vouta_cosim_top.sv, rtl/vouta_offset_top.sv | d_cosim tops for the ramp and offset benches (the offset top also builds with a search one code below each trim) |
 | model/vouta_model.sv | real-number model of the macro, and its testbench model/vouta_model_tb.sv |
 | benches/vouta_bench.inc, benches/pin_loads.inc, benches/output_register.inc | surroundings of the whole-quantizer decks: the convert, delay and ramp benches load the output pins and read them at the capture edges, the power and datasheet benches clock them into kit flops |
 | benches/model.py | model bench: block runs at the corner, then the model with the sequencer |
+| benches/plate_probe.sp, benches/plate_probe.py | the second stage's lines and plates at PHI2 against their settled values, in calibration and at ranges 0, 4 and 7 |
 | benches/logic.py, benches/logic/ | the logic's self-checking bench around the model, and its reset test |
 | flow/ | the logic through the stock OpenROAD flow (flow/flow.sh, SDC and configuration) |
 | doc/datasheet.rst | the datasheet |
@@ -151,18 +152,20 @@ measurement tests with pytest, and runs `signoff run` on signoff/coarse_slice.to
 (the drawn slice: DRC, LVS, extraction and its trim row) and on signoff/vouta.toml
 (every row of the quantizer, with the extracted slice in place of its schematic).
 
-Three longer sweeps stay outside CI, and their results are kept in
+Four longer sweeps stay outside CI, and their results are kept in
 doc/design_notes.rst with the run that made them:
 
 | Target | What it runs |
 |---|---|
 | `make crossings` | trim_coarse and trim_fine at ss 1.71 V 85 C, ff 1.71 V -40 C and 85 C and with the passives against the transistors, and delay with the passives against the transistors (benches/crossings.toml) |
 | `make common_mode` | the ramp at ss and ff with the input common mode 10 mV low and high |
-| `make offset_sweep` | offset_coarse and offset_fine over 16 mismatch samples at ss and ff |
+| `make offset_sweep` | offset_coarse and offset_fine over 16 mismatch samples at ss and ff, each with a search one code below every calibrated trim for the local step (benches/offset_step.toml) |
+| `make offset_history` | both offset benches at tt, ss and ff over 4 samples, searching each stop code after a decision forced high and after one forced low (benches/offset_step.toml) |
 
-The results of all three, failures too, are in the design notes with the run that
+The results of all four, failures too, are in the design notes with the run that
 made each.
 
 The datasheet's own runs and plots are make targets as well: `make overdrive`,
-`make kickback`, `make power_blocks`, `make ramp_plot` and `make spectrum_plot`, and
+`make kickback`, `make power_blocks`, `make plate_probe`, `make ramp_plot` and
+`make spectrum_plot`, and
 `make flow` and `make logic` run the logic's flow and bench alone.
