@@ -158,16 +158,17 @@ clear and settle no later than the last decision:
 Edge after the sampling edge             Time        Where
 =======================================  ==========  ================================
 Earliest change (the clear)              0.211 ns    ff, 1.71 V, 85 C
-Latest decision, 12.5 mV from threshold  4.842 ns    ss, 1.71 V, -40 C
+Latest decision, 12.5 mV from threshold  4.863 ns    ss, 1.71 V, -40 C
 Capture edge at 80 MS/s                  6.250 ns
 Next clear at 80 MS/s                    12.71 ns    ff, 1.71 V, 85 C
 =======================================  ==========  ================================
 
-A flop on the rising CLK edge therefore sees at least 1.41 ns of setup and 6.46 ns of
+A flop on the rising CLK edge therefore sees at least 1.39 ns of setup and 6.46 ns of
 hold at the pin at 80 MS/s, less its clock tree's latency and its own setup. The
 figures come from the window that the delay bench prints (its runs at ss and ff,
-1.71 V, 80 MS/s, in ``.ci/run`` on a clean clone of 538035e, where the bench reads the
-pins with a kit flop's pins as their load), and flow/vouta_logic.sdc uses 0.15 ns, which leaves room for the faster
+1.71 V, 80 MS/s, in ``.ci/run`` on a clean clone of 6ed5bf8 for the latest decision and
+of 538035e for the clears, where the bench reads the pins with a kit flop's pins as
+their load), and flow/vouta_logic.sdc uses 0.15 ns, which leaves room for the faster
 clear at 1.89 V, and 5.0 ns.
 
 The encoder counts the ones of each thermometer. A single bubble in the first-stage
@@ -264,12 +265,12 @@ are tt (1.80 V, 27 C), ss (1.71 V, -40 C, high-resistance passives) and ff (1.89
 other block is its schematic with estimated wire loads. A row that stands at one
 corner shows n/a at the others.
 
-The figures come from ``.ci/run`` on a clean clone of ce6d010, whose circuits, benches
+The figures come from ``.ci/run`` on a clean clone of 6ed5bf8, whose circuits, benches
 and logic are those of this release. The logic rows stand in the tt column: their
 figures are the flow's worst over its own slow and fast corners, or the RTL
 simulation's. "No value" means that a run gave no finite figure, as delay_100m does
 at ss, -40 C, where a conversion after a far jump gave a wrong code. Its other runs in
-the same CI gave 4.319 ns at ss, 85 C, 4.026 ns at tt, -40 C and 3.488 ns at ff, -40 C.
+the same CI gave 4.357 ns at ss, 85 C, 4.038 ns at tt, -40 C and 3.504 ns at ff, -40 C.
 
 .. include:: datasheet_rows.rst
 
@@ -391,13 +392,16 @@ The logic's own power is not included. The table predates the hold latches of
 C1 to C7 and F1 to F3 (cells/output_hold.spice). They add about 17 uW: the power row
 gave 1.19764 mW with them (``.ci/run`` on a clean clone of bb60c85) against 1.1806 mW
 without them (``signoff sim signoff/vouta.toml power --corner tt`` on 4c77ab5 with
-the power deck's present step limit).
+the power deck's present step limit). The calibration switches and half-step units add
+another 5.5 uW: the power row gave 1.20317 mW in ``.ci/run`` on a clean clone of
+6ed5bf8, which misses the 1.2 mW stretch row.
 
 Layout
 ------
 
-One first-stage slice is drawn (layout/coarse_slice.py). It is clean in DRC and LVS,
-and its extracted netlist stands in every row above.
+One first-stage slice is drawn (layout/coarse_slice.py), 25.55 x 88.77 um with its
+half-step unit, 2267.9 um2 as signoff extracts it. It is clean in DRC and LVS, and its
+extracted netlist stands in every row above.
 
 .. figure:: coarse_slice_layout.png
 
@@ -433,7 +437,8 @@ runs at one corner and mismatch sample into vouta_model_params.svh
    * - COARSE_NOISE, FINE_NOISE
      - .noise of the tracking networks (sampled kT/C only)
 
-The model is calibrated by the same sequencer RTL as the macro. Its delay is
+The model is calibrated by the same sequencer RTL as the macro. In calibration it
+reads each trim table at the code plus one half, as the half-step unit does. Its delay is
 compared with the transistors on the delay deck's six near-threshold conversions
 (model_delay above).
 

@@ -1108,6 +1108,28 @@ search follows the calibration's last reads and the search one code below follow
 residual search; the first-stage taps' capacitors, which keep each decision's kick for
 nanoseconds, are one candidate. The reads were not traced one by one.
 
+Reads after forced decisions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make offset_history`` on fb286fc builds the offset top with HISTORY=1: after
+calibration it searches each comparator's threshold at range 4 twice, with every trial
+one cycle after a decision forced high (+32 mV), then forced low (-32 mV), and prints
+both. On the rows' four samples at tt, ss and ff the two differ by at most 0.5 mV (two
+search codes) in both stages, so a read does not depend on the one decision before it.
+
+The second stage's thresholds from these searches agree with the plain residual
+searches of the same samples within 0.25 mV. The first stage's do not: with the same
+calibrated codes, plain less forced differs by -1.5 to +2.0 mV at tt (0.83 mV on
+average), -1.5 to +1.1 mV at ss and -1.75 to +1.0 mV at ff (the plain searches of
+``signoff sim ... offset_coarse --corner tt --samples 2`` and of the sweep). A
+first-stage read therefore depends on more than the decision before it: a plain
+bisection reads the same side for up to eight cycles in a row, near one level, while
+the forced searches alternate between +/-32 mV and the trial. That is also why the
+plain residual searches at tt end within 0.25 mV of zero and the search one code below
+finds steps up to twice trim_coarse's. Which node keeps those cycles (the first-stage
+tap capacitors, which hold each decision's kick for nanoseconds, or the input network)
+was not traced.
+
 The sweep
 ~~~~~~~~~
 
@@ -1172,8 +1194,18 @@ at ss, 1.71 V, -40 C on the drawn slice (``signoff sim signoff/vouta.toml delay
 aimed for. The end thresholds still set it (codes 3 and 28 at 4.77 to 4.82 ns, codes
 15 and 16 at 4.34 and 4.62 ns). The same runs gave the memory row 11.197 mV at -40 C
 (input pair; reference pair 6.796 mV) and 6.916 mV at 85 C (reference pair), against
-10.714 and 5.857 mV on ce6d010 with all six levels: the reference pair grew by about
-1.2 mV with the calibration switches' load on the lines.
+10.714 and 5.857 mV on ce6d010 with all six levels. The reference pair grew by about
+1.1 mV, probably from the calibration switches' load on the lines; the two causes (that
+load and the fewer levels) were not run apart.
+
+``.ci/run`` on a clean clone of 6ed5bf8 repeated every row's figure above: offset_coarse
+3.625 mV (ss, sample 4), offset_fine 25.875 mV (ff, sample 3, range 0), delay 4.824 ns,
+memory 11.197 mV, trim_coarse and trim_fine 41.375 mV at ss, no code error in convert,
+3 to 5 hits and no reversal in every ramp, SNDR 30.859 dB and model_delay 10.313 % at
+worst. The second stage's smaller trim span (41.375 against 41.875 mV) is probably the half-step
+unit's current, which sits on KN in conversion. Power rose to 1.20317 mW, past the
+1.2 mW stretch row, and CI took 50 min 24.9 s and 351.3 CPU-minutes
+(doc/attempts/ci_time.rst).
 
 Sweeps outside CI
 -----------------

@@ -386,7 +386,9 @@ open until the row is met.
      - Wider switches and a faster ladder cost power that the stretch row does not
        have.
      - minor
-     - Open: no switch was widened and no ladder sped up.
+     - Open: no switch was widened and no ladder sped up. The calibration switches
+       and half-step units alone took the power row from 1.19764 to 1.20317 mW at tt
+       (``.ci/run`` on clean clones of ce6d010 and 6ed5bf8), past the 1.2 mW stretch.
      - power, power_stretch
 
 Review after the memory attempts
@@ -446,9 +448,14 @@ one R23 named.
      - major
      - The trim benches search both sides of every carry (7/8, 15/16, 23/24, 31/32,
        39/40, 47/48 and 55/56), and the sweep's decks search once more one code below
-       each calibrated trim and print that local step. ss sample 16's reads at codes
-       15 and 16 were not traced.
-     - trim_coarse and trim_fine; ``make crossings``; ``make offset_sweep``
+       each calibrated trim and print that local step. Searches after a decision
+       forced high and after one forced low differ by 0.5 mV at most, but a
+       first-stage read still depends on the reads before it (up to 2 mV against the
+       plain search); the end positions' carries at ss, -40 C reach 4 mV. Both stay
+       open, and ss sample 16's reads at codes 15 and 16 were not traced; the sweep
+       found the same signature at code 32 (ss sample 14).
+     - trim_coarse and trim_fine; ``make crossings``; ``make offset_sweep``;
+       ``make offset_history``
    * - R36
      - The delay had 4 ps of room below the cap the memory work needed.
      - major

@@ -65,3 +65,35 @@ took 320 to 376 s of analysis each against 120 to 140 s for the 13-cycle runs at
 CPU-minutes are missed, by 4.0 minutes and 21.6 CPU-minutes; signoff/pending lists it
 (ci_time). Nothing was cut to make room, since the memory row asks for both far-jump
 signs and the steady state at every level, corner and temperature end.
+
+Run 7, of 6ed5bf8 (calibration switches on the fine plates, half-step units in both
+trims, the offset_fine bench's lines returning to zero, 16 codes in both trim benches,
+two levels in the delay deck's memory cycles), on a clean clone with a copy of the
+shared folder beside it and an empty HOME: 50 min 24.9 s and 351.3 CPU-minutes
+(20950.3 s user, 125.4 s system), SIGNOFF PASS for coarse_slice and SIGNOFF OPEN for
+vouta, whose failing rows offset_fine and memory are on the pending list; all planted
+faults were caught. Rows 2589 s, faults 414 s. Each run's time from deck to last output:
+
+=============  ====  =================  ================
+Bench          Runs  Sum of wall time   Longest run
+=============  ====  =================  ================
+ramp           3     96.3 min           34.3 min
+offset_coarse  12    74.4 min           7.0 min
+offset_fine    12    46.1 min           4.8 min
+delay          12    40.7 min           4.4 min
+model          7     32.6 min           5.1 min
+convert        3     21.1 min           7.7 min
+power          1     6.5 min            6.5 min
+trim_coarse    3     6.2 min            2.1 min
+trim_fine      3     4.4 min            1.5 min
+flow           1     3.9 min            3.9 min
+=============  ====  =================  ================
+
+Against run 4 the ramps took 12 % longer, offset_coarse 19 %, offset_fine 27 % and the
+trim benches about twice as long, while the delay runs, with six memory cycles in place
+of eighteen, took 39.7 minutes of analysis in all against about 48 on ce6d010 (its six
+80 MS/s runs took 320 to 376 s each and its six 100 MS/s runs 120 to 140 s). Both the 45 minutes and
+the 300 CPU-minutes are missed, by 5.4 minutes and 51.3 CPU-minutes, and ci_time stays
+in signoff/pending. Nothing was cut to make room: the rows, corners and samples are
+those of the specification, and the extra cost is the circuit's and the benches' that
+the calibration work asked for.
