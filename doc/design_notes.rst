@@ -925,7 +925,9 @@ do in conversion. REFON now opens on the early track request from a NAND of its 
 and closes on DONE1 in both modes. In calibration the plates therefore track the
 range-4 lines, float once SMPFC opens, take that switch's charge and join the lines at
 DONE1 + 0.26 ns, which is the conversion sequence with the line in place of the input.
-The control block's input, reference and CAL phases keep their gates and loads.
+The input, reference and CAL phases keep their gates, and their NAND outputs now carry
+equal loads, since the track request that used to hang on the input phase's NAND has
+a NAND of its own.
 
 The first stage already ran the conversion sequence in calibration.
 
