@@ -70,7 +70,7 @@ XMU5 SINK5 NBIAS US5 VSS sky130_fd_pr__nfet_01v8 w=1 l=12.5 ad=0.29 as=0.29 pd=2
 XMW5 US5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
 
 * half-step unit, steered by CAL
-* Four units in series give half a unit's current. It goes to KP, the side that a rising
+* Four devices in series give about half a unit's current. It goes to KP, the side that a rising
 * code feeds, while CAL is high and to KN otherwise, so calibration reads every code half a
 * step higher and the stop code's threshold lies within half a step either way of the input.
 XMUH SINKH NBIAS UH1 VSS sky130_fd_pr__nfet_01v8 w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

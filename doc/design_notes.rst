@@ -941,7 +941,7 @@ rising code moves:
   plate is CAL inverted, with its mirror on XB held depleted at VDD, and an inverter
   like bit 0's driver;
 - the second-stage slice has a current unit of four l=12.5 devices in series, half a
-  unit's current, steered to KP while CAL is high and to KN otherwise.
+  unit's current by length, steered to KP while CAL is high and to KN otherwise.
 
 Calibration thus reads every code half a step higher. The counter stops half a step
 early, and conversion sees the stop code's threshold within half a step either way of
