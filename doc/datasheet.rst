@@ -465,8 +465,9 @@ Open items
 
 These items are open in this release:
 
-- The second-stage thresholds at ranges 0 and 7 sit up to 26 mV (range 0) and 13 mV
-  (range 7) from their taps after calibration, because the reference lines have not
+- The second-stage thresholds at ranges 0 and 7 sit up to 26 mV (range 0) and 16 mV
+  (range 7) from their taps after calibration at ff (``make offset_sweep`` on 46caed9;
+  9.9 and 8.4 mV at ss), because the reference lines have not
   settled from their park on range 4 when the second stage decides, and calibration
   at range 4 cannot see it. offset_fine misses 4 mV at every corner (see the design
   notes, "Calibration against conversion"). A full-scale ramp still meets its rows,

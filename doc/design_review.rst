@@ -439,7 +439,7 @@ one R23 named.
        calibration and at ranges 0, 4 and 7. It finds the lines, not the plates' own
        charge: 14.9, 8.3 and 21.3 mV at range 0 at tt, ss and ff, from the first-stage
        tap capacitors' slow recovery and the floating plates' switch charge. Open:
-       sixteen probe attempts (doc/attempts/offset_fine.rst) halve it at best, and
+       twelve probe attempts (doc/attempts/offset_fine.rst) halve it at best, and
        offset_fine is in signoff/pending.
      - offset_fine with moving lines; benches/plate_probe.sp (``make plate_probe``)
    * - R35

@@ -82,7 +82,7 @@ samples and print every comparator's signed residual. The second-stage bench's r
 lines now leave their park on range 4 after each decision, as in the quantizer, and
 that shows the second stage reading +3 to +26 mV off at range 0 and -2 to -13 mV at
 range 7, because the reference lines have not settled when PHI2 fires: offset_fine
-misses at every corner and stands in signoff/pending, with sixteen recorded attempts
+misses at every corner and stands in signoff/pending, with twelve recorded probe attempts
 (doc/attempts/offset_fine.rst). Over 16 samples at ss and ff (`make offset_sweep`)
 offset_coarse stays within 3.875 mV. The design notes ("Calibration against
 conversion") give each figure.
