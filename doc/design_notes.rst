@@ -1113,7 +1113,8 @@ nanoseconds, are one candidate. The reads were not traced one by one.
 Reads after forced decisions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make offset_history`` on fb286fc builds the offset top with HISTORY=1: after
+``make offset_history`` builds the offset top with HISTORY=1 (its command ran with -j 4
+on the tree of fb286fc for the figures below): after
 calibration it searches each comparator's threshold at range 4 twice, with every trial
 one cycle after a decision forced high (+32 mV), then forced low (-32 mV), and prints
 both. On the rows' four samples at tt, ss and ff the two differ by at most 0.5 mV (two
