@@ -1146,7 +1146,7 @@ Stage, corner         Signed residual         Mean            Over 3 / 4 mV     
 ====================  ======================  ==============  ================  ================
 first, ss             -3.375 to +3.875 mV     -0.13 mV        3 / 0 of 16       0 to 3.0 mV
 first, ff             -2.125 to +2.625 mV     +0.17 mV        0 / 0 of 16       0.25 to 3.75 mV
-second, ss, range 4   -6.125 to +1.625 mV     -0.09 mV        3 / 1 of 16       0 to 1.75 mV
+second, ss, range 4   -6.125 to +1.625 mV     -0.09 mV        3 / 1 of 16       1.25 to 1.75 mV
 second, ss, range 0   +0.625 to +9.875 mV     +5.28 mV        16 of 16
 second, ss, range 7   -8.375 to -0.625 mV     -4.42 mV        16 of 16
 second, ff, range 4   -1.875 to +1.125 mV     -0.62 mV        0 / 0 of 15       1.5 to 2.25 mV
@@ -1159,7 +1159,9 @@ The first stage's runs are all within 4 mV; at ss samples 4, 9 and 13 reach +3.6
 from zero, and 46 of the 112 first-stage residuals at ss (21 at ff) lie outside half a
 step. The centring moved the mean but not these disagreements. The second stage at
 range 4 is centred, with three exceptions at ss: sample 8's comparator 2 (raw +38.9 mV)
-ran out of trim at code 0 with its error bit set and left -3.875 mV, sample 9's
+ran out of trim at code 0 with its error bit set and left -3.875 mV (the sweep's post
+printed a step of 0 for it, since no code lies below 0; the post now reports none
+there, and the table leaves it out), sample 9's
 comparator 2 (raw +28.1 mV, code 8) left -3.875 mV, and sample 14's
 comparator 3 stopped at code 32 and left -6.1 mV at range 4 and about 6 mV below the
 others at ranges 0 and 7, the signature that ss sample 16 showed at code 16 on 25fe3ea.

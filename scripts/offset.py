@@ -90,7 +90,8 @@ def summarize(log, slots, ranges, steps=False):
         step = None
         if steps and below is None and trim > 0:
             raise ValueError(f"no search one code below the trim of slot {slot}")
-        if steps and below is not None:
+        # At code 0 the trim cannot step down, so that search measures no step.
+        if steps and below is not None and trim > 0:
             if below in (0, TOP_CODE):
                 raise ValueError(f"search one code below the trim of slot {slot} ran into its end")
             step = found["residual"][0] - offset_mv(below)
@@ -123,6 +124,8 @@ def history(log, slots, range_index=4):
     for slot in slots:
         if slot not in log["trims"]:
             raise ValueError(f"no calibrated trim reported for slot {slot}")
+        if log["nodes"].get(slot) != log["trims"][slot][0]:
+            raise ValueError(f"trim node of slot {slot} differs from the code the sequencer reported")
         found = {}
         for kind in ("after_high", "after_low"):
             key = (slot, kind, range_index)

@@ -126,3 +126,15 @@ def test_signed_spread(order):
     assert result["residual_max_mv"] == pytest.approx(1.875)
     assert result["residual_mean_mv"] == pytest.approx(0.25)
     assert result["residual_mv"] == pytest.approx(1.875)
+
+
+def test_no_step_at_code_zero():
+    print("checking that a trim at code 0 reports no step, and one above it does")
+    lines = [f"offset_search slot={slot} pass=raw range=4 code=300" for slot in (1, 2)]
+    lines += ["offset_trim slot=1 code=0 error=1", "offset_trim slot=2 code=9 error=0"]
+    lines += [f"offset_search slot={slot} pass=residual range=4 code=250" for slot in (1, 2)]
+    lines += [f"offset_search slot={slot} pass=below range=4 code=240" for slot in (1, 2)]
+    lines += ["offset_trim_node slot=1 code=0", "offset_trim_node slot=2 code=9", "offset_done"]
+    result = offset.summarize(offset.parse_log("\n".join(lines)), [1, 2], [4], steps=True)
+    assert [row["step_mv"] for row in result["rows"]] == [None, pytest.approx(2.5)]
+    assert result["step_max_mv"] == pytest.approx(2.5)
