@@ -97,3 +97,27 @@ the 300 CPU-minutes are missed, by 5.4 minutes and 51.3 CPU-minutes, and ci_time
 in signoff/pending. Nothing was cut to make room: the rows, corners and samples are
 those of the specification, and the extra cost is the circuit's and the benches' that
 the calibration work asked for.
+
+Run 8, of 3f91a69 (the same circuits and benches as run 7; later commits touch only
+documents, pending text and the sweep's post), the same way: 54 min 20.8 s and 370.6
+CPU-minutes (22109.8 s user, 128.6 s system), with the same verdicts and figures. Each
+run's time below is from its command file to its log, which leaves out the time a run
+waits for a core; run 7's table above took the folder's first file as the start and
+may include some of that wait.
+
+=============  ====  =================  ================
+Bench          Runs  Sum of run time    Longest run
+=============  ====  =================  ================
+ramp           3     104.4 min          37.5 min
+offset_coarse  12    83.3 min           8.9 min
+offset_fine    12    43.3 min           4.4 min
+delay          12    38.7 min           4.1 min
+model          7     33.5 min           5.2 min
+convert        3     24.1 min           8.4 min
+power          1     6.4 min            6.4 min
+trim_coarse    3     6.5 min            2.3 min
+trim_fine      3     4.1 min            1.4 min
+=============  ====  =================  ================
+
+The longest offset_coarse run, 8.9 minutes, is past half of its 15 minutes, as the
+ramps are past half of their 45; signoff/pending lists both (bench_time, ramp_time).
