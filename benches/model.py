@@ -205,10 +205,14 @@ rtop{s} topsrc top{s} 2k
 rtopb{s} topbsrc topb{s} 2k
 rsmp{s} smpsrc smpi{s} 2k
 rsmpb{s} smpbsrc smpib{s} 2k
-rref{s} refonsrc refon{s} 2k
-rrefb{s} refonbsrc refonb{s} 2k
+rsel{s} selsrc sel{s} 2k
+rselb{s} selbsrc selb{s} 2k
 rphi{s} phisrc phi{s} 2k
-x{s} vdd 0 vinp{s} vinn{s} refp{s} refn{s} vb top{s} topb{s} smpi{s} smpib{s} 0 vdd refon{s} refonb{s} phi{s} 0 nbias{s}
+xselnp{s} refp{s} sel{s} platep{s} 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xselpp{s} refp{s} selb{s} platep{s} vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xselnn{s} refn{s} sel{s} platen{s} 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xselpn{s} refn{s} selb{s} platen{s} vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+x{s} vdd 0 vinp{s} vinn{s} platep{s} platen{s} vb top{s} topb{s} smpi{s} smpib{s} 0 vdd refp{s} refn{s} phi{s} 0 nbias{s}
 + trim0 trim1 trim2 trim3 trim4 trim5 outp{s} outn{s} valid{s} fine_slice
 coutp{s} outp{s} 0 10f
 coutn{s} outn{s} 0 10f
@@ -244,8 +248,8 @@ vtop topsrc 0 pwl(0 {{vdd}} 0.245n {{vdd}} 0.295n 0)
 vtopb topbsrc 0 pwl(0 0 0.245n 0 0.295n {{vdd}})
 vsmp smpsrc 0 pwl(0 {{vdd}} 0.275n {{vdd}} 0.325n 0)
 vsmpb smpbsrc 0 pwl(0 0 0.275n 0 0.325n {{vdd}})
-vref refonsrc 0 pwl(0 0 0.375n 0 0.425n {{vdd}})
-vrefb refonbsrc 0 pwl(0 {{vdd}} 0.375n {{vdd}} 0.425n 0)
+vsel selsrc 0 pwl(0 0 0.375n 0 0.425n {{vdd}})
+vselb selbsrc 0 pwl(0 {{vdd}} 0.375n {{vdd}} 0.425n 0)
 vphi phisrc 0 pwl(0 0 1.775n 0 1.825n {{vdd}})
 {TRIM_SOURCES}
 {blocks}
@@ -301,8 +305,6 @@ vsmpb smpb 0 0
 vphi phi 0 0
 vtop top 0 {{vdd}}
 vtopb topb 0 0
-vrefon refon 0 0
-vrefonb refonb 0 {{vdd}}
 vinp vinpsrc 0 dc 0.9 ac 1
 rinp vinpsrc vinp 500
 vinn vinn 0 0.9
@@ -314,7 +316,7 @@ xbiasc nbiasc nbiasc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 ibf vdd nbiasf 10u
 xbiasf nbiasf nbiasf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc vdd 0 vinp vinn ref ref smp smpb smp smpb 0 vdd phi 0 nbiasc 0 0 0 0 0 vdd coutp coutn cvalid coarse_slice
-xf vdd 0 vinp vinn ref ref vb top topb smp smpb 0 vdd refon refonb phi 0 nbiasf 0 0 0 0 0 vdd foutp foutn fvalid fine_slice
+xf vdd 0 vinp vinn fplatep fplaten vb top topb smp smpb 0 vdd ref ref phi 0 nbiasf 0 0 0 0 0 vdd foutp foutn fvalid fine_slice
 .control
 noise v(xc.gip) vinp dec 20 1k 200g
 setplot noise2

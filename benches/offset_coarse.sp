@@ -25,7 +25,7 @@ XCKBUF CLK_SRC VSS VSS VDDCK VDDCK CLK sky130_fd_sc_hd__clkbuf_4
 
 * control, the fine VALIDs held low
 XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VSS VSS VSS
-+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
++ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control
 
 * gates of the three fine slices on the shared clocks
 CLSMPF SMPF VSS 22f
@@ -34,8 +34,6 @@ CLSMPFC SMPFC VSS 22f
 CLSMPFCB SMPFCB VSS 105f
 CLTOP TOP VSS 11f
 CLTOPB TOPB VSS 42f
-CLREFON REFON VSS 22f
-CLREFONB REFONB VSS 105f
 CLPHI2 PHI2 VSS 40f
 CLDONE1 DONE1 VSS 2f
 CLDONE2 DONE2 VSS 2f

@@ -29,7 +29,7 @@ RVALID VALID_SRC VALIDC 2k
 
 * control
 XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3
-+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
++ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control
 
 * gates of the seven coarse slices on the shared clocks
 CLSMP SMP VSS 25f
@@ -43,19 +43,19 @@ CLDONE1 DONE1 VSS 2f
 CLDONE2 DONE2 VSS 2f
 
 * range lines as the coarse outputs set them, CAL forces range 4
-XRS VDD VSS CAL RH1 RH2 RH3 RH4 RH5 RH6 RH7 RL1 RL2 RL3 RL4 RL5 RL6 RL7
+XRS VDD VSS CAL DONE2 RH1 RH2 RH3 RH4 RH5 RH6 RH7 RL1 RL2 RL3 RL4 RL5 RL6 RL7
 + T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31
 + REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select
 
 * fine comparators, top plates biased at VCM
 XF1 VDD VSS VINP1 VINN1 REFP1 REFN1 T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB
-+ REFON REFONB PHI2 CAL IBIAS
++ T17 T15 PHI2 CAL IBIAS
 + TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 TRIM1_5 F1 FB1 VF1 fine_slice
 XF2 VDD VSS VINP2 VINN2 REFP2 REFN2 T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB
-+ REFON REFONB PHI2 CAL IBIAS
++ T18 T14 PHI2 CAL IBIAS
 + TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 TRIM2_5 F2 FB2 VF2 fine_slice
 XF3 VDD VSS VINP3 VINN3 REFP3 REFN3 T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB
-+ REFON REFONB PHI2 CAL IBIAS
++ T19 T13 PHI2 CAL IBIAS
 + TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4 TRIM3_5 F3 FB3 VF3 fine_slice
 
 * outputs into the pins of kit flops
@@ -73,7 +73,7 @@ CLFB3 FB3 VSS 2f
 * search inputs
 * Each comparator has its own input, 0.25 mV a search code about its own references,
 * so that every search runs alone. The resistor DAC gives VDD x code / 512.
-* The lines park on range 4 while the first stage resets, so the input follows the
+* The plates track the input while the first stage resets, so the input follows the
 * taps of the range under search, picked by the search logic's static range code.
 VHALF HALF 0 {vdd/2}
 RSD1_0 S1_0 SD1 256k
@@ -192,8 +192,9 @@ ASEARCH [DS1_0 DS1_1 DS1_2 DS1_3 DS1_4 DS1_5 DS1_6 DS1_7 DS1_8 DS2_0 DS2_1 DS2_2
 + S3_6 S3_7 S3_8] drive
 ADONE [DDONE] [DONE] drive
 * Range lines return to zero each cycle, as the first-stage outputs do. They rise
-* and clear with the coarse VALIDs, so the lines park on range 4 while the first
-* stage resets and leave it again after each decision, as in the quantizer.
+* and clear with the coarse VALIDs, so no range is selected while the first stage
+* resets and the fine plates track their inputs, and each plate joins its tap after
+* each decision, as in the quantizer.
 AVALID [VALID_SRC] [DVALID] sense
 AGATEH1 [DRH1 DVALID] DGH1 gate
 AGATEH2 [DRH2 DVALID] DGH2 gate

@@ -25,7 +25,7 @@ RVALID VALID_SRC VALIDC 2k
 
 * control
 XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3
-+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
++ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control
 
 * gates of the seven coarse slices on the shared clocks
 CLSMP SMP VSS 25f
@@ -46,7 +46,7 @@ CLDONE2 DONE2 VSS 2f
 VRANGE RANGE 0 PWL(0 4 76n 4 76.05n 0 126n 0 126.05n 4 176n 4 176.05n 7)
 VCAL CAL_SRC 0 PWL(0 0 26n 0 26.05n {vdd} 76n {vdd} 76.05n 0)
 RCAL CAL_SRC CAL 2k
-XRS VDD VSS CAL RH1 RH2 RH3 RH4 RH5 RH6 RH7 RL1 RL2 RL3 RL4 RL5 RL6 RL7
+XRS VDD VSS CAL DONE2 RH1 RH2 RH3 RH4 RH5 RH6 RH7 RL1 RL2 RL3 RL4 RL5 RL6 RL7
 + T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31
 + REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select
 BRH1 LRH1 0 V={v(RANGE) > 0.5 ? v(VALID_SRC) : 0}
@@ -102,11 +102,11 @@ CWINN3 VINN3 VSS 30f
 * PHI2 is held low at the slices, so that no latch kicks the top plates before their
 * settled value is read; the control block's PHI2 marks the time of the decision.
 XF1 VDD VSS VINP1 VINN1 REFP1 REFN1 T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB
-+ REFON REFONB VSS CAL IBIAS VSS VSS VSS VSS VSS TRIMHIGH F1 FB1 VF1 fine_slice
++ T17 T15 VSS CAL IBIAS VSS VSS VSS VSS VSS TRIMHIGH F1 FB1 VF1 fine_slice
 XF2 VDD VSS VINP2 VINN2 REFP2 REFN2 T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB
-+ REFON REFONB VSS CAL IBIAS VSS VSS VSS VSS VSS TRIMHIGH F2 FB2 VF2 fine_slice
++ T18 T14 VSS CAL IBIAS VSS VSS VSS VSS VSS TRIMHIGH F2 FB2 VF2 fine_slice
 XF3 VDD VSS VINP3 VINN3 REFP3 REFN3 T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB
-+ REFON REFONB VSS CAL IBIAS VSS VSS VSS VSS VSS TRIMHIGH F3 FB3 VF3 fine_slice
++ T19 T13 VSS CAL IBIAS VSS VSS VSS VSS VSS TRIMHIGH F3 FB3 VF3 fine_slice
 RTRIM VDD TRIMHIGH 2k
 CLF1 F1 VSS 1.68f
 CLF2 F2 VSS 1.68f
@@ -115,12 +115,12 @@ CLF3 F3 VSS 1.68f
 .option klu trtol=1
 .control
 set num_threads=1
-save v(CLK) v(REFON) v(PHI2) v(REFP1) v(REFN1) v(REFP2) v(REFN2) v(REFP3) v(REFN3)
-+ v(xf1.bp) v(xf1.bn) v(xf1.gp) v(xf1.gn) v(xf2.bp) v(xf2.bn) v(xf2.gp) v(xf2.gn) v(xf3.bp) v(xf3.bn) v(xf3.gp) v(xf3.gn)
+save v(CLK) v(SMPF) v(SMPFC) v(PHI2) v(REFP1) v(REFN1) v(REFP2) v(REFN2) v(REFP3) v(REFN3)
++ v(xf1.gp) v(xf1.gn) v(xf2.gp) v(xf2.gn) v(xf3.gp) v(xf3.gn)
 echo running 18 cycles of the fine slices with idle latches
 tran 10p 226n 0 100p
-wrdata probe.dat v(CLK) v(REFON) v(PHI2) v(REFP1) v(REFN1) v(REFP2) v(REFN2) v(REFP3) v(REFN3)
-+ v(xf1.bp) v(xf1.bn) v(xf1.gp) v(xf1.gn) v(xf2.bp) v(xf2.bn) v(xf2.gp) v(xf2.gn) v(xf3.bp) v(xf3.bn) v(xf3.gp) v(xf3.gn)
+wrdata probe.dat v(CLK) v(SMPF) v(SMPFC) v(PHI2) v(REFP1) v(REFN1) v(REFP2) v(REFN2) v(REFP3) v(REFN3)
++ v(xf1.gp) v(xf1.gn) v(xf2.gp) v(xf2.gn) v(xf3.gp) v(xf3.gn)
 rusage time elapsed totiter accept rejected
 .endc
 .end

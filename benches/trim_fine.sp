@@ -24,15 +24,15 @@ vtop topsrc 0 pwl(0 {vdd} 0.245n {vdd} 0.295n 0)
 vtopb topbsrc 0 pwl(0 0 0.245n 0 0.295n {vdd})
 vsmp smpsrc 0 pwl(0 {vdd} 0.275n {vdd} 0.325n 0)
 vsmpb smpbsrc 0 pwl(0 0 0.275n 0 0.325n {vdd})
-vref refonsrc 0 pwl(0 0 0.375n 0 0.425n {vdd})
-vrefb refonbsrc 0 pwl(0 {vdd} 0.375n {vdd} 0.425n 0)
+vsel selsrc 0 pwl(0 0 0.375n 0 0.425n {vdd})
+vselb selbsrc 0 pwl(0 {vdd} 0.375n {vdd} 0.425n 0)
 vphi phisrc 0 pwl(0 0 1.775n 0 1.825n {vdd})
 rtop topsrc top 2k
 rtopb topbsrc topb 2k
 rsmp smpsrc smpi 2k
 rsmpb smpbsrc smpib 2k
-rref refonsrc refon 2k
-rrefb refonbsrc refonb 2k
+rsel selsrc sel 2k
+rselb selbsrc selb 2k
 rphi phisrc phi2 2k
 
 * trim code through 2 kohm
@@ -49,7 +49,15 @@ rt3 t3src trim3 2k
 rt4 t4src trim4 2k
 rt5 t5src trim5 2k
 
-xdut vdd 0 vinp vinn refp refn vb top topb smpi smpib 0 vdd refon refonb phi2 0 nbias
+* range gates as range 4's in the range-select matrix: the plates, which are the reference
+* lines, take the references once the input switches have opened, as in a conversion
+xselnp refp sel platep 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xselpp refp selb platep vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xselnn refn sel platen 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xselpn refn selb platen vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* calibration switches held open, their taps on the references
+xdut vdd 0 vinp vinn platep platen vb top topb smpi smpib 0 vdd refp refn phi2 0 nbias
 + trim0 trim1 trim2 trim3 trim4 trim5 outp outn valid fine_slice
 
 * flop gates on the outputs

@@ -13,6 +13,13 @@ XNA Y A NX VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3
 XNB NX B VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 .ends ctl_nand2
 
+.subckt ctl_nand2d VDD VSS A B Y
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNA Y A NX VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNB NX B VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends ctl_nand2d
+
 .subckt ctl_nand3 VDD VSS A B C Y
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,7 +48,7 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps
 .ends ctl_nor2
 
 .subckt control VDD VSS CLK CAL IBIAS VALIDC1 VALIDC2 VALIDC3 VALIDC4 VALIDC5 VALIDC6 VALIDC7
-+ VALIDF1 VALIDF2 VALIDF3 SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2
++ VALIDF1 VALIDF2 VALIDF3 SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2
 
 * bias reference
 * 10 uA into w=2 l=1 sets 5 uA per um of width for every l=1 mirror in the slices.
@@ -58,8 +65,12 @@ XCALB VDD VSS CAL CALB ctl_inv
 * TOP comes from the same NAND as the sampling clocks, with a driver of nearly the same input
 * load. Its pull-down is narrow so that it falls with the heavier SMP and SMPI lines,
 * because a top-plate switch at VB opens early in its edge anyway.
+* Once the second stage has decided (DONE2), TOP closes again, so the fine top plates sit
+* at VB while their bottom plates start to track early (below). The driver is a NAND in
+* place of the inverter it replaced, with series nfets of twice its width, so the edge
+* that samples keeps its stage count and its pull-down.
 XNT VDD VSS CK2 VDD TOPBI ctl_nand2
-XTOP VDD VSS TOPBI TOP ctl_inv wn=3 wp=12
+XTOP VDD VSS TOPBI DONE2B TOP ctl_nand2d
 XTOPB VDD VSS TOP TOPB ctl_inv wn=1 wp=2
 
 * sampling clocks
@@ -76,17 +87,6 @@ XDSI VDD VSS SMPIBI SMPI ctl_inv wn=6 wp=12
 XDSIB VDD VSS SMPI SMPIB ctl_inv wn=6 wp=12
 XDSC VDD VSS SMPCBI SMPC ctl_inv wn=6 wp=12
 XDSCB VDD VSS SMPC SMPCB ctl_inv wn=6 wp=12
-
-* fine reference clock
-* REFON closes on DONE1, once the range gates have switched, so the bottom plates never
-* join lines that still hold the previous range. It opens on the early track request from
-* a NAND of its own, so it keeps this timing in calibration too. The NOR with its input on
-* VSS keeps the DONE1 load and the edge of the earlier gate, which took CAL there.
-XNR VDD VSS CK2 VDD TRKBI ctl_nand2
-XR1 VDD VSS TRKBI TRK ctl_inv wn=1 wp=2
-XR2 VDD VSS DONE1 VSS REFWAIT ctl_nor2
-XR3 VDD VSS TRK REFWAIT REFON ctl_nor2
-XR4 VDD VSS REFON REFONB ctl_inv wn=1 wp=2
 
 * first-stage strobe
 * PHI1 rises only once every sampling switch is off (SMPB, SMPIB and SMPCB all high),
@@ -113,10 +113,23 @@ XP3 VDD VSS PHI1Y PHI1 ctl_inv wn=4 wp=8
 * The fine input switches open only once every first-stage switch is off (OFFN low), so
 * their charge never reaches a first-stage hold capacitor. The fine sample is already
 * fixed by TOP. In CAL the calibration switches take their place on the same edge.
-XNF VDD VSS OFFN CALB SMPFBI ctl_nand2
+* They close again once the second stage has decided, on DONE2 delayed by seven more
+* stages than the range gates' release, so the plates leave their taps before they
+* meet the input. Their kick on VINP then lands while every first-stage switch is still
+* open, and has settled before the first stage tracks from the rising CLK. Where DONE2
+* never rises they close with the first-stage switches, as before.
+XE1 VDD VSS DONE2 DONE2B ctl_inv wn=1 wp=2
+XE2 VDD VSS DONE2B E2 ctl_inv wn=0.42 wp=0.42
+XE3 VDD VSS E2 E3 ctl_inv wn=0.42 wp=0.42
+XE4 VDD VSS E3 E4 ctl_inv wn=0.42 wp=0.42
+XE5 VDD VSS E4 E5 ctl_inv wn=0.42 wp=0.42
+XE6 VDD VSS E5 EARLY ctl_inv wn=0.42 wp=0.42
+XOE VDD VSS OFFN EARLY OFFEB ctl_nor2
+XOEI VDD VSS OFFEB OFFNE ctl_inv
+XNF VDD VSS OFFNE CALB SMPFBI ctl_nand2
 XDF VDD VSS SMPFBI SMPF ctl_inv wn=2 wp=4
 XDFB VDD VSS SMPF SMPFB ctl_inv wn=3 wp=6
-XNFC VDD VSS OFFN CAL SMPFCBI ctl_nand2
+XNFC VDD VSS OFFNE CAL SMPFCBI ctl_nand2
 XDFC VDD VSS SMPFCBI SMPFC ctl_inv wn=2 wp=4
 XDFCB VDD VSS SMPFC SMPFCB ctl_inv wn=3 wp=6
 
@@ -128,9 +141,9 @@ XD3 VDD VSS DN1 DN2 DONE1 ctl_nor2
 * second-stage strobe delay
 * The falling edge of STARVE is starved by an NBIAS mirror (20 uA), so the delay follows
 * the bias current that also sets the preamplifier's bandwidth. Reset is not starved.
-* It starts on DONE1 with REFON, and its delay (about 1.3 ns at ss, -40 C, inferred from the
-* 0.2 ns that the delay bench gained over the 2.6 um capacitor) covers the reference lines
-* moving at most four ranges from their park on range 4.
+* It starts on DONE1, and its delay (about 1.3 ns at ss, -40 C, inferred from the 0.2 ns
+* that the delay bench gained over the 2.6 um capacitor) covers the fine plates moving from
+* their sampled input and switch charge onto the taps of their range.
 XSP STARVE DONE1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN STARVE DONE1 SX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSM SX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -158,8 +171,6 @@ CWSMPFC SMPFC VSS 8f
 CWSMPFCB SMPFCB VSS 8f
 CWTOP TOP VSS 8f
 CWTOPB TOPB VSS 8f
-CWREFON REFON VSS 8f
-CWREFONB REFONB VSS 8f
 CWPHI2 PHI2 VSS 8f
 
 .ends control

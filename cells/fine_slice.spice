@@ -1,10 +1,14 @@
 * fine comparator slice
-.subckt fine_slice VDD VSS VINP VINN REFP REFN VB TOP TOPB SMPI SMPIB SMPC SMPCB REFON REFONB PHI2 CAL NBIAS
+.subckt fine_slice VDD VSS VINP VINN REFP REFN VB TOP TOPB SMPI SMPIB SMPC SMPCB CALP CALN PHI2 CAL NBIAS
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUTP OUTN VALID
 
 * sampling capacitors, top plates are the preamplifier gates
-XCP GP BP sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF: kT/C 0.3 mV, reference node 40 fF with 16 fF at the top plate
-XCN GN BN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* The bottom plates are the reference lines themselves. They track the input while no range
+* is selected, float from the sampling edge with their switch charge, and take the range's
+* taps when its gate closes, so a line moves only from its sampled input to its own tap
+* and never swings from a park (design notes, "Reference lines on the plates").
+XCP GP REFP sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF: kT/C 0.3 mV
+XCN GN REFN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * top plates to VB, opened first
 XMTNP GP TOP VB VB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ VB at 0.9 V needs no wide switch, small charge is common mode
@@ -14,29 +18,25 @@ XMTPN GN TOPB VB VB sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 
 * bottom plates track the input
 * Bodies sit on the rails, so no junction of an open switch is forward biased when the
-* input and the references lie apart. The pfet carries the middle of the range.
-XMSNP BP SMPI VINP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.61 kohm at 0.5 V, ss -40 C 1.71 V
-XMSPP BP SMPIB VINP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ with the nfet 1.85 kohm at 0.95 V and 0.64 kohm at 1.3 V
-XMSNN BN SMPI VINN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSPN BN SMPIB VINN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* input and the references lie apart. The pfet carries the middle of the range. The plate
+* and its line (about 0.13 pF) settle with a time constant near 0.25 ns through 1.85 kohm,
+* well inside the track.
+XMSNP REFP SMPI VINP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.61 kohm at 0.5 V, ss -40 C 1.71 V
+XMSPP REFP SMPIB VINP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ with the nfet 1.85 kohm at 0.95 V and 0.64 kohm at 1.3 V; w=5 left 0.9 mV at the end ranges
+XMSNN REFN SMPI VINN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSPN REFN SMPIB VINN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* calibration switches, each plate from its own reference line
+* calibration switches, each plate from its range-4 tap
 * Sized and clocked like the input switches, so a calibration read takes the same switch
-* charge, float and REFON sequence as a conversion.
-XMCNP BP SMPC REFP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCPP BP SMPCB REFP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMCNN BN SMPC REFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCPN BN SMPCB REFN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* bottom plates to the references
-XMRNP BP REFON REFP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pfet w=5, half the input one: a wider pfet loaded the reference line more than its Ron saved
-XMRPP BP REFONB REFP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMRNN BN REFON REFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRPN BN REFONB REFN VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* charge and float as a conversion before range 4's gate closes on the plate.
+XMCNP REFP SMPC CALP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCPP REFP SMPCB CALP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCNN REFN SMPC CALN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCPN REFN SMPCB CALN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * plate wiring
-CWBP BP VSS 6f  $ bottom plate m3 to substrate and 40 um to six switches
-CWBN BN VSS 6f  $ bottom plate m3 to substrate and 40 um to six switches
+CWBP REFP VSS 6f  $ bottom plate m3 to substrate and 40 um to four switches
+CWBN REFN VSS 6f  $ bottom plate m3 to substrate and 40 um to four switches
 CWGP GP VSS 1.5f  $ top plate to gate, 15 um
 CWGN GN VSS 1.5f  $ top plate to gate, 15 um
 
@@ -84,8 +84,12 @@ XMIPH CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * trim cascodes
 * The cascodes hide the 30 fF of unit drains and switches from the preamplifier outputs, where a switch in triode would not.
-XMCP AP VB KP KP sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gate on VB leaves 0.17 V across the units at ss
-XMCN AN VB KN KN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* They are long so that KP and KN stay still while the floating plates overdrive the preamplifier
+* (up to 0.4 V at its outputs at the end ranges): w=2 l=0.15 let the units' drains follow and
+* left a memory of 4 to 6 mV on KP - KN at PHI2, 3 mV at the input (design notes, "Reference
+* lines on the plates").
+XMCP AP VB KP KP sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gate on VB
+XMCN AN VB KN KN sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * trim steering, bit high pulls AP down and raises the threshold
 XMKP0 KP TRIM0 SINK0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum for the small bits

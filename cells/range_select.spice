@@ -22,6 +22,17 @@ XNB NX B NY VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=
 XNC NY C VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 .ends rs_nand3
 
+.subckt rs_nand4 VDD VSS A B C D Y
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD Y D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA Y A NX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB NX B NY VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNC NY C NZ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XND NZ D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends rs_nand4
+
 .subckt rs_nor2 VDD VSS A B Y
 XPA Y A PX VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB PX B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,27 +62,34 @@ XN TAP SEL REF VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.
 XP TAP SELB REF VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends rs_switch
 
-.subckt range_select VDD VSS CAL C1 C2 C3 C4 C5 C6 C7 CB1 CB2 CB3 CB4 CB5 CB6 CB7 T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31 REFP1 REFP2 REFP3 REFN1 REFN2 REFN3
+.subckt range_select VDD VSS CAL DONE2 C1 C2 C3 C4 C5 C6 C7 CB1 CB2 CB3 CB4 CB5 CB6 CB7 T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31 REFP1 REFP2 REFP3 REFN1 REFN2 REFN3
 
 * calibration forces range 4
 XCALB VDD VSS CAL CALB rs_inv
 
 * range decode, range r is C(r) and CB(r+1)
-XG0 VDD VSS CB1 CALB SELB0 rs_nand2
-XG1 VDD VSS C1 CB2 CALB SELB1 rs_nand3
-XG2 VDD VSS C2 CB3 CALB SELB2 rs_nand3
-XG3 VDD VSS C3 CB4 CALB SELB3 rs_nand3
-XG5 VDD VSS C5 CB6 CALB SELB5 rs_nand3
-XG6 VDD VSS C6 CB7 CALB SELB6 rs_nand3
-XG7 VDD VSS C7 CALB SELB7 rs_nand2
-XG4A VDD VSS C4 CB5 HIT4B rs_nand2
-XG4 VDD VSS HIT4B CALB PARKB SEL4 rs_nand3
+* No range is selected while the first stage resets, because the reference lines are the
+* fine bottom plates and track the input then. A selected range would tie the input to the
+* ladder through the plates. Every gate also opens once the second stage has decided
+* (DONE2), before the plates start to track again.
+XD2B VDD VSS DONE2 D2B rs_inv
+XG0 VDD VSS CB1 CALB D2B SELB0 rs_nand3
+XG1 VDD VSS C1 CB2 CALB D2B SELB1 rs_nand4
+XG2 VDD VSS C2 CB3 CALB D2B SELB2 rs_nand4
+XG3 VDD VSS C3 CB4 CALB D2B SELB3 rs_nand4
+XG5 VDD VSS C5 CB6 CALB D2B SELB5 rs_nand4
+XG6 VDD VSS C6 CB7 CALB D2B SELB6 rs_nand4
+XG7 VDD VSS C7 CALB D2B SELB7 rs_nand3
+XG4A VDD VSS C4 CB5 D2B HIT4B rs_nand3
+XG4 VDD VSS HIT4B CALFB SEL4 rs_nand2
 
-* park on range 4 until comparator 4 resolves
-* While the first stage resets, the lines sit on the middle taps, so that any later
-* range is at most four ranges (0.4 V) away. The force acts on the switch gates only.
-XPK VDD VSS C4 CB4 PARK rs_nor2
-XPKB VDD VSS PARK PARKB rs_inv
+* calibration selects range 4 once comparator 4 has decided
+* In calibration every first-stage comparator decides in each cycle, so range 4's gate then
+* closes at the time of a conversion's and opens with it, and the fine plates float and
+* join their taps in the same sequence as in a conversion.
+XDC VDD VSS C4 CB4 WAIT4 rs_nor2
+XDCB VDD VSS WAIT4 DEC4 rs_inv
+XCF VDD VSS CAL DEC4 D2B CALFB rs_nand3
 XI4 VDD VSS SEL4 SELB4 rs_inv
 XI0 VDD VSS SELB0 SEL0 rs_inv
 XI1 VDD VSS SELB1 SEL1 rs_inv
@@ -100,6 +118,10 @@ CWS7 SEL7 VSS 3f
 CWSB7 SELB7 VSS 3f
 
 * switches, REFPj to T(4r+j) and REFNj to T(32-4r-j)
+* Ranges 3 and 4 give both lines the same gate of both types, so that the charge their
+* channels take from the middle taps at turn-on is alike on the REFP and REFN sides and
+* leaves no difference on the plates; a pfet alone on one side and a gate of both on the
+* other left 1.2 to 2.3 mV at PHI2 at ff (design notes, "Reference lines on the plates").
 XSP01 VDD VSS T1 REFP1 SEL0 SELB0 rs_nswitch wn=0.65
 XSN01 VDD VSS T31 REFN1 SEL0 SELB0 rs_pswitch wp=3
 XSP02 VDD VSS T2 REFP2 SEL0 SELB0 rs_nswitch wn=0.65
@@ -119,16 +141,16 @@ XSN22 VDD VSS T22 REFN2 SEL2 SELB2 rs_pswitch wp=6
 XSP23 VDD VSS T11 REFP3 SEL2 SELB2 rs_nswitch wn=1.7
 XSN23 VDD VSS T21 REFN3 SEL2 SELB2 rs_pswitch wp=6
 XSP31 VDD VSS T13 REFP1 SEL3 SELB3 rs_switch wn=3 wp=7
-XSN31 VDD VSS T19 REFN1 SEL3 SELB3 rs_pswitch wp=10
+XSN31 VDD VSS T19 REFN1 SEL3 SELB3 rs_switch wn=3 wp=7
 XSP32 VDD VSS T14 REFP2 SEL3 SELB3 rs_switch wn=3 wp=7
-XSN32 VDD VSS T18 REFN2 SEL3 SELB3 rs_pswitch wp=10
+XSN32 VDD VSS T18 REFN2 SEL3 SELB3 rs_switch wn=3 wp=7
 XSP33 VDD VSS T15 REFP3 SEL3 SELB3 rs_switch wn=3 wp=7
-XSN33 VDD VSS T17 REFN3 SEL3 SELB3 rs_pswitch wp=10
-XSP41 VDD VSS T17 REFP1 SEL4 SELB4 rs_pswitch wp=10
+XSN33 VDD VSS T17 REFN3 SEL3 SELB3 rs_switch wn=3 wp=7
+XSP41 VDD VSS T17 REFP1 SEL4 SELB4 rs_switch wn=3 wp=7
 XSN41 VDD VSS T15 REFN1 SEL4 SELB4 rs_switch wn=3 wp=7
-XSP42 VDD VSS T18 REFP2 SEL4 SELB4 rs_pswitch wp=10
+XSP42 VDD VSS T18 REFP2 SEL4 SELB4 rs_switch wn=3 wp=7
 XSN42 VDD VSS T14 REFN2 SEL4 SELB4 rs_switch wn=3 wp=7
-XSP43 VDD VSS T19 REFP3 SEL4 SELB4 rs_pswitch wp=10
+XSP43 VDD VSS T19 REFP3 SEL4 SELB4 rs_switch wn=3 wp=7
 XSN43 VDD VSS T13 REFN3 SEL4 SELB4 rs_switch wn=3 wp=7
 XSP51 VDD VSS T21 REFP1 SEL5 SELB5 rs_pswitch wp=6
 XSN51 VDD VSS T11 REFN1 SEL5 SELB5 rs_nswitch wn=1.7

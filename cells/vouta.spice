@@ -10,7 +10,7 @@ XLAD VREFP VREFN VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCM T17 
 
 * control and bias
 XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VF1 VF2 VF3
-+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control
++ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control
 
 * first stage, comparator m at threshold 4m
 XC1 VDD VSS VINP VINN T4 T28 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS TRIMC1_0 TRIMC1_1 TRIMC1_2 TRIMC1_3 TRIMC1_4 TRIMC1_5 CP1 CN1 VC1 coarse_slice
@@ -22,13 +22,13 @@ XC6 VDD VSS VINP VINN T24 T8 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS TRIMC
 XC7 VDD VSS VINP VINN T28 T4 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS TRIMC7_0 TRIMC7_1 TRIMC7_2 TRIMC7_3 TRIMC7_4 TRIMC7_5 CP7 CN7 VC7 coarse_slice
 
 * range select
-XRS VDD VSS CAL CP1 CP2 CP3 CP4 CP5 CP6 CP7 CN1 CN2 CN3 CN4 CN5 CN6 CN7
+XRS VDD VSS CAL DONE2 CP1 CP2 CP3 CP4 CP5 CP6 CP7 CN1 CN2 CN3 CN4 CN5 CN6 CN7
 + T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31 REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select
 
 * second stage, top plates biased at VCM, input switches on their own late clock
-XF1 VDD VSS VINP VINN REFP1 REFN1 VCM TOP TOPB SMPF SMPFB SMPFC SMPFCB REFON REFONB PHI2 CAL IBIAS TRIMF1_0 TRIMF1_1 TRIMF1_2 TRIMF1_3 TRIMF1_4 TRIMF1_5 FP1 FN1 VF1 fine_slice
-XF2 VDD VSS VINP VINN REFP2 REFN2 VCM TOP TOPB SMPF SMPFB SMPFC SMPFCB REFON REFONB PHI2 CAL IBIAS TRIMF2_0 TRIMF2_1 TRIMF2_2 TRIMF2_3 TRIMF2_4 TRIMF2_5 FP2 FN2 VF2 fine_slice
-XF3 VDD VSS VINP VINN REFP3 REFN3 VCM TOP TOPB SMPF SMPFB SMPFC SMPFCB REFON REFONB PHI2 CAL IBIAS TRIMF3_0 TRIMF3_1 TRIMF3_2 TRIMF3_3 TRIMF3_4 TRIMF3_5 FP3 FN3 VF3 fine_slice
+XF1 VDD VSS VINP VINN REFP1 REFN1 VCM TOP TOPB SMPF SMPFB SMPFC SMPFCB T17 T15 PHI2 CAL IBIAS TRIMF1_0 TRIMF1_1 TRIMF1_2 TRIMF1_3 TRIMF1_4 TRIMF1_5 FP1 FN1 VF1 fine_slice
+XF2 VDD VSS VINP VINN REFP2 REFN2 VCM TOP TOPB SMPF SMPFB SMPFC SMPFCB T18 T14 PHI2 CAL IBIAS TRIMF2_0 TRIMF2_1 TRIMF2_2 TRIMF2_3 TRIMF2_4 TRIMF2_5 FP2 FN2 VF2 fine_slice
+XF3 VDD VSS VINP VINN REFP3 REFN3 VCM TOP TOPB SMPF SMPFB SMPFC SMPFCB T19 T13 PHI2 CAL IBIAS TRIMF3_0 TRIMF3_1 TRIMF3_2 TRIMF3_3 TRIMF3_4 TRIMF3_5 FP3 FN3 VF3 fine_slice
 
 * held outputs
 * The pins C1 to C7 and F1 to F3 hold each decision until the next sampling edge, while

@@ -246,13 +246,16 @@ returns to code 32. A start while cal is high is ignored, and rst_n low during a
 calibration returns every trim to 32.
 
 While cal is high every comparator runs its conversion sequence with its references
-in place of the input: the first-stage holds and the second-stage bottom plates sample
-their own reference lines through switches like the input ones, on the same edges. Each
+in place of the input: the first-stage holds sample their own reference lines, and the
+second-stage bottom plates, which are that stage's reference lines, sample their
+range-4 taps, through switches like the input ones, on the same edges. Each
 trim also has a half-step unit that acts only while cal is high, so calibration reads
 every code half a step higher than conversion does. The counter therefore stops where
 the threshold in conversion lies within half a step either way of zero, not between
-zero and one step above it. Calibration runs at range 4, so it does not see the
-second stage's error at the other ranges (see Open items).
+zero and one step above it. Calibration runs at range 4. The second stage's
+thresholds at ranges 0 and 7 follow range 4's within 0.6 mV on average over the row's
+samples at every corner, because its bottom plates track the input with their lines
+and move only onto their own taps (design notes, "Reference lines on the plates").
 
 Performance
 -----------

@@ -1212,6 +1212,163 @@ unit's current, which sits on KN in conversion. Power rose to 1.20317 mW, past t
 1.2 mW stretch row, and CI took 50 min 24.9 s and 351.3 CPU-minutes
 (doc/attempts/ci_time.rst).
 
+Reference lines on the plates
+-----------------------------
+
+The plate probe above put the second stage's range error in the reference lines, which
+left their park on range 4 after each decision and drew up to 0.4 V of charge from the
+ladder, and in the floating plates, which took their switch charge onto the lines at
+REFON. This is an architecture change, reviewed in doc/design_review.rst (R37 to R40),
+and it replaces the REFON sequence of the sections above. Unless named otherwise, every
+figure in this section is ``signoff sim`` on an uncommitted working tree of 8fcf453 with
+the change as far as it had then been built, in the order of the subsections.
+
+The change
+~~~~~~~~~~
+
+- The fine bottom plates are the reference lines. cells/fine_slice.spice has no REFON
+  switch: each capacitor's bottom plate is its REFP or REFN port, the input switches
+  connect it to the input, and the calibration switches to its range-4 tap (new ports
+  CALP and CALN, T(16 + j) and T(16 - j) for slot j).
+- No range is selected while the first stage resets (cells/range_select.spice), so each
+  plate and its line track the input together, float at the sampling edge with the
+  input switch's charge, and join the taps of their range when that range's gate closes.
+  A line therefore moves only from its sampled input to its own tap. The park on range
+  4 is gone.
+- In calibration, range 4 is selected once comparator 4 has decided, so its gate closes
+  and returns to zero as a conversion's does; the calibration switches track the
+  range-4 taps and open on SMPFC's edge.
+- The REFP and REFN gates of ranges 3 and 4 are alike (nfet w=3 and pfet w=7 on both
+  lines), where REFP used a pfet alone at range 4 and REFN at range 3. Their channels
+  take charge from the middle taps when they close, and unequal gates took unequal
+  charge, which the ladder's 2 kohm there recovers slowly.
+- Every range gate opens once the second stage has decided (DONE2), and the fine input
+  and calibration switches close again seven gate stages later, with TOP, where they
+  used to close with the first-stage switches at the rising CLK. Where DONE2 never rises
+  they still close then.
+- The control block loses REFON and REFONB and their gates. PHI2 still follows DONE1
+  by the starved delay.
+- The trim cascodes are w=8, l=1 in place of w=2, l=0.15 (below).
+- The ladder's segments are 125 ohm (200 uA, the most that the plan allows for
+  settling) in place of 250 ohm (below).
+
+Measured
+~~~~~~~~
+
+The probe now reads the plates themselves: benches/plate_probe.py takes each slot's
+plate difference and top-plate difference at PHI2 against their values 0.2 ns before
+the next rising CLK, and refers the top plates to the input by the ratio of their steps
+from the floating plates (0.3 ns after SMPF or SMPFC opens) to the settled instant, in
+the cycle whose plates step furthest. ``signoff sim benches/datasheet.toml plate_probe
+--corner tt,ss,ff --schematic`` gave the worst top-plate error at PHI2:
+
+=================================  ===============  ===============  ===============
+Worst top-plate error at PHI2      tt               ss               ff
+=================================  ===============  ===============  ===============
+calibration, range 4               0.02 mV          0.03 mV          0.06 mV
+range 0                            0.32 mV          0.17 mV          0.26 mV
+range 4                            0.08 mV          0.04 mV          0.13 mV
+range 7                            0.32 mV          0.17 mV          0.26 mV
+=================================  ===============  ===============  ===============
+
+against 14.9, 8.3 and 21.3 mV at range 0 on 8fcf453. Before the ladder went to 200 uA
+the same probe gave 0.35, 0.24 and 0.34 mV at worst. With the inputs on their taps, the
+settled top-plate difference was within 0.06 mV of zero at every range at tt (on the
+circuit before the release on DONE2 and the ladder change). The probe holds the fine
+latches idle, so DONE2 never rises there and the plates track from the rising CLK.
+
+Timing with the plates as lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The timing table's lines that the change moves, written before the delay was run:
+
+====================================================  =======================================
+Line of the table                                     Change
+====================================================  =======================================
+Fine input switches open (SMPF)                       unchanged; the plates float from here
+REFON closes, range selected (DONE1 + 0.26 ns)        gone: each plate joins its taps when
+                                                      its range's gate closes, on the two
+                                                      first-stage decisions that select it,
+                                                      at or before DONE1
+Fine plates settle to PHI2                            from the sampled input and switch
+                                                      charge (about 0.1 to 0.3 V) through
+                                                      one gate, in place of the lines' 0.4 V
+                                                      swing from the park and then the
+                                                      plates' step through REFON
+PHI2 (DONE1 + 1.45 ns)                                unchanged
+Preamplifier outputs                                  about 2 fF more on AP and AN from the
+                                                      longer cascodes' drains
+Range gates open                                      DONE2 + three gate stages, where
+                                                      they opened at the first-stage reset
+                                                      (rising CLK + about 0.3 ns)
+TOP, SMPF and SMPFC close, plates track again         DONE2 + about ten gate stages, where
+                                                      SMPF closed at rising CLK + 0.48 ns
+                                                      (probe at tt), about as the first-
+                                                      stage reset opened the gates
+====================================================  =======================================
+
+The second line from the bottom was the first built. With only the gates' return to zero
+at the first-stage reset, the plates, now carrying their lines' junctions, started to
+track at rising CLK + 0.5 ns, inside the first stage's track, and kicked VINP harder:
+the delay row at ss, -40 C, 1.71 V gave code 15 for the +12.5 mV level after a -775 mV
+jump, and the memory row rose from 11.197 to 17.224 mV (doc/attempts/offset_fine.rst,
+"Plates as lines"). The release on DONE2 puts that kick where every first-stage switch
+is open.
+
+Preamplifier memory
+~~~~~~~~~~~~~~~~~~~
+
+With the plates as lines but the old trim cascodes, the row's bench still missed at tt:
+every comparator read about 3.5 mV low at range 0 and 2.5 mV high at range 7 against
+range 4, in all four samples, though the probe saw 0.46 mV at most. A debug copy of the
+bench's sample-1 run, run by ngspice with the plates, top plates and preamplifier
+outputs written out, found the top plates right at PHI2 at every range, and the
+comparator flipping at a top-plate difference of -0.30 mV at range 4, +2.47 mV at range
+0 and -2.15 mV at range 7. The probe with the preamplifier's nodes saved gave the cause:
+
+- while the plates float, the input switch's charge lifts a plate at 1.225 V far more
+  than one at 0.575 V, so at ranges 0 and 7 the top plates stand about 100 mV apart
+  for 0.8 ns and the preamplifier's outputs about 0.4 V apart; at range 4 and in
+  calibration both plates sit near 0.9 V and the excursion is 12 mV;
+- with cascodes of w=2, l=0.15 the trim nodes KP and KN followed that swing, and the
+  trim units' drains recovered over nanoseconds: at PHI2 KP - KN was +4.1, -1.7 and
+  -6.0 mV and AP - AN +6.1, -2.1 and -9.4 mV at ranges 0, 4 and 7, with the top plates
+  within 0.1 mV of their settled values.
+
+Cascodes of w=8, l=1 hold KP and KN still, and the pattern falls below half a mV
+(doc/attempts/offset_fine.rst, "Plates as lines", attempts 38 to 40). Half-size dummy
+switches cut the excursion to 4 to 8 mV but slowed the plates and left a 1.7 mV pattern.
+
+Ladder at 200 uA
+~~~~~~~~~~~~~~~~
+
+With the cascodes of w=8, l=1 and the ladder at 100 uA, the row's bench left the
+thresholds at range 0 0.58 mV below range 4's on average at ff (``signoff sim
+signoff/vouta.toml offset_fine --corner ff``; +0.06 / +0.23 mV at tt and +0.13 / +0.08 mV
+at ss, range 0 / range 7). Each plate gives the taps of its range the charge it carries
+from its input and its switch, and the taps return it through the ladder; at 125 ohm a
+segment the same bench gave -0.48 / +0.10 mV at ff on a copy of the tree. The plan
+allows the ladder 200 uA where settling needs it, and the power row at tt rose from
+1.20317 to 1.36636 mW (``signoff sim signoff/vouta.toml power --corner tt``), inside its
+2.0 mW and further past the 1.2 mW stretch. Cascodes of w=16, l=2 in place of the
+ladder current made it worse (-4.02 / +1.40 mV at ff, 4.375 mV at worst), and were not
+taken.
+
+The row's bench, four samples at each corner, from ``.ci/run`` (see the CI record in
+doc/attempts/ci_time.rst):
+
+==========  ========================  ======================  ======================
+Corner      Signed residuals          Range 0 less range 4    Range 7 less range 4
+==========  ========================  ======================  ======================
+tt          -0.875 to +0.875 mV       +0.19 mV                +0.33 mV
+ss          -0.625 to +0.625 mV       +0.25 mV                +0.17 mV
+ff          -1.625 to +1.125 mV       -0.52 mV                +0.48 mV
+==========  ========================  ======================  ======================
+
+The range columns are the means over the twelve comparators of each one's residual at
+that range less its residual at range 4. At ff the range-0 mean is 0.02 mV past the
+0.5 mV that the project aims for, on a search code of 0.25 mV.
+
 Sweeps outside CI
 -----------------
 

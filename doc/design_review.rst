@@ -313,10 +313,11 @@ open until the row is met.
      - The second stage's residual depends on the range, so 3 of 32 runs of the
        16-sample sweep miss 4 mV.
      - major
-     - Open. The range-4 systematic is gone (R33), but with the bench's lines moving
-       as in the quantizer the pattern is +3 to +26 mV at range 0 and -2 to -13 mV at
-       range 7, from the lines rather than the plates (R34), and offset_fine misses
-       at every corner. It still blocks the fixes of R20 and R21.
+     - Closed by R37 to R39: the plates are the lines, and the pattern by range is
+       within 0.6 mV on average at every corner in the row's own bench (design notes,
+       "Reference lines on the plates"); the sweep's figures are in signoff/pending,
+       sweep_offset_16. It was +3 to +26 mV at range 0 and -2 to -13 mV at range 7
+       with the lines parking on range 4.
      - signoff/pending (vouta:spec:offset_fine, sweep_offset_16); offset_fine; the
        plate probe
    * - R24
@@ -386,9 +387,11 @@ open until the row is met.
      - Wider switches and a faster ladder cost power that the stretch row does not
        have.
      - minor
-     - Open: no switch was widened and no ladder sped up. The calibration switches
-       and half-step units alone took the power row from 1.19764 to 1.20317 mW at tt
-       (``.ci/run`` on clean clones of ce6d010 and 6ed5bf8), past the 1.2 mW stretch.
+     - Open. The calibration switches and half-step units took the power row from
+       1.19764 to 1.20317 mW at tt (``.ci/run`` on clean clones of ce6d010 and
+       6ed5bf8), past the 1.2 mW stretch, and the ladder at 200 uA for the plates'
+       settling (R39) to 1.36636 mW (design notes, "Ladder at 200 uA"). No switch was
+       widened.
      - power, power_stretch
 
 Review after the memory attempts
@@ -438,9 +441,9 @@ one R23 named.
        GP - GN, referred to the input, at PHI2 against its settled value, in
        calibration and at ranges 0, 4 and 7. It finds the lines, not the plates' own
        charge: 14.9, 8.3 and 21.3 mV at range 0 at tt, ss and ff, from the first-stage
-       tap capacitors' slow recovery and the floating plates' switch charge. Open:
-       twelve probe attempts (doc/attempts/offset_fine.rst) halve it at best, and
-       offset_fine is in signoff/pending.
+       tap capacitors' slow recovery and the floating plates' switch charge. Twelve
+       probe attempts (doc/attempts/offset_fine.rst) halved it at best; the plates as
+       lines (R37) close it, and the probe now reads the plates themselves.
      - offset_fine with moving lines; benches/plate_probe.sp (``make plate_probe``)
    * - R35
      - The trim benches searched only the carries of bits 4 and 5, and no bench gave
@@ -464,3 +467,73 @@ one R23 named.
        ss, -40 C on the drawn slice, with 0.176 ns to 5.0 ns; the end comparators'
        slow decision still sets it and was not changed.
      - delay; the timing table
+
+Review of the plates as lines
+-----------------------------
+
+The plate probe showed that no size in the reference network of R34 could settle the
+lines, so the network was changed: the fine bottom plates are the reference lines
+(design notes, "Reference lines on the plates"). The change was reviewed by reading the
+slice, the range select, the control block, the benches that instantiate them and the
+probe's and the bench's records of each attempt (doc/attempts/offset_fine.rst, "Plates
+as lines"), and the findings below were each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - A line that leaves a park to reach its range draws up to 0.4 V of charge from
+       the ladder, and a plate that floats apart from its line brings its switch
+       charge onto the line at REFON; neither settles by PHI2 at the end ranges.
+     - critical
+     - The plates are the lines: no REFON switch, no park, no range selected while the
+       first stage resets. Each plate tracks the input with its line, floats from
+       SMPF and joins its taps when its range's gate closes. Calibration switches go
+       to the range-4 taps, and calibration selects range 4 once comparator 4 decides.
+       The probe's worst top-plate error at PHI2 is 0.32, 0.17 and 0.26 mV at tt, ss and
+       ff, where it was 14.9, 8.3 and 21.3 mV.
+     - the plate probe (``make plate_probe``); offset_fine; the planted fault
+       tests/faults/range_in_track.patch, which selects range 4 while the plates track
+       and must fail convert_typical
+   * - R38
+     - With the plates on the lines, the range-4 gates close in every conversion, and
+       a pfet alone on REFP against a gate of both types on REFN took unequal charge
+       from the middle taps, where the ladder's 2 kohm recovers it slowly.
+     - major
+     - The REFP and REFN gates of ranges 3 and 4 are alike (nfet w=3, pfet w=7). The
+       plate error at ranges 0, 4 and 7 less calibration's falls from up to 2.43 mV to
+       0.46 mV at most over the corners, with the ladder and the power unchanged.
+     - the plate probe
+   * - R39
+     - While the plates float, their switch charge depends on their level, so at the
+       end ranges the top plates stand about 100 mV apart and overdrive the
+       preamplifier for 0.8 ns; short trim cascodes let KP and KN follow, and the trim
+       units' drains kept a memory of it at PHI2 (3.5 mV at the input at range 0 and
+       2.5 mV at range 7, at tt, in every sample).
+     - critical
+     - Trim cascodes of w=8, l=1, and the ladder at 200 uA. With the cascodes alone
+       the pattern by range fell to +0.19 / +0.33 mV at tt, +0.25 / +0.17 mV at ss and
+       -0.52 / +0.48 mV at ff (range 0 / range 7 less range 4, mean of twelve
+       comparators), and trim_fine's span at ss rose from 41.375 to 44.625 mV; the
+       ladder took ff's to -0.48 / +0.10 mV. The preamplifier still sees the excursion; only its memory
+       is held.
+     - offset_fine; trim_fine
+   * - R40
+     - Each plate now carries its line's switch junctions, so plates that start to
+       track at the rising CLK kick VINP harder inside the first stage's track: the
+       delay row at ss, -40 C gave a wrong code after a far jump and the memory row's
+       input pair rose from 11.197 to 17.224 mV.
+     - critical
+     - Every range gate opens once the second stage has decided (DONE2), and TOP, the
+       fine input and the calibration switches close seven gate stages later, so the
+       kick lands while every first-stage switch is open. The same run gave 4.818 ns,
+       every code right, and memory 9.944 mV on the input pair and 0.673 mV on the
+       reference pair, where the latter was 6.796 mV. Where DONE2 never rises the
+       switches close with the first stage's, as before.
+     - delay; memory (project row); convert

@@ -102,8 +102,9 @@ def logic(sense, slots, build, fine, release_ns=20):
     out += ["ADONE [DDONE] [DONE] drive"]
     if fine:
         out += ["* Range lines return to zero each cycle, as the first-stage outputs do. They rise",
-                "* and clear with the coarse VALIDs, so the lines park on range 4 while the first",
-                "* stage resets and leave it again after each decision, as in the quantizer.",
+                "* and clear with the coarse VALIDs, so no range is selected while the first stage",
+                "* resets and the fine plates track their inputs, and each plate joins its tap after",
+                "* each decision, as in the quantizer.",
                 "AVALID [VALID_SRC] [DVALID] sense"]
         out += [f"AGATEH{k} [DRH{k} DVALID] DGH{k} gate" for k in range(1, 8)]
         out += [f"AGATEL{k} [DRL{k} DVALID] DGL{k} gate" for k in range(1, 8)]
@@ -170,7 +171,7 @@ def coarse(variant=""):
     out = HEAD.format(title="Vouta coarse " + TITLES[variant]).split('\n')
     out += ["* control, the fine VALIDs held low",
             "XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VSS VSS VSS",
-            "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
+            "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control",
             "",
             "* gates of the three fine slices on the shared clocks",
             "CLSMPF SMPF VSS 22f",
@@ -179,8 +180,6 @@ def coarse(variant=""):
             "CLSMPFCB SMPFCB VSS 105f",
             "CLTOP TOP VSS 11f",
             "CLTOPB TOPB VSS 42f",
-            "CLREFON REFON VSS 22f",
-            "CLREFONB REFONB VSS 105f",
             "CLPHI2 PHI2 VSS 40f",
             "CLDONE1 DONE1 VSS 2f",
             "CLDONE2 DONE2 VSS 2f",
@@ -219,7 +218,7 @@ def fine(variant=""):
             "",
             "* control",
             "XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3",
-            "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB REFON REFONB PHI1 PHI2 DONE1 DONE2 control",
+            "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control",
             "",
             "* gates of the seven coarse slices on the shared clocks",
             "CLSMP SMP VSS 25f",
@@ -233,14 +232,14 @@ def fine(variant=""):
             "CLDONE2 DONE2 VSS 2f",
             "",
             "* range lines as the coarse outputs set them, CAL forces range 4",
-            "XRS VDD VSS CAL RH1 RH2 RH3 RH4 RH5 RH6 RH7 RL1 RL2 RL3 RL4 RL5 RL6 RL7",
+            "XRS VDD VSS CAL DONE2 RH1 RH2 RH3 RH4 RH5 RH6 RH7 RL1 RL2 RL3 RL4 RL5 RL6 RL7",
             "+ T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31",
             "+ REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select",
             "",
             "* fine comparators, top plates biased at VCM"]
     for m in slots:
         out += [f"XF{m} VDD VSS VINP{m} VINN{m} REFP{m} REFN{m} T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB",
-                "+ REFON REFONB PHI2 CAL IBIAS",
+                f"+ T{16 + m} T{16 - m} PHI2 CAL IBIAS",
                 f"+ " + ' '.join(f"TRIM{m}_{b}" for b in range(6)) + f" F{m} FB{m} VF{m} fine_slice"]
     out += ["", "* outputs into the pins of kit flops",
             "* The flops are left out, as in the coarse bench, since the search logic reads F",
@@ -250,7 +249,7 @@ def fine(variant=""):
     out += ["CLCLK CLK VSS 5.37f"]
     out += [f"CLFB{m} FB{m} VSS 2f" for m in slots]
     out += [""] + inputs(slots, refs, [
-        "* The lines park on range 4 while the first stage resets, so the input follows the",
+        "* The plates track the input while the first stage resets, so the input follows the",
         "* taps of the range under search, picked by the search logic's static range code."]) + [""]
     out += logic(["CLK", "RST_SRC", "VSS", "VSS", "VSS", "VSS", "F3", "F2", "F1"], slots,
                  build("fine", variant), True)

@@ -1,4 +1,7 @@
-"""Fine plate and reference-line errors at PHI2 against their settled values."""
+"""Fine plate errors at PHI2 against their settled values.
+
+The fine bottom plates are the reference lines, so one wave a side serves both.
+"""
 
 import numpy as np
 
@@ -7,6 +10,11 @@ from scripts import timing
 PERIOD = 12.5e-9
 FIRST_EDGE = 6.25e-9
 SETTLED_BEFORE_CLK = 0.2e-9
+# the plates float with their switch charge this long after the input switches open,
+# before any range gate closes
+FLOAT_AFTER = 0.3e-9
+# smallest plate step from which the top-plate ratio is taken
+MIN_STEP = 0.02
 
 # last cycle of each group of the probe deck, which has settled into its pattern
 GROUPS = {"calibration, range 4": 5, "range 0": 9, "range 4": 13, "range 7": 17}
@@ -19,45 +27,48 @@ def value_at(time, wave, instant):
     return float(np.interp(instant, time, wave))
 
 
-def cycle_instants(time, clock, refon, phi2, cycle, vdd):
-    """PHI2, REFON closing and the settled instant of one cycle, from its sampling edge."""
+def cycle_instants(time, clock, smpf, phi2, cycle, vdd):
+    """PHI2, the floating plates and the settled instant of one cycle, from its sampling edge."""
     start = FIRST_EDGE + cycle * PERIOD
     end = start + PERIOD / 2
 
-    def first(wave, after, before):
-        edges = timing.crossings(time, wave, vdd / 2, rising=True)
+    def first(wave, rising, after, before):
+        edges = timing.crossings(time, wave, vdd / 2, rising=rising)
         edges = edges[(edges > after) & (edges < before)]
         if edges.size != 1:
-            raise ValueError(f"cycle {cycle}: {edges.size} rising edges where one belongs")
+            raise ValueError(f"cycle {cycle}: {edges.size} edges where one belongs")
         return edges[0]
 
-    rise = first(phi2, start, end + PERIOD / 2)
-    close = first(refon, start, rise)
-    clock_rise = first(clock, start, start + PERIOD)
-    return rise, close, clock_rise - SETTLED_BEFORE_CLK
+    rise = first(phi2, True, start, end + PERIOD / 2)
+    release = first(smpf, False, start, rise)
+    clock_rise = first(clock, True, start, start + PERIOD)
+    return rise, release + FLOAT_AFTER, clock_rise - SETTLED_BEFORE_CLK
 
 
 def slot_errors(time, waves, instants):
-    """Line, bottom-plate and top-plate errors of one slot at PHI2, and the plate ratio.
+    """Plate and top-plate errors of one slot at PHI2, and their steps.
 
-    waves holds REFP, REFN, BP, BN, GP and GN; each error is the difference at PHI2 less
-    its settled value. The top-plate error is referred to the input by the ratio of the
-    top-plate step to the bottom-plate step from REFON closing to the settled instant.
+    waves holds REFP, REFN, GP and GN; each error is the difference at PHI2 less its
+    settled value. The steps run from the floating plates to the settled instant.
     """
-    phi2, close, settled = instants
-    refp, refn, bp, bn, gp, gn = waves
-    line = refp - refn
-    bottom = bp - bn
+    phi2, floating, settled = instants
+    refp, refn, gp, gn = waves
+    plate = refp - refn
     top = gp - gn
-    step_bottom = value_at(time, bottom, settled) - value_at(time, bottom, close - 20e-12)
-    step_top = value_at(time, top, settled) - value_at(time, top, close - 20e-12)
     return {
-        "line": value_at(time, line, phi2) - value_at(time, line, settled),
-        "bottom": value_at(time, bottom, phi2) - value_at(time, bottom, settled),
+        "plate": value_at(time, plate, phi2) - value_at(time, plate, settled),
         "top": value_at(time, top, phi2) - value_at(time, top, settled),
-        "step_bottom": step_bottom,
-        "step_top": step_top,
+        "step_plate": value_at(time, plate, settled) - value_at(time, plate, floating),
+        "step_top": value_at(time, top, settled) - value_at(time, top, floating),
     }
+
+
+def plate_ratio(cycles):
+    """Top-plate to plate ratio, from the cycle whose plates step furthest."""
+    widest = max(cycles, key=lambda errors: abs(errors["step_plate"]))
+    if abs(widest["step_plate"]) < MIN_STEP:
+        raise ValueError(f"no plate step of {MIN_STEP * 1e3:.0f} mV to take the top-plate ratio from")
+    return widest["step_top"] / widest["step_plate"]
 
 
 def referred(errors, ratio):

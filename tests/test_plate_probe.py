@@ -20,50 +20,60 @@ def pulse(time, start, stop):
 
 
 def cycle_waves(cycle):
-    """Clock, REFON and PHI2 of one probe cycle, with known edges."""
+    """Clock, SMPF and PHI2 of one probe cycle, with known edges."""
     time = np.arange(0.0, 230e-9, 5e-12)
     edge = probe.FIRST_EDGE + cycle * probe.PERIOD
     clock = VDD - pulse(time, edge, edge + probe.PERIOD / 2)
-    refon = pulse(time, edge + 1.8e-9, edge + 6.6e-9)
+    smpf = VDD - pulse(time, edge + 0.7e-9, edge + probe.PERIOD / 2 + 0.8e-9)
     phi2 = pulse(time, edge + 2.8e-9, edge + 6.5e-9)
-    return time, clock, refon, phi2, edge
+    return time, clock, smpf, phi2, edge
 
 
 def test_instants_of_a_cycle():
-    print("checking PHI2, REFON and the settled instant of one cycle")
-    time, clock, refon, phi2, edge = cycle_waves(9)
-    rise, close, settled = probe.cycle_instants(time, clock, refon, phi2, 9, VDD)
+    print("checking PHI2, the floating plates and the settled instant of one cycle")
+    time, clock, smpf, phi2, edge = cycle_waves(9)
+    rise, floating, settled = probe.cycle_instants(time, clock, smpf, phi2, 9, VDD)
     assert rise - edge == pytest.approx(2.81e-9, abs=2e-12)
-    assert close - edge == pytest.approx(1.81e-9, abs=2e-12)
+    assert floating - edge == pytest.approx(0.71e-9 + probe.FLOAT_AFTER, abs=2e-12)
     assert settled - edge == pytest.approx(probe.PERIOD / 2 + 10e-12 - probe.SETTLED_BEFORE_CLK, abs=2e-12)
 
 
 def test_missing_phi2_fails():
     print("checking that a cycle without PHI2 fails")
-    time, clock, refon, _, _ = cycle_waves(9)
+    time, clock, smpf, _, _ = cycle_waves(9)
     with pytest.raises(ValueError):
-        probe.cycle_instants(time, clock, refon, np.zeros_like(time), 9, VDD)
+        probe.cycle_instants(time, clock, smpf, np.zeros_like(time), 9, VDD)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_errors_and_ratio(sign):
-    print(f"checking the errors of a line settling with sign {sign}")
+    print(f"checking the errors of a plate settling with sign {sign}")
     time = np.linspace(0.0, 10e-9, 10001)
-    close, phi2, settled = 2e-9, 3e-9, 9e-9
+    floating, close, phi2, settled = 1e-9, 2e-9, 3e-9, 9e-9
 
-    # line difference settles exponentially to its level after REFON
-    line = 0.1 + sign * 0.02 * np.exp(-np.clip(time - close, 0.0, None) / 1e-9)
-    bottom = np.where(time < close, 0.3, line)
-    top = 0.84 * bottom
+    # plate difference floats at its sampled level, then settles exponentially to its tap
+    plate = 0.1 + sign * 0.05 * np.exp(-np.clip(time - close, 0.0, None) / 1e-9)
+    top = 0.84 * plate
     zero = np.zeros_like(time)
-    waves = [line, zero, bottom, zero, top, zero]
-    errors = probe.slot_errors(time, waves, (phi2, close, settled))
-    expected = sign * 0.02 * (np.exp(-1.0) - np.exp(-7.0))
-    assert errors["line"] == pytest.approx(expected, rel=1e-3)
-    assert errors["bottom"] == pytest.approx(expected, rel=1e-3)
-    ratio = errors["step_top"] / errors["step_bottom"]
+    errors = probe.slot_errors(time, [plate, zero, top, zero], (phi2, floating, settled))
+    expected = sign * 0.05 * (np.exp(-1.0) - np.exp(-7.0))
+    assert errors["plate"] == pytest.approx(expected, rel=1e-3)
+    ratio = probe.plate_ratio([errors])
     assert ratio == pytest.approx(0.84, rel=1e-3)
     assert probe.referred(errors, ratio) == pytest.approx(expected, rel=1e-3)
+
+
+def test_ratio_from_the_widest_step():
+    print("checking that the ratio comes from the cycle whose plates step furthest")
+    small = {"step_plate": 0.021, "step_top": 0.021 * 0.5}
+    wide = {"step_plate": -0.2, "step_top": -0.2 * 0.8}
+    assert probe.plate_ratio([small, wide]) == pytest.approx(0.8)
+
+
+def test_no_plate_step_fails():
+    print("checking that plates that never step give no ratio")
+    with pytest.raises(ValueError):
+        probe.plate_ratio([{"step_plate": 0.005, "step_top": 0.004}])
 
 
 def test_implausible_ratio_fails():

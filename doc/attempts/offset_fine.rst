@@ -135,3 +135,107 @@ ss (attempts 7 and 10). Meeting 4 mV therefore needs the reference network itsel
 changed, not a size: lines whose swing is not drawn from the first-stage taps, and
 plates that do not float onto their lines with the switch charge. offset_fine stays in
 signoff/pending with these figures.
+
+Plates as lines
+---------------
+
+Attempts 18 to 42 changed the reference network itself, each on an uncommitted copy of
+the tree of 8fcf453, and were judged first by the probe (``signoff sim
+benches/datasheet.toml plate_probe --corner CORNER --schematic``) and then by the row's
+bench (``signoff sim signoff/vouta.toml offset_fine --corner CORNER``). Attempts 18 to 28
+keep the bottom plates apart from the lines, as on 8fcf453; the probe figures are the
+worst top-plate errors at PHI2 at range 0 and range 7, in mV, as in the table above.
+
+=======  ======================================================  ============  ============  ============
+Attempt  Change                                                   tt            ss            ff
+=======  ======================================================  ============  ============  ============
+18       ladder segments of half the resistance (200 uA)          11.0 / 7.2
+19       ladder segments of a quarter (400 uA)                    7.4 / 4.6
+20       as 19, no capacitors on the first-stage taps             3.1 / 2.4     1.0 / 0.8     5.3 / 4.0
+21       as 20, REFON switches twice as wide                      22.8 / 22.2
+22       as 20, range switches twice as wide                      1.7 / 0.8     0.2 / 0.1     5.4 / 2.2
+23       as 20, range switches three times as wide                4.5 / 1.6                   18.5 / 6.7
+24       as 22, REFON pfets of w=2.5                              0.3 / 1.0                   3.0 / 0.4
+25       as 20, input pfets of w=5                                5.0 / 4.4
+=======  ======================================================  ============  ============  ============
+
+A stiffer ladder and wider range switches shorten the lines' settling, but the plates
+still float onto their lines with their switch charge and take it there at REFON, so
+ff stays at 2 to 5 mV, and the REFON switch's own charge grows with its width
+(attempt 21). The lines' swing itself is the cost: any line that leaves a park to reach
+its range draws up to 0.4 V of charge from the ladder.
+
+From attempt 26 on, the bottom plates are the lines: no REFON switch, no park, no range
+selected while the first stage resets, so each plate and its line track the input
+together, float at the sampling edge and join the taps of their range when its gate
+closes. The calibration switches go to each slot's range-4 taps, and calibration selects
+range 4 once comparator 4 has decided. The probe figures below are the plates'
+difference at PHI2 at ranges 0, 4 and 7 less that of the calibration cycle, the largest
+of the three slots, in mV: what calibration at range 4 cannot take out.
+
+=======  ======================================================  ====================  ====================  ====================
+Attempt  Change (plates as lines)                                 tt (r0 / r4 / r7)     ss                    ff
+=======  ======================================================  ====================  ====================  ====================
+26       plates as lines, circuit otherwise as 8fcf453            +0.88 / -0.29 / +1.50  +0.35 / -0.15 / +0.69  +1.92 / -0.39 / +2.43
+27       as 26, ladder of half the resistance                                                                +1.21 / -0.21 / +1.58
+28       as 26, ladder of a quarter                                                                          +0.58 / -0.12 / +0.84
+29       as 26, first-stage tap capacitors behind 1.3 kohm                                                   +1.08 / -0.29 / +1.47
+30       as 29, ladder of half the resistance                                                                +0.72 / -0.18 / +0.94
+31       as 26, input pfets of w=5, range switches half as wide                                              +0.29 / -0.15 / +1.33
+32       as 29, ladder of a quarter, input pfets of w=5                                                      +0.48 / -0.12 / +0.63
+33       as 26, input pfets of w=5, range 3 and 4 gates alike                                                +0.99 / -0.11 / -0.54
+34       as 26, range 3 and 4 gates alike on both lines           -0.46 / -0.18 / +0.45  -0.29 / -0.10 / +0.23  -0.29 / -0.18 / +0.38
+35       as 34, ladder of half the resistance                                                                -0.19 / -0.06 / +0.28
+36       as 34, tap capacitors behind 1.3 kohm, ladder of half    -0.07 / -0.01 / +0.10  -0.08 / +0.02 / -0.04  -0.10 / -0.03 / +0.14
+37       as 34, ladder of a quarter                                                                          -0.13 / -0.01 / +0.19
+=======  ======================================================  ====================  ====================  ====================
+
+Attempt 26 leaves range 4 as the worst case, since its pfet-only REFP gates and
+two-type REFN gates draw unequal channel charge from the middle taps at turn-on, which
+the ladder's 2 kohm there recovers slowly. Gates of both types alike on both lines of
+ranges 3 and 4 (attempt 34) remove that, with no change to the ladder or the power.
+Attempts 35 to 37 gain a further 0.1 to 0.3 mV with 100 to 300 uA more in the ladder
+or a resistor per first-stage tap capacitor, which would move the first-stage taps'
+kick (design notes, "First-stage taps kicked at sampling"); they were not taken.
+
+On attempt 34's circuit the row's bench still missed at tt (4.125 mV), though the probe
+saw 0.46 mV at most: every comparator read 3.5 mV low at range 0 and 2.5 mV high at
+range 7 against range 4, in all four samples. A debug copy of sample 1's run, with the
+plates, the top plates and the preamplifier outputs written out, found the top plates
+right at PHI2 at every range (within 0.13 mV of a line through the range-4 trials),
+but the preamplifier outputs not: at PHI2 AP - AN stood 6.1 mV at range 0, -2.1 mV at
+range 4 and -9.4 mV at range 7 in the probe with the inputs on their taps, and KP - KN
+4.1, -1.7 and -6.0 mV. While the plates float, the switch charge lifts a plate at
+1.225 V far more than one at 0.575 V, so at ranges 0 and 7 the top plates sit about
+100 mV apart for 0.8 ns and the preamplifier's outputs 0.4 V apart. The trim cascodes
+(w=2, l=0.15) then let KP and KN follow, and the trim units' drains recover over
+nanoseconds. Attempts 38 to 40 are judged by the row's bench at tt, over its four
+samples: the mean of each comparator's residual at range 0 (and at range 7) less its
+residual at range 4, and the worst residual.
+
+=======  ======================================================  ====================  ===================
+Attempt  Change (on attempt 34)                                   r0 / r7 less r4       Worst residual
+=======  ======================================================  ====================  ===================
+34       none                                                     -3.50 / +2.46 mV      4.125 mV
+38       half-size dummies of the input and calibration switches  +1.71 / 0.00 mV       3.875 mV
+39       trim cascodes of w=4, l=0.5                              -0.48 / +0.75 mV      1.875 mV
+40       trim cascodes of w=8, l=1                                +0.19 / +0.33 mV      0.875 mV
+=======  ======================================================  ====================  ===================
+
+The dummies cut the plates' excursion from about 100 mV to 4 to 8 mV but add some 30 fF
+to each plate, which slows its settling (probe: 0.95 and 1.08 mV at ranges 0 and 7 at
+tt). The longer cascodes keep KP - KN within 1.2 mV of each other at every range
+(attempt 39 in the probe). A forty-first attempt added quarter-size dummies to attempt
+40; at ff it gave +0.23 / +0.90 mV and 2.375 mV at worst, against -0.52 / +0.48 mV and
+1.625 mV without them, and was not taken.
+
+Attempt 40 then failed the delay row: ``signoff sim signoff/vouta.toml delay --corner
+ss --at temp=-40 --at vdd=1.71 --at fs=8e7`` gave code 15 for the +12.5 mV level after a
+-775 mV jump, so no delay, and the memory row's input pair rose from 11.197 to 17.224 mV
+(reference pair 8.519 mV). Each plate now carries its line's switch junctions, so the
+plates and lines together kick VINP harder when they start to track at the rising CLK
++ 0.5 ns, inside the first stage's track. In the forty-second attempt, which landed,
+every range gate opens once the second stage has decided (DONE2), and the fine input
+and calibration switches close seven gate stages later, with TOP, so the kick lands
+while every first-stage switch is still open. The same run then gave 4.818 ns, every
+code right, and memory 9.944 mV (input pair; reference pair 0.673 mV).

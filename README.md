@@ -14,7 +14,7 @@ calibration of at most 64 cycles.
    T4..T28 (pairs k, 32-k) ──► 7 x coarse_slice: sampled VINP VINN REFP REFN,
                                  four-input StrongARM, 6-bit cap trim ── C[7:1], CB[7:1] ─┬─► out
    T1..T31 ──► range_select: 8 gates, 48 TG ◄─────────────────────────────────────────────┘
-                  │ REFP1..3, REFN1..3 (to the fine capacitors' bottom plates)
+                  │ REFP1..3, REFN1..3 (the fine capacitors' bottom plates themselves)
                   ▼
                3 x fine_slice: bottom-plate sampling, top plates at VCM,
                  preamplifier, StrongARM latch, 6-bit current trim ── F[3:1] ────────► out
@@ -78,14 +78,14 @@ decided reads low. The logic's slack rows close on that window
 Calibration runs each comparator's conversion sequence with its references in place
 of the input, and a half-step unit that acts only in calibration centres the search,
 so the residuals now lie on both sides of zero. The offset benches measure 4 mismatch
-samples and print every comparator's signed residual. The second-stage bench's range
-lines now leave their park on range 4 after each decision, as in the quantizer, and
-that shows the second stage reading +3 to +26 mV off at range 0 and -2 to -13 mV at
-range 7, because the reference lines have not settled when PHI2 fires: offset_fine
-misses at every corner and stands in signoff/pending, with twelve recorded probe attempts
-(doc/attempts/offset_fine.rst). Over 16 samples at ss and ff (`make offset_sweep`)
-offset_coarse stays within 3.875 mV. The design notes ("Calibration against
-conversion") give each figure.
+samples and print every comparator's signed residual, and the second-stage bench's
+range lines rise and clear with the first-stage decisions, as in the quantizer. The
+second stage's bottom plates are its reference lines: they track the input, float at
+the sampling edge and move only onto the taps of their range, so the thresholds at
+ranges 0 and 7 follow range 4's, where calibration runs, within 0.6 mV on average at
+every corner. This replaced lines that parked on range 4 and had not settled when PHI2
+fired (+3 to +26 mV at range 0); the design notes ("Reference lines on the plates") and
+doc/attempts/offset_fine.rst give each step and its runs.
 
 The drawn slice's own configuration (signoff/coarse_slice.toml) passed whole in the
 same run: DRC clean, LVS match, 2267.9 um2, trim_coarse on the extracted slice, and its
@@ -114,11 +114,11 @@ The codes of the convert bench at tt, as plotted by `make convert` on the first 
 
 | File | Block |
 |---|---|
-| cells/ladder.spice | 32 res_high_po segments of 250 ohm, 100 uA, with the mid tap and the first-stage taps decoupled |
+| cells/ladder.spice | 32 res_high_po segments of 125 ohm, 200 uA, with the mid tap and the first-stage taps decoupled |
 | cells/coarse_slice.spice | first-stage comparator with its four sampling switches and capacitors, its trim and the trim's half-step unit for calibration |
-| cells/fine_slice.spice | second-stage comparator with bottom-plate sampling, calibration switches on the plates, preamplifier, latch, current trim and its half-step unit |
-| cells/range_select.spice | range decode and the 48 reference switches |
-| cells/control.spice | clocks, bias reference, DONE1, PHI2 delay and DONE2 |
+| cells/fine_slice.spice | second-stage comparator whose bottom plates are its reference lines: input and calibration switches on the plates, preamplifier, latch, current trim with long cascodes and its half-step unit |
+| cells/range_select.spice | range decode, no range while the first stage resets and none once the second stage has decided, and the 48 reference switches |
+| cells/control.spice | clocks, bias reference, DONE1, PHI2 delay, DONE2, and the second stage's track from DONE2 |
 | cells/output_hold.spice | a set-clear latch behind each comparator, holding C1 to C7 and F1 to F3 until the next sampling edge |
 | cells/vouta.spice | top subcircuit vouta |
 | layout/coarse_slice.py | drawn first-stage slice (klayout.db script, writes build/gds/coarse_slice.gds) |
