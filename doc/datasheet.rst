@@ -55,7 +55,7 @@ Pins
      - ladder ends, 1.30 V and 0.50 V from the reference buffer
    * - VCM
      - out
-     - ladder mid tap (about 2 kohm), for the loop filter's common-mode control
+     - ladder mid tap (about 1 kohm), for the loop filter's common-mode control
    * - IBIAS
      - in
      - 10 uA bias current into the pin
@@ -278,9 +278,8 @@ the same CI gave 4.357 ns at ss, 85 C, 4.038 ns at tt, -40 C and 3.504 ns at ff,
 .. include:: datasheet_rows.rst
 
 The offset rows use the sequencer's own search on single-comparator benches. Over 16
-mismatch samples at ss and ff (``make offset_sweep`` on 46caed9), offset_coarse stays
-within 3.875 mV, and offset_fine stays centred at range 4 in all but three runs but misses 4 mV at ranges 0
-and 7 in every run (see Open items). The delay row's inputs lie 0.25 LSB from
+mismatch samples at ss and ff (``make offset_sweep`` on 1690c24), offset_coarse stays
+within 3.375 mV and offset_fine within 1.875 mV at ranges 0, 4 and 7. The delay row's inputs lie 0.25 LSB from
 thresholds 4, 16 and 28, each after a jump from the far end of full scale.
 
 Linearity
@@ -397,7 +396,10 @@ gave 1.19764 mW with them (``.ci/run`` on a clean clone of bb60c85) against 1.18
 without them (``signoff sim signoff/vouta.toml power --corner tt`` on 4c77ab5 with
 the power deck's present step limit). The calibration switches and half-step units add
 another 5.5 uW: the power row gave 1.20317 mW in ``.ci/run`` on a clean clone of
-6ed5bf8, which misses the 1.2 mW stretch row.
+6ed5bf8, which misses the 1.2 mW stretch row. The ladder now runs at 200 uA, which
+the second stage's plates need to settle onto their taps (design notes, "Ladder at
+200 uA"): the power row gave 1.36636 mW at tt (``signoff sim signoff/vouta.toml power
+--corner tt`` on the tree of 1690c24); the ladder's share is about twice the 182 uW above.
 
 Layout
 ------
@@ -468,13 +470,9 @@ Open items
 
 These items are open in this release:
 
-- The second-stage thresholds at ranges 0 and 7 sit up to 26 mV (range 0) and 16 mV
-  (range 7) from their taps after calibration at ff (``make offset_sweep`` on 46caed9;
-  9.9 and 8.4 mV at ss), because the reference lines have not
-  settled from their park on range 4 when the second stage decides, and calibration
-  at range 4 cannot see it. offset_fine misses 4 mV at every corner (see the design
-  notes, "Calibration against conversion"). A full-scale ramp still meets its rows,
-  since a code there spans four samples of 12.5 mV.
+- One first-stage comparator of the 16-sample sweep (ss sample 2, comparator 2) is
+  left 3.375 mV from its threshold, past the 3 mV that the project aims for, where its
+  local step is 1.25 mV; the read that disagrees is not traced.
 - The uncalibrated first-stage thresholds at ss move by about 15 mV between a
   conversion after a sample at +775 mV and one after a sample at -775 mV (thresholds
   12 and 16, trims at code 32). Calibration does not remove this memory. The memory

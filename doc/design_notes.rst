@@ -1354,20 +1354,44 @@ allows the ladder 200 uA where settling needs it, and the power row at tt rose f
 ladder current made it worse (-4.02 / +1.40 mV at ff, 4.375 mV at worst), and were not
 taken.
 
-The row's bench, four samples at each corner, from ``.ci/run`` (see the CI record in
-doc/attempts/ci_time.rst):
+The row's bench, four samples at each corner, from ``.ci/run`` on a clean clone of
+1690c24 (see the CI record in doc/attempts/ci_time.rst):
 
 ==========  ========================  ======================  ======================
 Corner      Signed residuals          Range 0 less range 4    Range 7 less range 4
 ==========  ========================  ======================  ======================
-tt          -0.875 to +0.875 mV       +0.19 mV                +0.33 mV
-ss          -0.625 to +0.625 mV       +0.25 mV                +0.17 mV
-ff          -1.625 to +1.125 mV       -0.52 mV                +0.48 mV
+tt          -1.125 to +0.875 mV       +0.23 mV                +0.04 mV
+ss          -0.625 to +0.875 mV       +0.10 mV                -0.02 mV
+ff          -1.875 to +1.375 mV       -0.48 mV                +0.10 mV
 ==========  ========================  ======================  ======================
 
 The range columns are the means over the twelve comparators of each one's residual at
-that range less its residual at range 4. At ff the range-0 mean is 0.02 mV past the
-0.5 mV that the project aims for, on a search code of 0.25 mV.
+that range less its residual at range 4, all within the 0.5 mV that the project aims
+for, on a search code of 0.25 mV. The worst residuals are 1.125, 0.875 and 1.875 mV,
+against 17.1, 9.6 and 25.9 mV on 8fcf453.
+
+Sweep with the plates as lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make offset_sweep`` on 1690c24 (64 runs, 36 minutes of wall time, one run beside it
+for a while) ran both step decks over 16 mismatch samples at ss and ff:
+
+====================  ======================  ==============  ================  ================
+Stage, corner         Signed residual         Mean            Over 3 / 4 mV     Local steps
+====================  ======================  ==============  ================  ================
+first, ss             -3.375 to +2.875 mV     -0.18 mV        1 / 0 of 16       0.5 to 2.5 mV
+first, ff             -2.125 to +2.625 mV     +0.05 mV        0 / 0 of 16       1.0 to 3.0 mV
+second, ss            -0.875 to +0.875 mV     +0.09 mV        0 / 0 of 16       1.25 to 1.5 mV
+second, ff            -1.875 to +1.875 mV     +0.02 mV        0 / 0 of 16       1.5 to 2.25 mV
+====================  ======================  ==============  ================  ================
+
+The second stage's rows are over ranges 0, 4 and 7. Its pattern by range over the 48
+comparators of each corner is +0.19 / +0.05 mV at ss and -0.50 / +0.09 mV at ff (range
+0 / range 7 less range 4), and no comparator ran out of trim or stopped on a wide
+carry. The first stage's one run above 3 mV is ss sample 2, comparator 2 (-3.375 mV,
+local step 1.25 mV); ff sample 14's comparator 1 has the largest local step, 3.0 mV, at
+code 41. The first-stage slice itself is unchanged; its bench sees the new control
+block and the ladder at 200 uA, and has one run past 3 mV where 46caed9 had three.
 
 Sweeps outside CI
 -----------------
