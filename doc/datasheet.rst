@@ -139,10 +139,11 @@ Operation
 
 Threshold k (k = 1 to 31) lies at a differential input of (k - 16) x 50 mV, and the
 code is 4 x (first-stage outputs high) + (second-stage outputs high). Inputs beyond
-full scale give codes 0 and 31. While CLK is high, every comparator tracks the input.
-The falling edge of CLK samples it on all ten comparators. The first stage decides,
-the range it selects connects the second stage's references, and DONE2 rises once
-the second stage has decided, within 5.0 ns of the sampling edge at every corner. The
+full scale give codes 0 and 31. While CLK is high, every comparator tracks the input;
+the second stage starts to track again as soon as it has decided. The falling edge of
+CLK samples it on all ten comparators. The first stage decides, the range it selects
+connects the second stage's references, and DONE2 rises once the second stage has
+decided, within 5.0 ns of the sampling edge at every corner. The
 output register and the sequencer take C1 to C7 and F1 to F3 on the next rising edge
 of CLK, and the comparators reset after it. The outputs do not follow that reset:
 each holds its decision until the next sampling edge, and clears just after it. The
@@ -268,17 +269,17 @@ are tt (1.80 V, 27 C), ss (1.71 V, -40 C, high-resistance passives) and ff (1.89
 other block is its schematic with estimated wire loads. A row that stands at one
 corner shows n/a at the others.
 
-The figures come from ``.ci/run`` on a clean clone of 6ed5bf8, whose circuits, benches
+The figures come from ``.ci/run`` on a clean clone of 09d449a, whose circuits, benches
 and logic are those of this release. The logic rows stand in the tt column: their
 figures are the flow's worst over its own slow and fast corners, or the RTL
 simulation's. "No value" means that a run gave no finite figure, as delay_100m does
 at ss, -40 C, where a conversion after a far jump gave a wrong code. Its other runs in
-the same CI gave 4.357 ns at ss, 85 C, 4.038 ns at tt, -40 C and 3.504 ns at ff, -40 C.
+the same CI gave 4.256 ns at ss, 85 C, 4.046 ns at tt, -40 C and 3.510 ns at ff, -40 C.
 
 .. include:: datasheet_rows.rst
 
 The offset rows use the sequencer's own search on single-comparator benches. Over 16
-mismatch samples at ss and ff (``make offset_sweep`` on 1690c24), offset_coarse stays
+mismatch samples at ss and ff (``make offset_sweep`` on the tree committed as 73fc687), offset_coarse stays
 within 3.375 mV and offset_fine within 1.875 mV at ranges 0, 4 and 7. The delay row's inputs lie 0.25 LSB from
 thresholds 4, 16 and 28, each after a jump from the far end of full scale.
 
@@ -320,20 +321,21 @@ Memory of the previous sample
 The project row memory gives, for each first-stage comparator, the largest deviation of
 its held difference after a far jump (+/-775 mV) from the same level's steady state, for
 the input pair and the reference pair apart, at 80 MS/s and 1.71 V (``.ci/run`` on a
-clean clone of ce6d010). The limit asked is 1.0 mV; every corner misses it.
+clean clone of 09d449a). The limit asked is 1.0 mV; it is met at tt and ff and missed
+at ss.
 
-==========  ==================  ==================
-Corner      -40 C               85 C
-==========  ==================  ==================
-tt          4.018 mV            4.418 mV
-ss          10.714 mV           5.857 mV
-ff          2.742 mV            3.039 mV
-==========  ==================  ==================
+==========  ==========================  ==========================
+Corner      -40 C (input / reference)   85 C (input / reference)
+==========  ==========================  ==========================
+tt          0.588 / 0.272 mV            0.194 / 0.272 mV
+ss          9.938 / 0.506 mV            2.200 / 0.386 mV
+ff          0.247 / 0.209 mV            0.122 / 0.177 mV
+==========  ==========================  ==========================
 
-At ss, -40 C the input pair sets it (10.7 mV: the first stage tracks for only 6.25 ns);
-elsewhere the reference pair does (2.7 to 5.9 mV: the reference lines move charge set by
-the previous sample's range through the ladder). The design notes describe both and the
-attempts that did not land.
+At ss the input pair sets it: the first stage tracks for only 6.25 ns, too short for
+its input network there. The reference pair, 2.7 to 5.9 mV before the second stage's
+plates became its reference lines, is within 0.51 mV everywhere. The design notes
+describe both and the attempts.
 
 Kickback
 ~~~~~~~~
@@ -356,7 +358,9 @@ that sits near 1.2 V, and it comes when the second stage's input switches open a
 PHI1 rises. The step when tracking starts is 22 to 60 mV. The mean current is up to
 1.2 uA (15 fC a conversion). A loop filter that drives the input must settle these
 steps before the next sampling edge. The figures come from ``make kickback`` on
-23f2bf7.
+23f2bf7, before the second stage's plates became its reference lines and started to
+track on DONE2; that run was not repeated, so they do not show the second stage's
+track, which now comes before the rising CLK.
 
 Noise
 ~~~~~
@@ -399,7 +403,7 @@ another 5.5 uW: the power row gave 1.20317 mW in ``.ci/run`` on a clean clone of
 6ed5bf8, which misses the 1.2 mW stretch row. The ladder now runs at 200 uA, which
 the second stage's plates need to settle onto their taps (design notes, "Ladder at
 200 uA"): the power row gave 1.36636 mW at tt (``signoff sim signoff/vouta.toml power
---corner tt`` on the tree of 1690c24); the ladder's share is about twice the 182 uW above.
+--corner tt`` on the tree committed as 73fc687); the ladder's share is about twice the 182 uW above.
 
 Layout
 ------
@@ -475,9 +479,9 @@ These items are open in this release:
   local step is 1.25 mV; the read that disagrees is not traced.
 - The uncalibrated first-stage thresholds at ss move by about 15 mV between a
   conversion after a sample at +775 mV and one after a sample at -775 mV (thresholds
-  12 and 16, trims at code 32). Calibration does not remove this memory. The memory
-  row measures it on the held differences instead: up to 10.7 mV, against the 1.0 mV
-  it asks (see "Memory of the previous sample").
+  12 and 16, trims at code 32, on 23f2bf7). Calibration does not remove this memory.
+  The memory row measures it on the held differences instead: up to 9.9 mV at ss,
+  against the 1.0 mV it asks (see "Memory of the previous sample").
 - The stretch rows: delay_100m has no value at ss, -40 C.
 - The model gives every near-threshold conversion the same first-stage decision time,
   while the transistors at the end positions decide about 0.4 ns later.

@@ -1370,10 +1370,28 @@ that range less its residual at range 4, all within the 0.5 mV that the project 
 for, on a search code of 0.25 mV. The worst residuals are 1.125, 0.875 and 1.875 mV,
 against 17.1, 9.6 and 25.9 mV on 8fcf453.
 
+Delay, memory and power with the plates as lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of 09d449a gave:
+
+- delay 4.806 ns at ss, -40 C, 1.71 V (4.824 ns on 6ed5bf8), inside the 4.9 ns that the
+  project keeps and past the 4.5 ns it aims for; the end thresholds still set it;
+- the memory row met at tt and ff and missed at ss: 9.938 and 2.200 mV at -40 and 85 C,
+  both on the input pair. The reference pair is 0.177 to 0.506 mV at every corner and
+  temperature, where it was 2.7 to 6.8 mV. Its plates no longer swing the lines from a
+  park through the ladder, and their track no longer kicks VINP inside the first
+  stage's track;
+- delay_100m: no value at ss, -40 C (code 15 for the +12.5 mV level after a far jump,
+  from the input pair's memory), 4.256 ns at ss, 85 C;
+- power 1.36636 mW at tt;
+- trim_fine 44.625 mV at ss;
+- offset_coarse 3.375 mV (ss, sample 2).
+
 Sweep with the plates as lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make offset_sweep`` on 1690c24 (64 runs, 36 minutes of wall time, one run beside it
+``make offset_sweep`` on the tree committed as 73fc687 (64 runs, 36 minutes of wall time, one run beside it
 for a while) ran both step decks over 16 mismatch samples at ss and ff:
 
 ====================  ======================  ==============  ================  ================

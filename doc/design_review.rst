@@ -284,8 +284,9 @@ open until the row is met.
      - The first stage does not finish tracking at ss, -40 C, 1.71 V: comparator 4's
        sampled input after a far jump is 2.7 mV off at 80 MS/s and 9.1 mV at 100 MS/s.
      - critical
-     - Open. Measured by the memory row: 10.7 mV on the input pair at ss, -40 C,
-       80 MS/s (``.ci/run`` on a clean clone of ce6d010). Tracking from DONE1, about 3.5 ns longer, took it to 1.37 mV in the
+     - Open at ss. Measured by the memory row: 9.938 mV on the input pair at ss,
+       -40 C, 80 MS/s (``.ci/run`` on a clean clone of 09d449a; 10.7 mV on ce6d010), and
+       within 0.6 mV at tt and ff. Tracking from DONE1, about 3.5 ns longer, took it to 1.37 mV in the
        attempts, which did not land (offset_fine, see R23); the 0.5 mV asked needs wider
        switches and a redrawn slice.
      - memory (project row, signoff/pending); delay_100m; doc/attempts/memory.rst
@@ -293,8 +294,10 @@ open until the row is met.
      - The decoupled ladder taps keep the previous range (slowest mode near 13 ns),
        3.8 to 4.8 mV at comparators 1 to 3 after a far jump.
      - major
-     - Open. Measured by the memory row: 5.6 mV on the reference pair at ss, -40 C
-       (the same run).
+     - Closed for the reference pair: 0.177 to 0.506 mV at every corner and
+       temperature in ``.ci/run`` on a clean clone of 09d449a, since the second stage's
+       plates are its reference lines and track from DONE2 (R37, R40). It was 5.6 mV
+       at ss, -40 C on ce6d010.
        REFON opening at DONE2 and the lines shorted in pairs instead of parking on range
        4 took it to 0.55 mV in attempt 10, which did not land (offset_fine, see R23).
      - memory (project row, signoff/pending)
@@ -535,5 +538,7 @@ as lines"), and the findings below were each run.
        kick lands while every first-stage switch is open. The same run gave 4.818 ns,
        every code right, and memory 9.944 mV on the input pair and 0.673 mV on the
        reference pair, where the latter was 6.796 mV. Where DONE2 never rises the
-       switches close with the first stage's, as before.
+       switches close with the first stage's, as before. The track from DONE2 adds 20
+       to 35 % of time points to every deck with the second stage in it, and the
+       ramp's time-out went from 45 to 60 minutes (doc/attempts/ci_time.rst, run 9).
      - delay; memory (project row); convert

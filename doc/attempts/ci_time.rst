@@ -121,3 +121,62 @@ trim_fine      3     4.1 min            1.4 min
 
 The longest offset_coarse run, 8.9 minutes, is past half of its 15 minutes, as the
 ramps are past half of their 45; signoff/pending lists both (bench_time, ramp_time).
+
+Run 9, of 1690c24 (the second stage's plates as its reference lines, released on
+DONE2, and the ladder at 200 uA), the same way: 60 min 5 s and 410.1 CPU-minutes
+(24480.5 s user, 127.9 s system), and SIGNOFF FAIL. The ramp at ss had not finished
+after its 45 minutes, and the planted ladder fault no longer applied to the ladder's
+new segment widths. Every other row kept its verdict.
+
+=============  ====  =================  ================
+Bench          Runs  Sum of run time    Longest run
+=============  ====  =================  ================
+ramp           3     79.5 min           40.5 min (tt; ss timed out at 45)
+offset_coarse  12    72.9 min           7.2 min
+offset_fine    12    58.2 min           5.9 min
+delay          12    56.2 min           7.1 min
+convert        3     30.5 min           11.2 min
+power          1     7.7 min            7.7 min
+trim_coarse    3     7.1 min            2.6 min
+trim_fine      3     4.2 min            1.5 min
+=============  ====  =================  ================
+
+The first-stage offset runs got shorter, since their control block lost REFON. Every
+deck with the second stage in it got longer: the second stage's track from DONE2 is a
+burst of activity of its own, where the plates' track used to share the rising CLK's.
+Counted in time points, which do not depend on the machine's load, the offset_fine
+runs took 28749 to 37304 accepted and 9307 to 12335 rejected points with it, against
+24584 to 27495 and 7028 to 8489 without it (``signoff sim signoff/vouta.toml
+offset_fine`` at tt, ss and ff on the same tree with and without the release), and the
+delay run at ss, -40 C 7025 and 2671 against 6274 and 2096. Run time on this machine
+also moved by itself: the same offset_fine run at tt, four samples beside four others,
+took 153 to 166 s at 07:30 and 326 to 359 s at 09:50. A version with only the gates
+released on DONE2 and the plates' track left at the rising CLK kept the time points
+(6434 and 2181 in that delay run) but gave code 15 for the +12.5 mV level after a -775
+mV jump (memory 11.854 mV), so the track from DONE2 stays, and the ramp's time-out was
+raised from 45 to 60 minutes in signoff/vouta.toml; its rows, corners and samples are
+unchanged.
+
+Run 10, of 09d449a (run 9's circuits, the ladder fault rebased and the ramp's time-out
+at 60 minutes), the same way: exit 0 in 66 min 23 s and 461.9 CPU-minutes (27566.7 s
+user, 147.7 s system). SIGNOFF PASS for signoff/coarse_slice.toml and SIGNOFF OPEN for
+signoff/vouta.toml, whose one failing row, memory, is on the pending list; all four
+planted faults were caught.
+
+=============  ====  =================  ================
+Bench          Runs  Sum of run time    Longest run
+=============  ====  =================  ================
+ramp           3     132.1 min          47.5 min (ss)
+offset_coarse  12    95.8 min           9.6 min
+offset_fine    12    64.6 min           6.8 min
+delay          12    51.9 min           5.9 min
+convert        3     27.7 min           9.9 min
+power          1     8.1 min            8.1 min
+trim_coarse    3     7.1 min            2.4 min
+trim_fine      3     4.5 min            1.6 min
+=============  ====  =================  ================
+
+The first-stage offset runs, whose decks did not change from run 9, took 31 % longer
+here (95.8 against 72.9 minutes), which is the machine's load, not the circuit's. Both
+the 45 minutes and the 300 CPU-minutes are missed, by 21.4 minutes and 161.9
+CPU-minutes, and ci_time stays in signoff/pending.

@@ -238,4 +238,9 @@ plates and lines together kick VINP harder when they start to track at the risin
 every range gate opens once the second stage has decided (DONE2), and the fine input
 and calibration switches close seven gate stages later, with TOP, so the kick lands
 while every first-stage switch is still open. The same run then gave 4.818 ns, every
-code right, and memory 9.944 mV (input pair; reference pair 0.673 mV).
+code right, and memory 9.944 mV (input pair; reference pair 0.673 mV). It costs 20 to 35 %
+more time points in every deck with the second stage in it (doc/attempts/ci_time.rst,
+run 9). A forty-third attempt released only the range gates on DONE2 and left the
+plates' track at the rising CLK: it kept the time points (6434 accepted and 2181
+rejected in the same delay run, against 7025 and 2671) but gave code 15 for the same
+level (memory 11.854 mV, reference pair 0.441 mV), and was not taken.

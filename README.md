@@ -38,36 +38,36 @@ rtl/vouta_logic.sv. `signoff/pending` lists every row that is not met, with its
 reason, and the items found on the way.
 
 Each figure below is the worst over the corners and mismatch samples that the row
-names, from `.ci/run` on a clean clone of 6ed5bf8 with an empty HOME (SIGNOFF PASS for
-signoff/coarse_slice.toml; SIGNOFF OPEN for signoff/vouta.toml, whose two failing rows,
-offset_fine and the project row memory, are on the pending list). The figures in brackets and the sweeps come from the `signoff sim` runs
-named in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner.
+names, from `.ci/run` on a clean clone of 09d449a with an empty HOME (SIGNOFF PASS for
+signoff/coarse_slice.toml; SIGNOFF OPEN for signoff/vouta.toml, whose one failing row,
+the project row memory, is on the pending list). The figures in brackets come from the
+same run, and the sweeps from the `signoff sim` runs named in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Figure | Worst at | Met | Source |
 |---|---|---|---|---|---|
 | convert_typical | at most 0 errors | 0 | tt | yes | transistors, drawn slice |
 | convert | at most 0 errors | 0 | tt, ss, ff | yes | transistors, drawn slice |
-| delay | at most 5.0 ns | 4.824 ns | ss, -40 C | yes | transistors, drawn slice |
-| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump); 4.357 ns at ss, 85 C | ss | no | transistors, drawn slice |
-| offset_coarse | at most 4.0 mV | 3.625 mV | ss, sample 4 | yes | transistors, drawn slice |
-| offset_coarse_raw (reported) | | 29.9 mV | | | transistors, drawn slice |
-| offset_fine | at most 4.0 mV | 25.875 mV (ss 9.625 mV, tt 17.125 mV), at ranges 0 and 7 | ff, sample 3 | no, pending | transistors, schematic |
-| offset_fine_raw (reported) | | 38.4 mV | | | transistors, schematic |
+| delay | at most 5.0 ns | 4.806 ns | ss, -40 C | yes | transistors, drawn slice |
+| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump); 4.256 ns at ss, 85 C | ss | no | transistors, drawn slice |
+| offset_coarse | at most 4.0 mV | 3.375 mV | ss, sample 2 | yes | transistors, drawn slice |
+| offset_coarse_raw (reported) | | 32.4 mV | | | transistors, drawn slice |
+| offset_fine | at most 4.0 mV | 1.875 mV (ss 0.875 mV, tt 1.125 mV) | ff, sample 2 | yes | transistors, schematic |
+| offset_fine_raw (reported) | | 40.6 mV | | | transistors, schematic |
 | trim_coarse | at least 40 mV | 41.375 mV | ss | yes | transistors, drawn slice |
-| trim_fine | at least 40 mV | 41.375 mV | ss | yes | transistors, schematic |
+| trim_fine | at least 40 mV | 44.625 mV | ss | yes | transistors, schematic |
 | ramp_hits_min | at least 2 | 3 | tt, ss, ff | yes | transistors, drawn slice |
 | ramp_hits_max | at most 6 | 5 | tt, ss, ff | yes | transistors, drawn slice |
 | ramp_reversals | at most 0 | 0 | tt, ss, ff | yes | transistors, drawn slice |
-| power | at most 2.0 mW | 1.203 mW | tt | yes | transistors, drawn slice |
-| power_stretch (stretch) | at most 1.2 mW | 1.203 mW | tt | no | transistors, drawn slice |
-| sndr | at least 28.5 dB | 30.859 dB | ss, sample 1 | yes | model |
-| model_delay | at most 15 % | 10.313 % (tt 9.198 %, ss 5.847 %) | ff | yes | model against transistors, drawn slice |
+| power | at most 2.0 mW | 1.366 mW | tt | yes | transistors, drawn slice |
+| power_stretch (stretch) | at most 1.2 mW | 1.366 mW | tt | no | transistors, drawn slice |
+| sndr | at least 28.5 dB | 31.054 dB | ss, sample 2 | yes | model |
+| model_delay | at most 15 % | 10.215 % (tt 9.45 %, ss 5.621 %) | ff | yes | model against transistors, drawn slice |
 | logic_bench | at most 0 failures | 0 | | yes | RTL in Icarus |
 | logic_reset | at most 0 unknown outputs | 0 | | yes | RTL in Icarus |
 | flow_violations | at most 0 | 0 | | yes | routed netlist |
 | flow_setup_slack | at least 0 ns | 0.184 ns | slow corner | yes | routed netlist in OpenSTA |
 | flow_hold_slack | at least 0 ns | 0.276 ns | fast corner | yes | routed netlist in OpenSTA |
-| memory (project row) | at most 1.0 mV | 11.197 mV (ff 3.546 mV, tt 5.156 mV) | ss, -40 C | no, pending | transistors, drawn slice |
+| memory (project row) | at most 1.0 mV | 9.938 mV (ss 85 C 2.200 mV, tt 0.588 mV, ff 0.247 mV) | ss, -40 C | no, pending | transistors, drawn slice |
 
 The comparator outputs C1 to C7 and F1 to F3 hold each decision until the next
 sampling edge and clear just after it, so the logic captures them with 1.39 ns of
@@ -90,15 +90,16 @@ doc/attempts/offset_fine.rst give each step and its runs.
 The drawn slice's own configuration (signoff/coarse_slice.toml) passed whole in the
 same run: DRC clean, LVS match, 2267.9 um2, trim_coarse on the extracted slice, and its
 planted layout fault caught. All four planted faults were caught in that run, which
-took 50 min 24.9 s and 351.3 CPU-minutes on 8 cores, over the 45 minutes and 300
+took 66 min 23 s and 461.9 CPU-minutes on 8 cores, over the 45 minutes and 300
 CPU-minutes set for CI (doc/attempts/ci_time.rst; signoff/pending, ci_time).
 
 The memory row measures how far each first-stage comparator's held input and reference
-differences lie, after a far jump, from the same level's steady state. The circuit
-remembers its previous sample by up to 11.2 mV at ss, -40 C. Recorded attempts brought
-it down to 1.35 to 1.37 mV there but did not land: the four run through offset_fine each
-left it above 4 mV at some mismatch sample (design notes, "Memory of the previous
-sample").
+differences lie, after a far jump, from the same level's steady state. It is met at tt
+and ff. At ss the circuit remembers its previous sample by up to 9.9 mV at -40 C, all of
+it on the input pair: the first stage tracks for only 6.25 ns. The reference pair is
+within 0.51 mV at every corner, since the second stage's plates became its reference
+lines (design notes, "Memory of the previous sample" and "Reference lines on the
+plates").
 
 ![the drawn first-stage slice](doc/coarse_slice_layout.png)
 
