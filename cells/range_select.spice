@@ -46,9 +46,11 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 * current pulled the ladder taps 10 to 13 mV.
 * Each tap passes one fixed level, so a tap below 0.8 V gets an nfet alone, one above
 * 1.0 V a pfet alone, and only ranges 3 and 4 a gate of both. The reference lines then
-* carry no device that never conducts at its own level. The REFP and REFN switches of a
-* range are sized to the same Ron within 10 % (1.6 to 2.8 kohm at ss, -40 C, 1.71 V), so a
-* common kick from the fine slices settles alike on both lines and leaves no difference.
+* carry no device that never conducts at its own level. The REFP and REFN switches of
+* ranges 0 to 2 and 5 to 7 are sized to the same Ron within 10 % (1.6 to 2.8 kohm at ss,
+* -40 C, 1.71 V), so a common kick from the fine slices settles alike on both lines and
+* leaves no difference; ranges 3 and 4 have gates alike on both lines (below), whose Ron
+* was not measured apart.
 .subckt rs_nswitch VDD VSS TAP REF SEL SELB wn=1
 XN TAP SEL REF VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends rs_nswitch
