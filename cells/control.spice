@@ -116,8 +116,9 @@ XP3 VDD VSS PHI1Y PHI1 ctl_inv wn=4 wp=8
 * They close again once the second stage has decided, on DONE2 delayed by seven more
 * stages than the range gates' release, so the plates leave their taps before they
 * meet the input. Their kick on VINP then lands while every first-stage switch is still
-* open, and has settled before the first stage tracks from the rising CLK. Where DONE2
-* never rises they close with the first-stage switches, as before.
+* open; the memory row's input pair at ss, -40 C fell from 17.2 to 9.9 mV with it (design
+* notes, "Reference lines on the plates"). Where DONE2 never rises they close with the
+* first-stage switches, as before.
 XE1 VDD VSS DONE2 DONE2B ctl_inv wn=1 wp=2
 XE2 VDD VSS DONE2B E2 ctl_inv wn=0.42 wp=0.42
 XE3 VDD VSS E2 E3 ctl_inv wn=0.42 wp=0.42

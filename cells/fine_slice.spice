@@ -18,11 +18,11 @@ XMTPN GN TOPB VB VB sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 
 * bottom plates track the input
 * Bodies sit on the rails, so no junction of an open switch is forward biased when the
-* input and the references lie apart. The pfet carries the middle of the range. The plate
-* and its line (about 0.13 pF) settle with a time constant near 0.25 ns through 1.85 kohm,
-* well inside the track.
+* input and the references lie apart. The pfet carries the middle of the range. By
+* estimate, the plate and its line (about 0.13 pF) settle with a time constant near 0.25 ns
+* through 1.85 kohm, well inside the track.
 XMSNP REFP SMPI VINP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.61 kohm at 0.5 V, ss -40 C 1.71 V
-XMSPP REFP SMPIB VINP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ with the nfet 1.85 kohm at 0.95 V and 0.64 kohm at 1.3 V; w=5 left 0.9 mV at the end ranges
+XMSPP REFP SMPIB VINP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ with the nfet 1.85 kohm at 0.95 V and 0.64 kohm at 1.3 V; w=5 left 0.9 mV at the end ranges in the plate probe at ff
 XMSNN REFN SMPI VINN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSPN REFN SMPIB VINN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
