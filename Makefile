@@ -6,13 +6,14 @@ IVERILOG ?= iverilog
 COSIM = build/cosim
 RTL = rtl/vouta_calibration.sv
 
-.PHONY: all cosim cosim_step cosim_history offset_history convert layout layout-plot flow test signoff pytest logic clean crossings common_mode offset_sweep
+.PHONY: all cosim cosim_step cosim_history offset_history offset_fine_top convert layout layout-plot flow test signoff pytest logic clean crossings common_mode offset_sweep
 .PHONY: overdrive kickback power_blocks ramp_plot spectrum_plot memory_100m plate_probe
 
 all: cosim
 
 # co-simulation libraries for d_cosim
-cosim: $(COSIM)/vouta_cosim_top.vvp $(COSIM)/vouta_offset_coarse.vvp $(COSIM)/vouta_offset_fine.vvp
+cosim: $(COSIM)/vouta_cosim_top.vvp $(COSIM)/vouta_offset_coarse.vvp $(COSIM)/vouta_offset_fine.vvp \
+	$(COSIM)/vouta_offset_fine_top.vvp
 
 $(COSIM)/vouta_cosim_top.vvp: $(RTL) rtl/vouta_cosim_top.sv
 	mkdir -p $(COSIM)
@@ -21,10 +22,12 @@ $(COSIM)/vouta_cosim_top.vvp: $(RTL) rtl/vouta_cosim_top.sv
 # the offset top, once for each stage and variant
 # The rows' builds search the residual, the step builds add a search one code below each
 # trim, and the history builds search after forced decisions in place of the residual.
+# The top-level fine build searches its raw offsets at range 4 alone.
 OFFSET_coarse = -P vouta_offset_top.FINE=0
 OFFSET_fine = -P vouta_offset_top.FINE=1
 OFFSET_coarse_step = $(OFFSET_coarse) -P vouta_offset_top.LOCAL_STEP=1
 OFFSET_fine_step = $(OFFSET_fine) -P vouta_offset_top.LOCAL_STEP=1
+OFFSET_fine_top = $(OFFSET_fine) -P vouta_offset_top.RAW_ALL_RANGES=0
 OFFSET_coarse_history = $(OFFSET_coarse) -P vouta_offset_top.HISTORY=1
 OFFSET_fine_history = $(OFFSET_fine) -P vouta_offset_top.HISTORY=1
 
@@ -104,6 +107,10 @@ memory_100m: cosim layout
 # The step decks draw the same samples as the rows' decks, whose devices they share.
 offset_sweep: cosim_step layout
 	signoff sim benches/offset_step.toml offset_coarse_step offset_fine_step --corner ss,ff --samples 16 --out build/signoff/offset_sweep
+
+# the second stage among the first-stage slices at tt and ss, where CI does not run it
+offset_fine_top: cosim layout
+	signoff sim signoff/vouta.toml offset_fine_top --corner tt,ss --samples 4 -j 8 --out build/signoff/offset_fine_top
 
 # whether a read at the stop code depends on the decision before it
 offset_history: cosim_history layout

@@ -9,6 +9,7 @@ from scripts import offset
 BENCHES = {
     "coarse": {"slots": range(1, 8), "ranges": [4], "steps": False},
     "fine": {"slots": range(1, 4), "ranges": [4, 0, 7], "steps": False},
+    "fine_top": {"slots": range(1, 4), "ranges": [4, 0, 7], "raw_ranges": [4], "steps": False},
     "coarse_step": {"slots": range(1, 8), "ranges": [4], "steps": True},
     "fine_step": {"slots": range(1, 4), "ranges": [4, 0, 7], "steps": True},
     "coarse_history": {"slots": range(1, 8), "history": True},
@@ -36,7 +37,8 @@ def main():
         if bench.get("history"):
             report_history(offset.history(log, list(bench["slots"])))
             return
-        result = offset.summarize(log, list(bench["slots"]), bench["ranges"], bench["steps"])
+        result = offset.summarize(log, list(bench["slots"]), bench["ranges"], bench["steps"],
+                                  bench.get("raw_ranges"))
     except (OSError, ValueError) as error:
         sys.exit(f"offset: {error}")
 

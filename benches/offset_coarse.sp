@@ -215,14 +215,14 @@ CWINN7 VINN7 VSS 30f
 VRST RST_SRC 0 PWL(0 0 20n 0 20.05n {vdd})
 
 * bridges into the search logic
-ASENSE [CLK RST_SRC C7 C6 C5 C4 C3 C2 C1]
-+ [DCLK DRST D7 D6 D5 D4 D3 D2 D1] sense
+ASENSE [CLK RST_SRC C7 C6 C5 C4 C3 C2 C1 VSS VSS VSS VSS VSS VSS VSS]
++ [DCLK DRST D7 D6 D5 D4 D3 D2 D1 E7 E6 E5 E4 E3 E2 E1] sense
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * search logic and sequencer, ports in declaration order and each port MSB first
 * The output delay exceeds the largest time step, because Icarus cannot step back when
 * ngspice cuts back a step that it has already run past.
-ASEQ [DCLK DRST D7 D6 D5 D4 D3 D2 D1]
+ASEQ [DCLK DRST D7 D6 D5 D4 D3 D2 D1 E7 E6 E5 E4 E3 E2 E1]
 + [DCAL DT1_5 DT1_4 DT1_3 DT1_2 DT1_1 DT1_0 DT2_5 DT2_4 DT2_3 DT2_2 DT2_1
 + DT2_0 DT3_5 DT3_4 DT3_3 DT3_2 DT3_1 DT3_0 DT4_5 DT4_4 DT4_3 DT4_2 DT4_1
 + DT4_0 DT5_5 DT5_4 DT5_3 DT5_2 DT5_1 DT5_0 DT6_5 DT6_4 DT6_3 DT6_2 DT6_1
@@ -233,7 +233,10 @@ ASEQ [DCLK DRST D7 D6 D5 D4 D3 D2 D1]
 + DS5_3 DS5_2 DS5_1 DS5_0 DS6_8 DS6_7 DS6_6 DS6_5 DS6_4 DS6_3 DS6_2 DS6_1
 + DS6_0 DS7_8 DS7_7 DS7_6 DS7_5 DS7_4 DS7_3 DS7_2 DS7_1 DS7_0 DRHX7 DRHX6
 + DRHX5 DRHX4 DRHX3 DRHX2 DRHX1 DRLX7 DRLX6 DRLX5 DRLX4 DRLX3 DRLX2 DRLX1
-+ DDONE] search
++ DDONE DFTX4_2 DFTX4_1 DFTX4_0 DFTX3_5 DFTX3_4 DFTX3_3 DFTX3_2 DFTX3_1 DFTX3_0 DFTX2_5 DFTX2_4
++ DFTX2_3 DFTX2_2 DFTX2_1 DFTX2_0 DFTX1_5 DFTX1_4 DFTX1_3 DFTX1_2 DFTX1_1 DFTX1_0 DFTX7_5 DFTX7_4
++ DFTX7_3 DFTX7_2 DFTX7_1 DFTX7_0 DFTX6_5 DFTX6_4 DFTX6_3 DFTX6_2 DFTX6_1 DFTX6_0 DFTX5_5 DFTX5_4
++ DFTX5_3 DFTX5_2 DFTX5_1 DFTX5_0 DFTX4_5 DFTX4_4 DFTX4_3] search
 .model search d_cosim simulation="ivlng" delay=500p
 + sim_args=["$ROOT/build/cosim/vouta_offset_coarse.vvp"]
 

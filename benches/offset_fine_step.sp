@@ -74,7 +74,8 @@ CLFB3 FB3 VSS 2f
 * Each comparator has its own input, 0.25 mV a search code about its own references,
 * so that every search runs alone. The resistor DAC gives VDD x code / 512.
 * The plates track the input while the first stage resets, so the input follows the
-* taps of the range under search, picked by the search logic's static range code.
+* taps of the range under search, picked by the search logic's static range code. Each
+* level is referred to the ladder's division of the voltage between its pins.
 VHALF HALF 0 {vdd/2}
 RSD1_0 S1_0 SD1 256k
 RSD1_1 S1_1 SD1 128k
@@ -86,8 +87,8 @@ RSD1_6 S1_6 SD1 4k
 RSD1_7 S1_7 SD1 2k
 RSD1_8 S1_8 SD1 1k
 RSD1_G SD1 0 256k
-BREFP1 RP1 0 V={v(RANGE) < 0.5 ? v(T1) : v(RANGE) < 1.5 ? v(T5) : v(RANGE) < 2.5 ? v(T9) : v(RANGE) < 3.5 ? v(T13) : v(RANGE) < 4.5 ? v(T17) : v(RANGE) < 5.5 ? v(T21) : v(RANGE) < 6.5 ? v(T25) : v(T29)}
-BREFN1 RN1 0 V={v(RANGE) < 0.5 ? v(T31) : v(RANGE) < 1.5 ? v(T27) : v(RANGE) < 2.5 ? v(T23) : v(RANGE) < 3.5 ? v(T19) : v(RANGE) < 4.5 ? v(T15) : v(RANGE) < 5.5 ? v(T11) : v(RANGE) < 6.5 ? v(T7) : v(T3)}
+BREFP1 RP1 0 V={v(RANGE) < 0.5 ? v(VREFN) + 1/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 1.5 ? v(VREFN) + 5/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 2.5 ? v(VREFN) + 9/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 3.5 ? v(VREFN) + 13/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 4.5 ? v(VREFN) + 17/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 5.5 ? v(VREFN) + 21/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 6.5 ? v(VREFN) + 25/32 * (v(VREFP) - v(VREFN)) : v(VREFN) + 29/32 * (v(VREFP) - v(VREFN))}
+BREFN1 RN1 0 V={v(RANGE) < 0.5 ? v(VREFN) + 31/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 1.5 ? v(VREFN) + 27/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 2.5 ? v(VREFN) + 23/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 3.5 ? v(VREFN) + 19/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 4.5 ? v(VREFN) + 15/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 5.5 ? v(VREFN) + 11/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 6.5 ? v(VREFN) + 7/32 * (v(VREFP) - v(VREFN)) : v(VREFN) + 3/32 * (v(VREFP) - v(VREFN))}
 EINP1 INP_SRC1 RP1 SD1 HALF {0.064/vdd}
 EINN1 INN_SRC1 RN1 HALF SD1 {0.064/vdd}
 RINP1 INP_SRC1 VINP1 500
@@ -104,8 +105,8 @@ RSD2_6 S2_6 SD2 4k
 RSD2_7 S2_7 SD2 2k
 RSD2_8 S2_8 SD2 1k
 RSD2_G SD2 0 256k
-BREFP2 RP2 0 V={v(RANGE) < 0.5 ? v(T2) : v(RANGE) < 1.5 ? v(T6) : v(RANGE) < 2.5 ? v(T10) : v(RANGE) < 3.5 ? v(T14) : v(RANGE) < 4.5 ? v(T18) : v(RANGE) < 5.5 ? v(T22) : v(RANGE) < 6.5 ? v(T26) : v(T30)}
-BREFN2 RN2 0 V={v(RANGE) < 0.5 ? v(T30) : v(RANGE) < 1.5 ? v(T26) : v(RANGE) < 2.5 ? v(T22) : v(RANGE) < 3.5 ? v(T18) : v(RANGE) < 4.5 ? v(T14) : v(RANGE) < 5.5 ? v(T10) : v(RANGE) < 6.5 ? v(T6) : v(T2)}
+BREFP2 RP2 0 V={v(RANGE) < 0.5 ? v(VREFN) + 2/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 1.5 ? v(VREFN) + 6/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 2.5 ? v(VREFN) + 10/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 3.5 ? v(VREFN) + 14/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 4.5 ? v(VREFN) + 18/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 5.5 ? v(VREFN) + 22/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 6.5 ? v(VREFN) + 26/32 * (v(VREFP) - v(VREFN)) : v(VREFN) + 30/32 * (v(VREFP) - v(VREFN))}
+BREFN2 RN2 0 V={v(RANGE) < 0.5 ? v(VREFN) + 30/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 1.5 ? v(VREFN) + 26/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 2.5 ? v(VREFN) + 22/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 3.5 ? v(VREFN) + 18/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 4.5 ? v(VREFN) + 14/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 5.5 ? v(VREFN) + 10/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 6.5 ? v(VREFN) + 6/32 * (v(VREFP) - v(VREFN)) : v(VREFN) + 2/32 * (v(VREFP) - v(VREFN))}
 EINP2 INP_SRC2 RP2 SD2 HALF {0.064/vdd}
 EINN2 INN_SRC2 RN2 HALF SD2 {0.064/vdd}
 RINP2 INP_SRC2 VINP2 500
@@ -122,8 +123,8 @@ RSD3_6 S3_6 SD3 4k
 RSD3_7 S3_7 SD3 2k
 RSD3_8 S3_8 SD3 1k
 RSD3_G SD3 0 256k
-BREFP3 RP3 0 V={v(RANGE) < 0.5 ? v(T3) : v(RANGE) < 1.5 ? v(T7) : v(RANGE) < 2.5 ? v(T11) : v(RANGE) < 3.5 ? v(T15) : v(RANGE) < 4.5 ? v(T19) : v(RANGE) < 5.5 ? v(T23) : v(RANGE) < 6.5 ? v(T27) : v(T31)}
-BREFN3 RN3 0 V={v(RANGE) < 0.5 ? v(T29) : v(RANGE) < 1.5 ? v(T25) : v(RANGE) < 2.5 ? v(T21) : v(RANGE) < 3.5 ? v(T17) : v(RANGE) < 4.5 ? v(T13) : v(RANGE) < 5.5 ? v(T9) : v(RANGE) < 6.5 ? v(T5) : v(T1)}
+BREFP3 RP3 0 V={v(RANGE) < 0.5 ? v(VREFN) + 3/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 1.5 ? v(VREFN) + 7/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 2.5 ? v(VREFN) + 11/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 3.5 ? v(VREFN) + 15/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 4.5 ? v(VREFN) + 19/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 5.5 ? v(VREFN) + 23/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 6.5 ? v(VREFN) + 27/32 * (v(VREFP) - v(VREFN)) : v(VREFN) + 31/32 * (v(VREFP) - v(VREFN))}
+BREFN3 RN3 0 V={v(RANGE) < 0.5 ? v(VREFN) + 29/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 1.5 ? v(VREFN) + 25/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 2.5 ? v(VREFN) + 21/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 3.5 ? v(VREFN) + 17/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 4.5 ? v(VREFN) + 13/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 5.5 ? v(VREFN) + 9/32 * (v(VREFP) - v(VREFN)) : v(RANGE) < 6.5 ? v(VREFN) + 5/32 * (v(VREFP) - v(VREFN)) : v(VREFN) + 1/32 * (v(VREFP) - v(VREFN))}
 EINP3 INP_SRC3 RP3 SD3 HALF {0.064/vdd}
 EINN3 INN_SRC3 RN3 HALF SD3 {0.064/vdd}
 RINP3 INP_SRC3 VINP3 500
@@ -135,14 +136,14 @@ CWINN3 VINN3 VSS 30f
 VRST RST_SRC 0 PWL(0 0 20n 0 20.05n {vdd})
 
 * bridges into the search logic
-ASENSE [CLK RST_SRC VSS VSS VSS VSS F3 F2 F1]
-+ [DCLK DRST D7 D6 D5 D4 D3 D2 D1] sense
+ASENSE [CLK RST_SRC VSS VSS VSS VSS F3 F2 F1 VSS VSS VSS VSS VSS VSS VSS]
++ [DCLK DRST D7 D6 D5 D4 D3 D2 D1 E7 E6 E5 E4 E3 E2 E1] sense
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * search logic and sequencer, ports in declaration order and each port MSB first
 * The output delay exceeds the largest time step, because Icarus cannot step back when
 * ngspice cuts back a step that it has already run past.
-ASEQ [DCLK DRST D7 D6 D5 D4 D3 D2 D1]
+ASEQ [DCLK DRST D7 D6 D5 D4 D3 D2 D1 E7 E6 E5 E4 E3 E2 E1]
 + [DCAL DT1_5 DT1_4 DT1_3 DT1_2 DT1_1 DT1_0 DT2_5 DT2_4 DT2_3 DT2_2 DT2_1
 + DT2_0 DT3_5 DT3_4 DT3_3 DT3_2 DT3_1 DT3_0 DTX4_5 DTX4_4 DTX4_3 DTX4_2 DTX4_1
 + DTX4_0 DTX5_5 DTX5_4 DTX5_3 DTX5_2 DTX5_1 DTX5_0 DTX6_5 DTX6_4 DTX6_3 DTX6_2 DTX6_1
@@ -153,7 +154,10 @@ ASEQ [DCLK DRST D7 D6 D5 D4 D3 D2 D1]
 + DSX5_3 DSX5_2 DSX5_1 DSX5_0 DSX6_8 DSX6_7 DSX6_6 DSX6_5 DSX6_4 DSX6_3 DSX6_2 DSX6_1
 + DSX6_0 DSX7_8 DSX7_7 DSX7_6 DSX7_5 DSX7_4 DSX7_3 DSX7_2 DSX7_1 DSX7_0 DRH7 DRH6
 + DRH5 DRH4 DRH3 DRH2 DRH1 DRL7 DRL6 DRL5 DRL4 DRL3 DRL2 DRL1
-+ DDONE] search
++ DDONE DFTX4_2 DFTX4_1 DFTX4_0 DFTX3_5 DFTX3_4 DFTX3_3 DFTX3_2 DFTX3_1 DFTX3_0 DFTX2_5 DFTX2_4
++ DFTX2_3 DFTX2_2 DFTX2_1 DFTX2_0 DFTX1_5 DFTX1_4 DFTX1_3 DFTX1_2 DFTX1_1 DFTX1_0 DFTX7_5 DFTX7_4
++ DFTX7_3 DFTX7_2 DFTX7_1 DFTX7_0 DFTX6_5 DFTX6_4 DFTX6_3 DFTX6_2 DFTX6_1 DFTX6_0 DFTX5_5 DFTX5_4
++ DFTX5_3 DFTX5_2 DFTX5_1 DFTX5_0 DFTX4_5 DFTX4_4 DFTX4_3] search
 .model search d_cosim simulation="ivlng" delay=500p
 + sim_args=["$ROOT/build/cosim/vouta_offset_fine_step.vvp"]
 
@@ -215,9 +219,6 @@ ARANGE [DGH1 DGH2 DGH3 DGH4 DGH5 DGH6 DGH7
 + DGL1 DGL2 DGL3 DGL4 DGL5 DGL6 DGL7]
 + [LRH1 LRH2 LRH3 LRH4 LRH5 LRH6 LRH7
 + LRL1 LRL2 LRL3 LRL4 LRL5 LRL6 LRL7] drive
-ACODE [DRH1 DRH2 DRH3 DRH4 DRH5 DRH6 DRH7]
-+ [RC1 RC2 RC3 RC4 RC5 RC6 RC7] drive
-BRANGE RANGE 0 V={(v(RC1) + v(RC2) + v(RC3) + v(RC4) + v(RC5) + v(RC6) + v(RC7)) / vdd}
 RRH1 LRH1 RH1 2k
 RRH2 LRH2 RH2 2k
 RRH3 LRH3 RH3 2k
@@ -232,6 +233,10 @@ RRL4 LRL4 RL4 2k
 RRL5 LRL5 RL5 2k
 RRL6 LRL6 RL6 2k
 RRL7 LRL7 RL7 2k
+* range code of the search, which places the inputs
+ACODE [DRH1 DRH2 DRH3 DRH4 DRH5 DRH6 DRH7]
++ [RC1 RC2 RC3 RC4 RC5 RC6 RC7] drive
+BRANGE RANGE 0 V={(v(RC1) + v(RC2) + v(RC3) + v(RC4) + v(RC5) + v(RC6) + v(RC7)) / vdd}
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 .option klu

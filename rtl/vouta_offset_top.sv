@@ -3,7 +3,8 @@
 `timescale 1ps / 1ps
 
 // FINE=0 builds the coarse bench (slots 1 to 7 are C1 to C7), FINE=1 the fine
-// bench (slots 1 to 3 are F1 to F3, the other slots idle). Search code c puts
+// bench (slots 1 to 3 are F1 to F3, the other slots idle, and the first stage
+// calibrated beside them from first_stage). Search code c puts
 // (c - 256) x 0.25 mV on a comparator's input, and a finished search leaves the
 // last code that read low. Results are printed rather than bridged back, since
 // every bridged output adds to the cost of the transient. LOCAL_STEP=1 adds a
@@ -11,15 +12,18 @@
 // gives each comparator's step at its stop code. HISTORY=1 replaces the residual
 // searches by two at range 4 whose every trial follows a decision forced high
 // (+32 mV), then low (-32 mV), so that a read that depends on the decision before
-// it shows as the difference of the two.
+// it shows as the difference of the two. RAW_ALL_RANGES=0 searches the fine raw
+// offsets at range 4 alone.
 module vouta_offset_top #(
     parameter FINE = 0,
     parameter LOCAL_STEP = 0,
-    parameter HISTORY = 0
+    parameter HISTORY = 0,
+    parameter RAW_ALL_RANGES = 1
 ) (
     input  wire       clk,
     input  wire       rst_n,
     input  wire [6:0] decision,
+    input  wire [6:0] first_stage,
     output wire       cal,
     output wire [5:0] trim1,
     output wire [5:0] trim2,
@@ -37,7 +41,9 @@ module vouta_offset_top #(
     output wire [8:0] search7,
     output wire [6:0] range_high,
     output wire [6:0] range_low,
-    output reg        done
+    output reg        done,
+    output wire [20:0] first_trim_low,
+    output wire [20:0] first_trim_high
 );
 
     localparam integer SLOTS = 7;
@@ -54,7 +60,7 @@ module vouta_offset_top #(
     localparam [8:0] HIGH_CODE = 9'd384;
     localparam [8:0] LOW_CODE = 9'd128;
 
-    wire [6:0]  coarse = FINE ? 7'd0 : decision;
+    wire [6:0]  coarse = FINE ? first_stage : decision;
     wire [2:0]  fine = FINE ? decision[2:0] : 3'd0;
     wire [41:0] trim_coarse;
     wire [17:0] trim_fine;
@@ -73,7 +79,8 @@ module vouta_offset_top #(
     wire       searching = state == RAW || state == RESIDUAL || state == BELOW
                            || (state == CALIBRATE && ready && !HISTORY);
     wire       last_step = step == 4'd8;
-    wire       start = state == RAW && last_step && (!FINE || range_code == 3'd7);
+    wire       raw_at_ends = FINE && RAW_ALL_RANGES;
+    wire       start = state == RAW && last_step && (!raw_at_ends || range_code == 3'd7);
 
     integer i;
     integer slot;
@@ -115,11 +122,15 @@ module vouta_offset_top #(
         endcase
     endfunction
 
-    // Print the calibrated trims
+    // Print the calibrated trims, and the first stage's beside the fine bench's
     task report_trims;
         for (i = 0; i < USED; i = i + 1)
             $display("offset_trim slot=%0d code=%0d error=%0d",
                      i + 1, trim_slots[6*i +: 6], error[FINE ? 7 + i : i]);
+        if (FINE)
+            for (i = 0; i < 7; i = i + 1)
+                $display("offset_first_trim slot=%0d code=%0d error=%0d",
+                         i + 1, trim_coarse[6*i +: 6], error[i]);
     endtask
 
     // Print every search of a finished pass and start the next at mid code
@@ -157,7 +168,7 @@ module vouta_offset_top #(
                 report_pass;
 
                 // Fine builds search at ranges 4, 0 and 7 in turn
-                if (FINE && state != BELOW && range_code == 3'd4) begin
+                if (FINE && state != BELOW && (state != RAW || raw_at_ends) && range_code == 3'd4) begin
                     range_code <= 3'd0;
                 end else if (FINE && range_code == 3'd0) begin
                     range_code <= 3'd7;
@@ -224,6 +235,8 @@ module vouta_offset_top #(
     assign trim5 = trim_out[29:24];
     assign trim6 = trim_out[35:30];
     assign trim7 = trim_out[41:36];
+    assign first_trim_low = trim_coarse[20:0];
+    assign first_trim_high = trim_coarse[41:21];
 
     assign search1 = history && priming ? force_code : trial[0];
     assign search2 = history && priming ? force_code : trial[1];

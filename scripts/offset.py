@@ -51,10 +51,11 @@ def parse_log(text):
     return {"searches": searches, "trims": trims, "nodes": nodes, "done": done}
 
 
-def summarize(log, slots, ranges, steps=False):
+def summarize(log, slots, ranges, steps=False, raw_ranges=None):
     """Worst raw and residual offsets and the trim comparison.
 
-    Raw and residual searches run at every range in `ranges`. A missing result, or a
+    Residual searches run at every range in `ranges`, raw searches at every range in
+    `raw_ranges` (by default the same). A missing result, or a
     search that ended on its first or last code, raises ValueError, and a trim node that disagrees with the sequencer is listed in mismatches.
     With steps, every slot whose trim is above code 0 must have a search one code below
     its trim at the first range, and its step is the residual less that offset.
@@ -74,9 +75,9 @@ def summarize(log, slots, ranges, steps=False):
         if log["nodes"][slot] != trim:
             mismatches.append(slot)
         found = {}
-        for kind in ("raw", "residual"):
+        for kind, kind_ranges in (("raw", raw_ranges or ranges), ("residual", ranges)):
             found[kind] = []
-            for range_index in ranges:
+            for range_index in kind_ranges:
                 key = (slot, kind, range_index)
                 if key not in log["searches"]:
                     raise ValueError(f"no {kind} search result for slot {slot} at range {range_index}")

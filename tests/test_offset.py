@@ -9,9 +9,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from scripts import offset
 
 
-def bench_log(raw, residual, trims, nodes, ranges=(4,), done=True):
+def bench_log(raw, residual, trims, nodes, ranges=(4,), done=True, raw_ranges=None):
     lines = ["some ngspice chatter = 3"]
-    for range_index in ranges:
+    for range_index in raw_ranges or ranges:
         for slot, codes in raw.items():
             lines.append(f"offset_search slot={slot} pass=raw range={range_index} code={codes[range_index]}")
     for slot, (code, error) in trims.items():
@@ -49,6 +49,24 @@ def test_worst_in_both_orders(order):
     assert result["raw_mv"] == pytest.approx(11.125)
     assert result["residual_mv"] == pytest.approx(1.875)
     assert result["mismatches"] == []
+
+
+def test_raw_at_range_4_alone():
+    print("checking the top-level fine bench, whose raw searches run at range 4 alone")
+    raw = {slot: {4: 256 + 8 * slot} for slot in (1, 2, 3)}
+    residual = {slot: {4: 257, 0: 256, 7: 255} for slot in (1, 2, 3)}
+    residual[3][7] = 244
+    trims = {slot: (32, 0) for slot in (1, 2, 3)}
+    nodes = {slot: 32 for slot in (1, 2, 3)}
+    log = offset.parse_log(bench_log(raw, residual, trims, nodes, ranges=(4, 0, 7), raw_ranges=(4,)))
+    result = offset.summarize(log, [1, 2, 3], [4, 0, 7], raw_ranges=[4])
+    assert result["raw_mv"] == pytest.approx(6.125)
+    assert result["residual_mv"] == pytest.approx(2.875)
+    assert result["residual_min_mv"] == pytest.approx(-2.875)
+
+    # the row's own bench needs raw searches at every range
+    with pytest.raises(ValueError):
+        offset.summarize(log, [1, 2, 3], [4, 0, 7])
 
 
 def test_fine_ranges_and_sign():

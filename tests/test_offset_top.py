@@ -1,6 +1,7 @@
 """Tests of the offset benches' search logic around ideal comparators."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -74,3 +75,45 @@ def test_missing_history_search_fails(tmp_path):
     with pytest.raises(ValueError):
         offset.history(offset.parse_log("\n".join(lines)), [1, 2, 3])
 
+
+
+def declared_outputs():
+    """Output ports of the offset top in declaration order, each as (name, msb, lsb)."""
+    with open(os.path.join(ROOT, "rtl/vouta_offset_top.sv")) as handle:
+        text = handle.read()
+    ports = re.findall(r"^\s*output\s+(?:wire|reg)\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", text, re.M)
+    return [(name, int(msb or 0), int(lsb or 0)) for msb, lsb, name in ports]
+
+
+def deck_outputs(name):
+    """Digital output pins of the search logic's instance in a generated deck."""
+    with open(os.path.join(ROOT, "benches", name)) as handle:
+        text = handle.read().replace("\n+", "")
+    match = re.search(r"^ASEQ \[[^\]]*\]\s*\[([^\]]*)\] search", text, re.M)
+    if match is None:
+        raise ValueError(f"no search logic instance in {name}")
+    return match.group(1).split()
+
+
+@pytest.mark.parametrize("deck", ["offset_fine_top.sp", "offset_fine.sp", "offset_coarse.sp"])
+def test_deck_pins_follow_the_ports(deck):
+    print(f"checking that {deck} maps every output bit of the offset top in declaration order")
+    pins = deck_outputs(deck)
+    ports = declared_outputs()
+    assert len(pins) == sum(msb - lsb + 1 for _, msb, lsb in ports)
+    place = {}
+    for name, msb, lsb in ports:
+        for bit in range(msb, lsb - 1, -1):
+            place[(name, bit)] = len(place)
+
+    # each trim port carries its slot's bits, MSB first
+    slots = (1, 2, 3) if "fine" in deck else range(1, 8)
+    for slot in slots:
+        for bit in range(6):
+            assert pins[place[(f"trim{slot}", bit)]] == f"DT{slot}_{bit}"
+
+    # the first-stage trims of the top-level bench, split over two ports
+    if deck == "offset_fine_top.sp":
+        for bit in range(42):
+            port = "first_trim_low" if bit < 21 else "first_trim_high"
+            assert pins[place[(port, bit % 21)]] == f"DFT{bit // 6 + 1}_{bit % 6}"

@@ -23,7 +23,7 @@ module offset_top_tb #(
     wire       done;
 
     vouta_offset_top #(.FINE(1), .LOCAL_STEP(LOCAL_STEP), .HISTORY(HISTORY)) dut (
-        .clk(clk), .rst_n(rst_n), .decision(decision), .cal(cal),
+        .clk(clk), .rst_n(rst_n), .decision(decision), .first_stage(7'd0), .cal(cal),
         .trim1(trim1), .trim2(trim2), .trim3(trim3), .trim4(trim4), .trim5(trim5),
         .trim6(trim6), .trim7(trim7),
         .search1(search1), .search2(search2), .search3(search3), .search4(search4),

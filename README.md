@@ -159,7 +159,7 @@ measurement tests with pytest, and runs `signoff run` on signoff/coarse_slice.to
 (the drawn slice: DRC, LVS, extraction and its trim row) and on signoff/vouta.toml
 (every row of the quantizer, with the extracted slice in place of its schematic).
 
-Four longer sweeps stay outside CI, and their results are kept in
+Five longer sweeps stay outside CI, and their results are kept in
 doc/design_notes.rst with the run that made them:
 
 | Target | What it runs |
@@ -168,8 +168,9 @@ doc/design_notes.rst with the run that made them:
 | `make common_mode` | the ramp at ss and ff with the input common mode 10 mV low and high |
 | `make offset_sweep` | offset_coarse and offset_fine over 16 mismatch samples at ss and ff, each with a search one code below every calibrated trim for the local step (benches/offset_step.toml) |
 | `make offset_history` | both offset benches at tt, ss and ff over 4 samples, searching each stop code after a decision forced high and after one forced low (benches/offset_step.toml) |
+| `make offset_fine_top` | offset_fine_top, the second stage among the seven first-stage slices, at tt and ss over 4 samples (CI runs it at ff) |
 
-The results of all four, failures too, are in the design notes with the run that
+The results of all five, failures too, are in the design notes with the run that
 made each.
 
 The datasheet's own runs and plots are make targets as well: `make overdrive`,
