@@ -24,7 +24,7 @@ VCLK CLK_SRC 0 PULSE({vdd} 0 6.25n 50p 50p 6.2n 12.5n)
 XCKBUF CLK_SRC VSS VSS VDDCK VDDCK CLK sky130_fd_sc_hd__clkbuf_4
 
 * control
-XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VF1 VF2 VF3
+XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VF1 VF2 VF3 RANGED
 + SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control
 
 * first stage as in the quantizer, on the input of slot 2
@@ -49,7 +49,7 @@ XC7 VDD VSS VINP2 VINN2 T28 T4 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS
 * range select from the first-stage decisions, CAL selects range 4
 XRS VDD VSS CAL DONE2 CP1 CP2 CP3 CP4 CP5 CP6 CP7 CN1 CN2 CN3 CN4 CN5 CN6 CN7
 + T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31
-+ REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select
++ REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 RANGED range_select
 
 * fine comparators, top plates biased at VCM
 XF1 VDD VSS VINP1 VINN1 REFP1 REFN1 T16 TOP TOPB SMPF SMPFB SMPFC SMPFCB

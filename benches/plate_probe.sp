@@ -24,7 +24,7 @@ VVALID VALID_SRC 0 PULSE(0 {vdd} 7.7n 50p 50p 5.25n 12.5n)
 RVALID VALID_SRC VALIDC 2k
 
 * control
-XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3
+XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3 RANGED
 + SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control
 
 * gates of the seven coarse slices on the shared clocks
@@ -48,7 +48,7 @@ VCAL CAL_SRC 0 PWL(0 0 26n 0 26.05n {vdd} 76n {vdd} 76.05n 0)
 RCAL CAL_SRC CAL 2k
 XRS VDD VSS CAL DONE2 RH1 RH2 RH3 RH4 RH5 RH6 RH7 RL1 RL2 RL3 RL4 RL5 RL6 RL7
 + T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31
-+ REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select
++ REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 RANGED range_select
 BRH1 LRH1 0 V={v(RANGE) > 0.5 ? v(VALID_SRC) : 0}
 BRL1 LRL1 0 V={v(RANGE) > 0.5 ? 0 : v(VALID_SRC)}
 RRH1 LRH1 RH1 2k

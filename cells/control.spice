@@ -48,7 +48,7 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps
 .ends ctl_nor2
 
 .subckt control VDD VSS CLK CAL IBIAS VALIDC1 VALIDC2 VALIDC3 VALIDC4 VALIDC5 VALIDC6 VALIDC7
-+ VALIDF1 VALIDF2 VALIDF3 SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2
++ VALIDF1 VALIDF2 VALIDF3 RANGED SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2
 
 * bias reference
 * 10 uA into w=2 l=1 sets 5 uA per um of width for every l=1 mirror in the slices.
@@ -71,7 +71,15 @@ XCALB VDD VSS CAL CALB ctl_inv
 * that samples keeps its stage count and its pull-down.
 XNT VDD VSS CK2 VDD TOPBI ctl_nand2
 XTOP VDD VSS TOPBI DONE2B TOP ctl_nand2d
-XTOPB VDD VSS TOP TOPB ctl_inv wn=1 wp=2
+
+* top-plate pfets, opened first
+* TOPB has a path of its own from CLK, three gates where TOP has four, so the pfets are off
+* before the nfets and every first-stage input switch. As the inverse of TOP it rose with
+* SMPIB, and the top plates still followed VINP while the first-stage pfets dropped their
+* level-dependent charge on it, which calibration never sees.
+XTI VDD VSS CLK CKT ctl_inv wn=0.42 wp=0.84
+XTN VDD VSS CKT DONE2B TOPBN ctl_nand2
+XTOPB VDD VSS TOPBN TOPB ctl_inv wn=1 wp=3
 
 * sampling clocks
 * Input, reference and CAL phases have the same NAND, driver and load, so the three open
@@ -142,13 +150,17 @@ XD3 VDD VSS DN1 DN2 DONE1 ctl_nor2
 * second-stage strobe delay
 * The falling edge of STARVE is starved by an NBIAS mirror (20 uA), so the delay follows
 * the bias current that also sets the preamplifier's bandwidth. Reset is not starved.
-* It starts on DONE1, and its delay (about 1.3 ns at ss, -40 C, inferred from the 0.2 ns
-* that the delay bench gained over the 2.6 um capacitor) covers the fine plates moving from
-* their sampled input and switch charge onto the taps of their range.
-XSP STARVE DONE1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN STARVE DONE1 SX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* It starts on RANGED, once a range gate has closed, so the fine plates move from their
+* sampled input and switch charge onto the taps of their range for the same time in
+* calibration and in conversion, about 0.95 ns at ff from the gate to PHI2.
+* The range gates open again on DONE2, so RANGED falls while the conversion goes on.
+* STARVE is therefore precharged only while PHI1 is low, in the first stage's reset, and
+* PHI2 holds the decision until then; from RANGED alone PHI2 fired three times a cycle.
+XSP STARVE RANGED SP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSQ SP PHI1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN STARVE RANGED SX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSM SX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS STARVE VSS sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9  $ about 21 fF with 4 fF of gates; 2.6 x 2.6 left the lines short of their taps at PHI2
+XCS STARVE VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ about 17 fF with 4 fF of gates; RANGED comes two gates after the range gate
 XQ1 VDD VSS STARVE Q1 ctl_inv
 XQ2 VDD VSS Q1 Q2 ctl_inv wn=1 wp=2
 XQ3 VDD VSS Q2 PHI2 ctl_inv wn=2 wp=4

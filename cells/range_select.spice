@@ -33,6 +33,17 @@ XNC NY C NZ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 XND NZ D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rs_nand4
 
+.subckt rs_nor4 VDD VSS A B C D Y
+XPA Y A PX VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB PX B PY VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC PY C PZ VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD PZ D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XND Y D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends rs_nor4
+
 .subckt rs_nor2 VDD VSS A B Y
 XPA Y A PX VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB PX B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -64,7 +75,7 @@ XN TAP SEL REF VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.
 XP TAP SELB REF VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends rs_switch
 
-.subckt range_select VDD VSS CAL DONE2 C1 C2 C3 C4 C5 C6 C7 CB1 CB2 CB3 CB4 CB5 CB6 CB7 T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31 REFP1 REFP2 REFP3 REFN1 REFN2 REFN3
+.subckt range_select VDD VSS CAL DONE2 C1 C2 C3 C4 C5 C6 C7 CB1 CB2 CB3 CB4 CB5 CB6 CB7 T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31 REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 RANGED
 
 * calibration forces range 4
 XCALB VDD VSS CAL CALB rs_inv
@@ -100,6 +111,15 @@ XI3 VDD VSS SELB3 SEL3 rs_inv
 XI5 VDD VSS SELB5 SEL5 rs_inv
 XI6 VDD VSS SELB6 SEL6 rs_inv
 XI7 VDD VSS SELB7 SEL7 rs_inv
+
+* a range selected, which starts the second stage's strobe delay
+* PHI2 is timed from the gate that joins the plates to their taps, so the plates and the
+* preamplifier settle for the same time before the latch fires in calibration and in
+* conversion. DONE1 waits for the slowest first-stage comparator, which in calibration
+* sits near balance, and gave calibration 0.4 ns more settling than conversion at ff.
+XANY03 VDD VSS SEL0 SEL1 SEL2 SEL3 NONE03 rs_nor4
+XANY47 VDD VSS SEL4 SEL5 SEL6 SEL7 NONE47 rs_nor4
+XANY VDD VSS NONE03 NONE47 RANGED rs_nand2
 
 * select wiring, 30 um of met1 across the six switches of a range each
 CWS0 SEL0 VSS 3f

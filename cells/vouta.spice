@@ -9,7 +9,7 @@
 XLAD VREFP VREFN VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCM T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 ladder
 
 * control and bias
-XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VF1 VF2 VF3
+XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VF1 VF2 VF3 RANGED
 + SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control
 
 * first stage, comparator m at threshold 4m
@@ -23,7 +23,7 @@ XC7 VDD VSS VINP VINN T28 T4 SMP SMPB SMPI SMPIB SMPC SMPCB PHI1 CAL IBIAS TRIMC
 
 * range select
 XRS VDD VSS CAL DONE2 CP1 CP2 CP3 CP4 CP5 CP6 CP7 CN1 CN2 CN3 CN4 CN5 CN6 CN7
-+ T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31 REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select
++ T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31 REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 RANGED range_select
 
 * second stage, top plates biased at VCM, input switches on their own late clock
 XF1 VDD VSS VINP VINN REFP1 REFN1 VCM TOP TOPB SMPF SMPFB SMPFC SMPFCB T17 T15 PHI2 CAL IBIAS TRIMF1_0 TRIMF1_1 TRIMF1_2 TRIMF1_3 TRIMF1_4 TRIMF1_5 FP1 FN1 VF1 fine_slice

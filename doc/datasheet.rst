@@ -27,7 +27,7 @@ Block diagram
                     ▼
                  3 x fine_slice: bottom-plate sampling, preamplifier, StrongARM latch,
                    6-bit current trim ── F[3:1] ───────────────────────────────────────► vouta_logic
-   control: CLK ► sampling clocks, PHI1; VALIDs ► DONE1 ► delay ► PHI2; DONE2
+   control: CLK ► sampling clocks, PHI1; VALIDs ► DONE1; range gate ► delay ► PHI2; DONE2
    vouta_logic: output register, encoder ► CODE[4:0]; sequencer ► CAL, trims, READY, ERROR
 
 The analog macro is the subcircuit ``vouta`` (cells/vouta.spice). The logic is the

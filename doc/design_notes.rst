@@ -228,9 +228,10 @@ Edge pair          ss, 1.71 V, -40 C   ff, 1.71 V, 85 C
 =================  ==================  ==================
 SMP after TOP      33 ps               21 ps
 SMPI after TOP     61 ps               40 ps
-SMPB after TOPB    -17 ps              -38 ps
-SMPIB after TOPB   15 ps               -19 ps
 =================  ==================  ==================
+
+TOPB now has a path of its own, one gate shorter than TOP's, and leads SMPIB by 173 ps
+at ff, 1.89 V, 85 C (section "Calibration among the first-stage slices").
 
 SMPI falls about 20 ps after SMP although both lines carry the same gates, driver and
 wire. The gate charge of the seven input switches depends on the input level (all of
@@ -1410,6 +1411,107 @@ carry. The first stage's one run above 3 mV is ss sample 2, comparator 2 (-3.375
 local step 1.25 mV); ff sample 14's comparator 1 has the largest local step, 3.0 mV, at
 code 41. The first-stage slice itself is unchanged; its bench sees the new control
 block and the ladder at 200 uA, and has one run past 3 mV where 46caed9 had three.
+
+Calibration among the first-stage slices
+----------------------------------------
+
+The offset_fine bench drives its range lines and DONE1 from a fixed pulse 1.45 ns
+after the sampling edge, in calibration and in conversion alike, and has no
+first-stage slice. benches/offset_fine_top.sp carries the seven first-stage slices as
+cells/vouta.spice has them, on the shared clocks, IBIAS, ladder and VCM, on the input
+of slot 2, calibrated with the second stage by the same sequencer. The range lines,
+DONE1 and PHI2 then come from the first-stage decisions, and the search refers every
+level to the ladder's division of the voltage between the VREFP and VREFN pins. The
+project row offset_fine_top runs it at ff over the row's four samples. One run takes
+about 25 minutes, against about 6 for offset_fine.
+
+On the circuit before this change (``signoff sim signoff/vouta.toml offset_fine_top
+--corner ff --samples 4`` on a copy of 98ea01c with the bench added) the row read
+2.125 mV at worst, inside 4 mV, but slot 2, whose input carries the seven first-stage
+input switches, read +1.125 to +2.125 mV at range 0 and -0.625 to -1.625 mV at range
+7 in all four samples, where slots 1 and 3 stayed within 1.125 mV at every range. The
+misses of up to 4.59 mV that the whole quantizer showed at ff were not reproduced by
+this bench on its four samples.
+
+Two differences between calibration and conversion were found in a debug copy of the
+bench's sample-1 run, with the trims held at code 32, the levels on each slot's ideal
+thresholds, and the top plates, preamplifier outputs, trim nodes, range gates and
+clocks written out at ff:
+
+- PHI2 followed DONE1, which waits for the slowest first-stage comparator. In
+  calibration every first-stage comparator samples its own references and sits near
+  balance, so DONE1 came at 2.17 ns against 1.63 ns in a conversion at range 4, while
+  range 4's gate closes on comparator 4 alone. The plates had 1.29 ns from their gate
+  to PHI2 in calibration and 0.90, 1.00 and 0.97 ns in conversion at ranges 4, 0 and
+  7. The preamplifier is still recovering from the plates' float when PHI2 fires (its
+  output moved 2.5 mV in the last 0.1 ns at range 4), so calibration trimmed a
+  comparator that had settled further than the one that converts. The trims at code
+  32 left 0.8 mV of this at the preamplifier's output (about 0.25 mV at the input) on
+  slots 2 and 3; the settling grows with the excursion of the floating plates.
+- TOPB was the inverse of TOP and rose with SMPIB (19 ps after it at ff), so the
+  top-plate pfets still conducted while the first-stage input switches opened and
+  dropped their level-dependent charge on VINP. At range 0, slot 2's VINP - VINN moved
+  by -9.5 mV at TOP's mid-point and -54 mV 50 ps later (+9.7 mV at range 4), and its
+  top-plate difference at PHI2 stood 1.4 mV above range 4's, against -0.3 mV on the
+  other slots. The first-stage input switches rest in calibration, so the trim never
+  sees it.
+
+The fixes:
+
+- range_select gives RANGED, the OR of the eight range gates (two NOR4 and a NAND2),
+  and the starved delay in control starts on RANGED instead of DONE1. Calibration and
+  conversion at range 4 use the same gate, so the plates get the same time in both.
+  The starving capacitor went from 2.9 to 2.6 um, because RANGED comes about 0.12 ns
+  after the gate. The gates open again on DONE2, so STARVE is precharged only while
+  PHI1 is low (a second pfet in series); from RANGED alone PHI2 fired three times a
+  cycle, the plates joined the ladder while tracking, and the delay row at ss, -40 C
+  gave a wrong code with memory at 16.4 mV.
+- TOPB has its own path from CLK (inverter, NAND2 with DONE2B, inverter), three gates
+  where TOP has four, so the top-plate pfets open 92 ps before the nfets and 173 ps
+  before SMPIB at ff, 1.89 V, 85 C (50 % points in the same debug deck).
+
+The same debug deck on the changed circuit (new mismatch draws, since control and
+range_select gained devices) gave 1.02 ns from the gate to PHI2 in calibration and
+1.02, 0.99 and 1.05 ns in conversion at ranges 4, 0 and 7, one PHI2 a cycle, and a
+difference between calibration and conversion at range 4 that the top plates explain
+together with the half-step unit: after the top plates' share and the half step, the
+preamplifier outputs agree within 0.2 mV (about 0.05 mV at the input) on all three
+slots.
+
+On the changed circuit, ``signoff sim signoff/vouta.toml offset_fine_top --corner ff
+--samples 4`` gave:
+
+=========================  ======================  ======================
+                           Before                  After
+=========================  ======================  ======================
+Worst residual             2.125 mV (sample 4)     1.625 mV (sample 4)
+Signed residuals           -1.625 to +2.125 mV     -1.625 to +1.125 mV
+Slot 2, range 0 less 4     +1.25 mV                +0.38 mV
+Slot 2, range 7 less 4     -1.44 mV                -0.88 mV
+All slots, range 0 less 4  -0.02 mV                -0.06 mV
+All slots, range 7 less 4  -0.27 mV                -0.25 mV
+=========================  ======================  ======================
+
+The range rows are means over the four samples of each comparator's residual at that
+range less its residual at range 4 (twelve comparators in the last two rows). Slot 2
+still reads lower at range 7, where its input's first-stage nfets sit at 1.25 V and
+open early in SMPI's edge, about as TOP's nfets do.
+
+``signoff sim signoff/vouta.toml delay --corner ss`` on the changed circuit gave:
+
+==========================  ===========  ===========
+1.71 V                      -40 C        85 C
+==========================  ===========  ===========
+delay                       4.817 ns     4.310 ns
+delay at 100 MS/s           no value     4.355 ns
+memory, input pair          9.934 mV     2.193 mV
+memory, reference pair      0.504 mV     0.385 mV
+==========================  ===========  ===========
+
+against 4.806 ns, no value and 4.256 ns for the delays and 9.938 and 2.200 mV for the
+input pair in ``.ci/run`` on a clean clone of 09d449a. The middle thresholds take up to
+4.562 ns at -40 C, where PHI2 now waits for the range gate, and the end thresholds
+still set the row.
 
 Sweeps outside CI
 -----------------

@@ -542,3 +542,9 @@ as lines"), and the findings below were each run.
        to 35 % of time points to every deck with the second stage in it, and the
        ramp's time-out went from 45 to 60 minutes (doc/attempts/ci_time.rst, run 9).
      - delay; memory (project row); convert
+   * - R41
+     - PHI2 followed DONE1, so calibration settled 0.4 ns longer than conversion, and
+       TOPB let the top plates catch the first-stage switches' charge on VINP.
+     - major
+     - PHI2 starts on RANGED and holds until PHI1 falls; TOPB has its own path.
+     - offset_fine_top

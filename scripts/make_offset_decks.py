@@ -187,7 +187,7 @@ def coarse(variant=""):
     refs[4] = ("T16", "T16")
     out = HEAD.format(title="Vouta coarse " + TITLES[variant]).split('\n')
     out += ["* control, the fine VALIDs held low",
-            "XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VSS VSS VSS",
+            "XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VSS VSS VSS DONE1",
             "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control",
             "",
             "* gates of the three fine slices on the shared clocks",
@@ -232,7 +232,7 @@ def fine(variant="", top=False):
     out = HEAD.format(title=title).split('\n')
     if top:
         out += ["* control",
-                "XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VF1 VF2 VF3",
+                "XCTL VDD VSS CLK CAL IBIAS VC1 VC2 VC3 VC4 VC5 VC6 VC7 VF1 VF2 VF3 RANGED",
                 "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control",
                 "",
                 "* first stage as in the quantizer, on the input of slot 2",
@@ -255,7 +255,7 @@ def fine(variant="", top=False):
                 "RVALID VALID_SRC VALIDC 2k",
                 "",
                 "* control",
-                "XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3",
+                "XCTL VDD VSS CLK CAL IBIAS VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VALIDC VF1 VF2 VF3 RANGED",
                 "+ SMP SMPB SMPI SMPIB SMPC SMPCB SMPF SMPFB SMPFC SMPFCB TOP TOPB PHI1 PHI2 DONE1 DONE2 control",
                 "",
                 "* gates of the seven coarse slices on the shared clocks",
@@ -273,7 +273,7 @@ def fine(variant="", top=False):
                 "XRS VDD VSS CAL DONE2 RH1 RH2 RH3 RH4 RH5 RH6 RH7 RL1 RL2 RL3 RL4 RL5 RL6 RL7"]
         outputs = {m: (f"F{m}", f"FB{m}") for m in slots}
     out += ["+ T1 T2 T3 T5 T6 T7 T9 T10 T11 T13 T14 T15 T17 T18 T19 T21 T22 T23 T25 T26 T27 T29 T30 T31",
-            "+ REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 range_select",
+            "+ REFP1 REFP2 REFP3 REFN1 REFN2 REFN3 RANGED range_select",
             "",
             "* fine comparators, top plates biased at VCM"]
     for m in slots:

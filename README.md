@@ -18,7 +18,7 @@ calibration of at most 64 cycles.
                   ▼
                3 x fine_slice: bottom-plate sampling, top plates at VCM,
                  preamplifier, StrongARM latch, 6-bit current trim ── F[3:1] ────────► out
- control: CLK ► sample clocks, PHI1; VALIDs ► DONE1 ► starved delay ► PHI2; DONE2
+ control: CLK ► sample clocks, PHI1; VALIDs ► DONE1; range gate ► starved delay ► PHI2; DONE2
  sequencer (rtl/vouta_calibration.sv): C, F ► CAL, trims, READY, ERROR[9:0]
 ```
 
@@ -118,8 +118,8 @@ The codes of the convert bench at tt, as plotted by `make convert` on the first 
 | cells/ladder.spice | 32 res_high_po segments of 125 ohm, 200 uA, with the mid tap and the first-stage taps decoupled |
 | cells/coarse_slice.spice | first-stage comparator with its four sampling switches and capacitors, its trim and the trim's half-step unit for calibration |
 | cells/fine_slice.spice | second-stage comparator whose bottom plates are its reference lines: input and calibration switches on the plates, preamplifier, latch, current trim with long cascodes and its half-step unit |
-| cells/range_select.spice | range decode, no range while the first stage resets and none once the second stage has decided, and the 48 reference switches |
-| cells/control.spice | clocks, bias reference, DONE1, PHI2 delay, DONE2, and the second stage's track from DONE2 |
+| cells/range_select.spice | range decode, no range while the first stage resets and none once the second stage has decided, the 48 reference switches, and RANGED once a range gate has closed |
+| cells/control.spice | clocks, bias reference, DONE1, PHI2 delay from RANGED, DONE2, and the second stage's track from DONE2 |
 | cells/output_hold.spice | a set-clear latch behind each comparator, holding C1 to C7 and F1 to F3 until the next sampling edge |
 | cells/vouta.spice | top subcircuit vouta |
 | layout/coarse_slice.py | drawn first-stage slice (klayout.db script, writes build/gds/coarse_slice.gds) |
