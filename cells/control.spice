@@ -74,9 +74,9 @@ XTOP VDD VSS TOPBI DONE2B TOP ctl_nand2d
 
 * top-plate pfets, opened first
 * TOPB has a path of its own from CLK, three gates where TOP has four, so the pfets are off
-* before the nfets and every first-stage input switch. As the inverse of TOP it rose with
-* SMPIB, and the top plates still followed VINP while the first-stage pfets dropped their
-* level-dependent charge on it, which calibration never sees.
+* before the nfets and every first-stage input switch. Otherwise the top plates follow VINP
+* while the first-stage switches drop their level-dependent charge on it, which
+* calibration never sees.
 XTI VDD VSS CLK CKT ctl_inv wn=0.42 wp=0.84
 XTN VDD VSS CKT DONE2B TOPBN ctl_nand2
 XTOPB VDD VSS TOPBN TOPB ctl_inv wn=1 wp=3
@@ -155,7 +155,7 @@ XD3 VDD VSS DN1 DN2 DONE1 ctl_nor2
 * calibration and in conversion, about 0.95 ns at ff from the gate to PHI2.
 * The range gates open again on DONE2, so RANGED falls while the conversion goes on.
 * STARVE is therefore precharged only while PHI1 is low, in the first stage's reset, and
-* PHI2 holds the decision until then; from RANGED alone PHI2 fired three times a cycle.
+* PHI2 holds the decision until then. Otherwise PHI2 fires again each time DONE2 clears.
 XSP STARVE RANGED SP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSQ SP PHI1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN STARVE RANGED SX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -115,8 +115,8 @@ XI7 VDD VSS SELB7 SEL7 rs_inv
 * a range selected, which starts the second stage's strobe delay
 * PHI2 is timed from the gate that joins the plates to their taps, so the plates and the
 * preamplifier settle for the same time before the latch fires in calibration and in
-* conversion. DONE1 waits for the slowest first-stage comparator, which in calibration
-* sits near balance, and gave calibration 0.4 ns more settling than conversion at ff.
+* conversion. DONE1 waits for the slowest first-stage comparator, which sits near balance
+* in calibration, so a strobe timed from DONE1 lets calibration settle longer.
 XANY03 VDD VSS SEL0 SEL1 SEL2 SEL3 NONE03 rs_nor4
 XANY47 VDD VSS SEL4 SEL5 SEL6 SEL7 NONE47 rs_nor4
 XANY VDD VSS NONE03 NONE47 RANGED rs_nand2
