@@ -44,6 +44,15 @@ XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 XND Y D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends rs_nor4
 
+.subckt rs_aoi21 VDD VSS A B C Y
+XPA PX A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB PX B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC Y C PX VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA Y A NX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB NX B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends rs_aoi21
+
 .subckt rs_nor2 VDD VSS A B Y
 XPA Y A PX VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB PX B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -117,9 +126,13 @@ XI7 VDD VSS SELB7 SEL7 rs_inv
 * preamplifier settle for the same time before the latch fires in calibration and in
 * conversion. DONE1 waits for the slowest first-stage comparator, which sits near balance
 * in calibration, so a strobe timed from DONE1 lets calibration settle longer.
+* RANGED also waits for comparator 4 to decide, which every range 3 or 4 needs anyway and
+* which comes early at the other ranges. A range selected while the first stage resets
+* then cannot strobe the second stage, whose DONE2 would release the gate and close it
+* again in a loop.
 XANY03 VDD VSS SEL0 SEL1 SEL2 SEL3 NONE03 rs_nor4
 XANY47 VDD VSS SEL4 SEL5 SEL6 SEL7 NONE47 rs_nor4
-XANY VDD VSS NONE03 NONE47 RANGED rs_nand2
+XANY VDD VSS NONE03 NONE47 WAIT4 RANGED rs_aoi21
 
 * select wiring, 30 um of met1 across the six switches of a range each
 CWS0 SEL0 VSS 3f

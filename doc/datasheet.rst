@@ -253,10 +253,16 @@ range-4 taps, through switches like the input ones, on the same edges. Each
 trim also has a half-step unit that acts only while cal is high, so calibration reads
 every code half a step higher than conversion does. The counter therefore stops where
 the threshold in conversion lies within half a step either way of zero, not between
-zero and one step above it. Calibration runs at range 4. The second stage's
-thresholds at ranges 0 and 7 follow range 4's within 0.6 mV on average over the row's
-samples at every corner, because its bottom plates track the input with their lines
-and move only onto their own taps (design notes, "Reference lines on the plates").
+zero and one step above it. Calibration runs at range 4. PHI2 follows the range
+gate that joins the second stage's plates to their taps, so the plates settle for the
+same time before the latch fires in calibration and in conversion, and the top-plate
+pfets open before any first-stage switch. On offset_fine_top, the bench with the seven
+first-stage slices in place, the second stage's thresholds at ranges 0 and 7 follow
+range 4's within 0.33 mV on average over its twelve comparators at tt, ss and ff. The
+comparator whose input carries the first-stage input switches reads 0.88 mV lower at
+range 7 than at range 4 on average at ff, and within 0.75 mV at the other corners
+(``signoff sim`` on 618f2cb; design notes, "Reference lines on the plates" and
+"Calibration among the first-stage slices").
 
 Performance
 -----------
@@ -269,18 +275,26 @@ are tt (1.80 V, 27 C), ss (1.71 V, -40 C, high-resistance passives) and ff (1.89
 other block is its schematic with estimated wire loads. A row that stands at one
 corner shows n/a at the others.
 
-The figures come from ``.ci/run`` on a clean clone of 09d449a, whose circuits, benches
-and logic are those of this release. The logic rows stand in the tt column: their
+The figures come from ``.ci/run`` on a clean clone of 618f2cb. The release differs from
+it in one gate: RANGED also waits for comparator 4 (design notes, "Calibration among
+the first-stage slices"). With that gate, ``signoff sim`` gave 4.856 ns for the delay
+row at ss, -40 C, where the table gives 4.8166 ns; ``.ci/run`` has not been run on the
+release. The logic rows stand in the tt column: their
 figures are the flow's worst over its own slow and fast corners, or the RTL
 simulation's. "No value" means that a run gave no finite figure, as delay_100m does
 at ss, -40 C, where a conversion after a far jump gave a wrong code. Its other runs in
-the same CI gave 4.256 ns at ss, 85 C, 4.046 ns at tt, -40 C and 3.510 ns at ff, -40 C.
+the same CI gave 4.355 ns at ss, 85 C, 4.067 ns at tt, -40 C and 3.568 ns at ff, -40 C.
+The project row offset_fine_top, which the table leaves out, gave 1.625 mV at ff
+(sample 4) in the same CI, against its 4.0 mV.
 
 .. include:: datasheet_rows.rst
 
 The offset rows use the sequencer's own search on single-comparator benches. Over 16
-mismatch samples at ss and ff (``make offset_sweep`` on the tree committed as 73fc687), offset_coarse stays
-within 3.375 mV and offset_fine within 1.875 mV at ranges 0, 4 and 7. The delay row's inputs lie 0.25 LSB from
+mismatch samples at ss and ff (``make offset_sweep`` on the tree committed as 73fc687,
+before PHI2 followed the range gate), offset_coarse stays within 3.375 mV and
+offset_fine within 1.875 mV at ranges 0, 4 and 7. The project row offset_fine_top runs
+the second stage among the seven first-stage slices, calibrated with them, at ff; at tt
+and ss (``make offset_fine_top`` on 618f2cb) it stays within 1.875 and 1.375 mV. The delay row's inputs lie 0.25 LSB from
 thresholds 4, 16 and 28, each after a jump from the far end of full scale.
 
 Linearity
@@ -321,15 +335,15 @@ Memory of the previous sample
 The project row memory gives, for each first-stage comparator, the largest deviation of
 its held difference after a far jump (+/-775 mV) from the same level's steady state, for
 the input pair and the reference pair apart, at 80 MS/s and 1.71 V (``.ci/run`` on a
-clean clone of 09d449a). The limit asked is 1.0 mV; it is met at tt and ff and missed
+clean clone of 618f2cb). The limit asked is 1.0 mV; it is met at tt and ff and missed
 at ss.
 
 ==========  ==========================  ==========================
 Corner      -40 C (input / reference)   85 C (input / reference)
 ==========  ==========================  ==========================
-tt          0.588 / 0.272 mV            0.194 / 0.272 mV
-ss          9.938 / 0.506 mV            2.200 / 0.386 mV
-ff          0.247 / 0.209 mV            0.122 / 0.177 mV
+tt          0.589 / 0.267 mV            0.191 / 0.276 mV
+ss          9.934 / 0.504 mV            2.193 / 0.385 mV
+ff          0.221 / 0.219 mV            0.125 / 0.177 mV
 ==========  ==========================  ==========================
 
 At ss the input pair sets it: the first stage tracks for only 6.25 ns, too short for

@@ -1469,6 +1469,15 @@ The fixes:
 - TOPB has its own path from CLK (inverter, NAND2 with DONE2B, inverter), three gates
   where TOP has four, so the top-plate pfets open 92 ps before the nfets and 173 ps
   before SMPIB at ff, 1.89 V, 85 C (50 % points in the same debug deck).
+- RANGED also waits for comparator 4 to decide (an AOI21 of the two NOR4 outputs and
+  WAIT4 in place of the NAND2). Ranges 3 and 4 need comparator 4 anyway, and at the
+  other ranges its overdrive is large, so it decides before the comparators that bound
+  the range. Without it, a range selected while the first stage resets strobes the
+  second stage, DONE2 releases the gate, and the gate closes again: in ``.ci/run`` on a
+  clean clone of 618f2cb the planted fault tests/faults/range_in_track.patch, which
+  selects range 4 in the track, left the convert run at tt in that loop: its operating
+  point failed, the run had not finished after 30 minutes, and the fault check failed
+  with it (exit 2 after 7360 s).
 
 The same debug deck on the changed circuit (new mismatch draws, since control and
 range_select gained devices) gave 1.02 ns from the gate to PHI2 in calibration and
@@ -1496,6 +1505,26 @@ The range rows are means over the four samples of each comparator's residual at 
 range less its residual at range 4 (twelve comparators in the last two rows). Slot 2
 still reads lower at range 7, where its input's first-stage nfets sit at 1.25 V and
 open early in SMPI's edge, about as TOP's nfets do.
+
+The same bench at tt and ss (``signoff sim signoff/vouta.toml offset_fine_top --corner
+tt`` and ``--corner ss``, four samples each, as ``make offset_fine_top`` runs them) and
+the offset_fine bench (``signoff sim signoff/vouta.toml offset_fine --corner
+tt,ss,ff --samples 4``), both on the changed circuit, gave:
+
+=======================  ===========  ======================  ======================
+Bench, corner            Worst        Signed residuals        Range 0 / 7 less 4
+=======================  ===========  ======================  ======================
+offset_fine_top, tt      1.875 mV     -1.125 to +1.875 mV     +0.33 / +0.12 mV
+offset_fine_top, ss      1.375 mV     -0.875 to +1.375 mV     -0.21 / -0.12 mV
+offset_fine_top, ff      1.625 mV     -1.625 to +1.125 mV     -0.06 / -0.25 mV
+offset_fine, tt          1.375 mV     -1.375 to +1.375 mV     +0.00 / +0.42 mV
+offset_fine, ss          0.875 mV     -0.875 to +0.875 mV     -0.44 / +0.02 mV
+offset_fine, ff          1.125 mV     -0.875 to +1.125 mV     +0.00 / +0.10 mV
+=======================  ===========  ======================  ======================
+
+Slot 2 of offset_fine_top reads +0.75 / -0.13 mV at tt and +0.06 / -0.31 mV at ss
+(range 0 / range 7 less range 4). ``signoff sim signoff/vouta.toml power --corner tt``
+gave 1.37296 mW, against 1.36636 mW before.
 
 ``signoff sim signoff/vouta.toml delay --corner ss`` on the changed circuit gave:
 

@@ -180,3 +180,26 @@ The first-stage offset runs, whose decks did not change from run 9, took 31 % lo
 here (95.8 against 72.9 minutes), which is the machine's load, not the circuit's. Both
 the 45 minutes and the 300 CPU-minutes are missed, by 21.4 minutes and 161.9
 CPU-minutes, and ci_time stays in signoff/pending.
+
+Run 11, of 618f2cb (the project row offset_fine_top, PHI2 from the range gate and
+TOPB on its own path), the same way but with up to five ``signoff sim`` runs of this
+project beside it for its first 8 minutes: exit 2 after 122 min 40 s and 690.3
+CPU-minutes (41228.1 s user, 189.2 s system). signoff/coarse_slice.toml gave SIGNOFF
+PASS; signoff/vouta.toml gave SIGNOFF FAIL, because the planted fault
+tests/faults/range_in_track.patch was not caught: its convert run at tt had not
+finished after 30 minutes (design notes, "Calibration among the first-stage slices").
+Every row kept its verdict, and memory stayed the one failing row on the pending list.
+
+===============  ====  =================  ================
+Bench            Runs  Sum of run time    Longest run
+===============  ====  =================  ================
+ramp             3     145.9 min          52.3 min (ss)
+offset_fine_top  4     97.1 min           25.0 min
+offset_fine      12    96.8 min           11.0 min
+delay            12    61.8 min           6.9 min
+trim_fine        3     5.8 min            2.0 min
+===============  ====  =================  ================
+
+The times are ngspice's analysis times. The rows took 5530 s, the planted faults 1803
+s, of which the stalled convert run took 30 minutes alone at the end. offset_fine_top
+started 70 minutes in, once every locked row had run, and ran alone on four cores.
