@@ -1524,7 +1524,7 @@ offset_fine, ff          1.125 mV     -0.875 to +1.125 mV     +0.00 / +0.10 mV
 
 Slot 2 of offset_fine_top reads +0.75 / -0.13 mV at tt and +0.06 / -0.31 mV at ss
 (range 0 / range 7 less range 4). These runs were made before RANGED waited for
-comparator 4 (below). With that gate, and the new mismatch draws that its two devices
+comparator 4 (the last of the fixes above). With that gate, and the new mismatch draws that its two devices
 give every slice after range_select, ``signoff sim signoff/vouta.toml offset_fine_top
 --corner ff --samples 4`` gave 1.625 mV at worst (sample 3), signed residuals -1.625 to
 +1.125 mV and +0.12 / -0.25 mV by range (slot 2 +0.50 / -0.88 mV), and ``signoff sim
