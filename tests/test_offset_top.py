@@ -85,6 +85,46 @@ def declared_outputs():
     return [(name, int(msb or 0), int(lsb or 0)) for msb, lsb, name in ports]
 
 
+def declared_inputs():
+    """Input ports of the offset top in declaration order, each as (name, msb, lsb)."""
+    with open(os.path.join(ROOT, "rtl/vouta_offset_top.sv")) as handle:
+        text = handle.read()
+    ports = re.findall(r"^\s*input\s+wire\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", text, re.M)
+    return [(name, int(msb or 0), int(lsb or 0)) for msb, lsb, name in ports]
+
+
+def deck_inputs(name):
+    """Nets bridged into the search logic's inputs, in the order of its input pins."""
+    with open(os.path.join(ROOT, "benches", name)) as handle:
+        text = handle.read().replace("\n+", "")
+    sense = re.search(r"^ASENSE \[([^\]]*)\]\s*\[([^\]]*)\] sense", text, re.M)
+    seq = re.search(r"^ASEQ \[([^\]]*)\]", text, re.M)
+    if sense is None or seq is None:
+        raise ValueError(f"no search logic instance in {name}")
+    nets = dict(zip(sense.group(2).split(), sense.group(1).split()))
+    return [nets[pin] for pin in seq.group(1).split()]
+
+
+@pytest.mark.parametrize("deck", ["offset_fine_top.sp", "offset_fine.sp", "offset_coarse.sp"])
+def test_deck_inputs_follow_the_ports(deck):
+    print(f"checking that {deck} feeds every input bit of the offset top in declaration order")
+    nets = deck_inputs(deck)
+    ports = declared_inputs()
+    assert len(nets) == sum(msb - lsb + 1 for _, msb, lsb in ports)
+    place = {}
+    for port, msb, lsb in ports:
+        for bit in range(msb, lsb - 1, -1):
+            place[(port, bit)] = len(place)
+    assert nets[place[("clk", 0)]] == "CLK"
+
+    # second-stage decisions on decision, the first stage's on first_stage in the top bench
+    fine = "fine" in deck
+    for slot in (1, 2, 3) if fine else range(1, 8):
+        assert nets[place[("decision", slot - 1)]] == (f"F{slot}" if fine else f"C{slot}")
+    for slot in range(1, 8):
+        assert nets[place[("first_stage", slot - 1)]] == (f"C{slot}" if deck == "offset_fine_top.sp" else "VSS")
+
+
 def deck_outputs(name):
     """Digital output pins of the search logic's instance in a generated deck."""
     with open(os.path.join(ROOT, "benches", name)) as handle:
