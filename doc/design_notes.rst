@@ -1433,7 +1433,7 @@ input switches, read +1.125 to +2.125 mV at range 0 and -0.625 to -1.625 mV at r
 misses of up to 4.59 mV that the whole quantizer showed at ff were not reproduced by
 this bench on its four samples.
 
-Two differences between calibration and conversion were found in a debug copy of the
+Two differences between calibration and conversion were found, on 98ea01c's circuits, in a debug copy of the
 bench's sample-1 run, with the trims held at code 32, the levels on each slot's ideal
 thresholds, and the top plates, preamplifier outputs, trim nodes, range gates and
 clocks written out at ff:
@@ -1479,7 +1479,7 @@ The fixes:
   point failed, the run had not finished after 30 minutes, and the fault check failed
   with it (exit 2 after 7360 s).
 
-The same debug deck on the changed circuit (new mismatch draws, since control and
+The same debug deck on the circuits of 82efe2f (new mismatch draws, since control and
 range_select gained devices) gave 1.02 ns from the gate to PHI2 in calibration and
 1.02, 0.99 and 1.05 ns in conversion at ranges 4, 0 and 7, one PHI2 a cycle, and a
 difference between calibration and conversion at range 4 that the top plates explain
@@ -1487,7 +1487,7 @@ together with the half-step unit: after the top plates' share and the half step,
 preamplifier outputs agree within 0.2 mV (about 0.05 mV at the input) on all three
 slots.
 
-On the changed circuit, ``signoff sim signoff/vouta.toml offset_fine_top --corner ff
+On the circuits of 82efe2f, ``signoff sim signoff/vouta.toml offset_fine_top --corner ff
 --samples 4`` gave:
 
 =========================  ======================  ======================
@@ -1509,7 +1509,7 @@ open early in SMPI's edge, about as TOP's nfets do.
 The same bench at tt and ss (``signoff sim signoff/vouta.toml offset_fine_top --corner
 tt`` and ``--corner ss``, four samples each, as ``make offset_fine_top`` runs them) and
 the offset_fine bench (``signoff sim signoff/vouta.toml offset_fine --corner
-tt,ss,ff --samples 4``), both on the changed circuit, gave:
+tt,ss,ff --samples 4``), both on the circuits of 82efe2f, gave:
 
 =======================  ===========  ======================  ======================
 Bench, corner            Worst        Signed residuals        Range 0 / 7 less 4
@@ -1532,7 +1532,7 @@ signoff/vouta.toml offset_fine --corner ff --samples 4`` 1.375 mV at worst with 
 0.00 mV by range. ``signoff sim signoff/vouta.toml power --corner tt``
 gave 1.37296 mW, against 1.36636 mW before.
 
-``signoff sim signoff/vouta.toml delay --corner ss`` on the changed circuit gave:
+``signoff sim signoff/vouta.toml delay --corner ss`` on the circuits of 82efe2f gave:
 
 ==========================  ===========  ===========
 1.71 V                      -40 C        85 C
