@@ -275,17 +275,14 @@ are tt (1.80 V, 27 C), ss (1.71 V, -40 C, high-resistance passives) and ff (1.89
 other block is its schematic with estimated wire loads. A row that stands at one
 corner shows n/a at the others.
 
-The figures come from ``.ci/run`` on a clean clone of 618f2cb. The release differs from
-it in one gate: RANGED also waits for comparator 4 (design notes, "Calibration among
-the first-stage slices"). With that gate, ``signoff sim`` gave 4.856 ns for the delay
-row at ss, -40 C, where the table gives 4.8166 ns; ``.ci/run`` has not been run on the
-release. The logic rows stand in the tt column: their
+The figures come from ``.ci/run`` on a clean clone of 36124ff, whose circuits the
+release keeps. The logic rows stand in the tt column: their
 figures are the flow's worst over its own slow and fast corners, or the RTL
 simulation's. "No value" means that a run gave no finite figure, as delay_100m does
 at ss, -40 C, where a conversion after a far jump gave a wrong code. Its other runs in
-the same CI gave 4.355 ns at ss, 85 C, 4.067 ns at tt, -40 C and 3.568 ns at ff, -40 C.
+the same CI gave 4.388 ns at ss, 85 C, 4.101 ns at tt, -40 C and 3.594 ns at ff, -40 C.
 The project row offset_fine_top, which the table leaves out, gave 1.625 mV at ff
-(sample 4) in the same CI, against its 4.0 mV.
+(sample 3) in the same CI, against its 4.0 mV.
 
 .. include:: datasheet_rows.rst
 

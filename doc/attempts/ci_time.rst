@@ -203,3 +203,34 @@ trim_fine        3     5.8 min            2.0 min
 The times are ngspice's analysis times. The rows took 5530 s, the planted faults 1803
 s, of which the stalled convert run took 30 minutes alone at the end. offset_fine_top
 started 70 minutes in, once every locked row had run, and ran alone on four cores.
+
+Run 12, of 36124ff (RANGED waits for comparator 4), the same way, alone on the
+machine: exit 0 after 68 min 15 s and 443.8 CPU-minutes (26488.7 s user, 142.5 s
+system). signoff/coarse_slice.toml gave SIGNOFF PASS and signoff/vouta.toml SIGNOFF
+OPEN, memory being the one failing row, on the pending list; all four planted faults
+were caught. The rows took 3567 s and the faults 509 s.
+
+===============  ====  =================  ================
+Bench            Runs  Sum of run time    Longest run
+===============  ====  =================  ================
+ramp             3     104.3 min          37.4 min (ss)
+offset_coarse    12    72.4 min           7.3 min
+offset_fine      12    60.5 min           6.4 min
+offset_fine_top  4     56.8 min           14.8 min
+delay            12    43.0 min           4.8 min
+convert          3     23.5 min           8.5 min
+power            1     7.5 min            7.5 min
+trim_coarse      3     6.2 min            2.1 min
+trim_fine        3     3.9 min            1.3 min
+===============  ====  =================  ================
+
+The ramp, offset_fine and trim_fine times are ngspice's analysis times, the others the
+time from deck to log. The same commit's landing CI on another machine ended after
+6190 s with signoff/vouta.toml in SIGNOFF FAIL on a failed row, its faults stage
+taking 602 s against 509 s here. Only the end of that run's output was available, so
+the row is not known. The rows nearest their limits in run 12 are offset_coarse (3.875
+mV at ss, sample 4, against 4.0 mV) and trim_coarse (41.375 mV at ss against at least
+40 mV), both from decks that give the same figure on every run here. The ramp at ss,
+which took 52.3 of its 60 minutes in run 11, is the one run that a slower or busier
+machine would have timed out, so the ramp's time-out is now 120 minutes, twice its
+longest run here. Whether that was the failed row is not known.

@@ -38,38 +38,37 @@ rtl/vouta_logic.sv. `signoff/pending` lists every row that is not met, with its
 reason, and the items found on the way.
 
 Each figure below is the worst over the corners and mismatch samples that the row
-names, from `.ci/run` on a clean clone of 618f2cb with an empty HOME (SIGNOFF PASS for
-signoff/coarse_slice.toml; signoff/vouta.toml's one failing row, the project row
-memory, is on the pending list, but that run ended in SIGNOFF FAIL because a planted
-fault was not caught, see below). The figures in brackets come from the
+names, from `.ci/run` on a clean clone of 36124ff, whose circuits the release keeps, with an empty HOME (SIGNOFF PASS for
+signoff/coarse_slice.toml, SIGNOFF OPEN for signoff/vouta.toml, whose one failing row,
+the project row memory, is on the pending list). The figures in brackets come from the
 same run, and the sweeps from the `signoff sim` runs named in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Figure | Worst at | Met | Source |
 |---|---|---|---|---|---|
 | convert_typical | at most 0 errors | 0 | tt | yes | transistors, drawn slice |
 | convert | at most 0 errors | 0 | tt, ss, ff | yes | transistors, drawn slice |
-| delay | at most 5.0 ns | 4.817 ns (4.856 ns once RANGED waits for comparator 4, `signoff sim`) | ss, -40 C | yes | transistors, drawn slice |
-| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump); 4.355 ns at ss, 85 C | ss | no | transistors, drawn slice |
+| delay | at most 5.0 ns | 4.856 ns | ss, -40 C | yes | transistors, drawn slice |
+| delay_100m (stretch) | at most 4.0 ns | no value at ss, -40 C (a code wrong after a far jump); 4.388 ns at ss, 85 C | ss | no | transistors, drawn slice |
 | offset_coarse | at most 4.0 mV | 3.875 mV | ss, sample 4 | yes | transistors, drawn slice |
 | offset_coarse_raw (reported) | | 25.6 mV | | | transistors, drawn slice |
-| offset_fine | at most 4.0 mV | 1.375 mV (ss 0.875 mV, ff 1.125 mV) | tt, sample 3 | yes | transistors, schematic |
-| offset_fine_top (project row) | at most 4.0 mV | 1.625 mV | ff, sample 4 | yes | transistors, drawn slice |
-| offset_fine_raw (reported) | | 25.1 mV | | | transistors, schematic |
+| offset_fine | at most 4.0 mV | 1.375 mV (ss 1.375 mV, ff 1.375 mV) | tt, sample 1 | yes | transistors, schematic |
+| offset_fine_top (project row) | at most 4.0 mV | 1.625 mV | ff, sample 3 | yes | transistors, drawn slice |
+| offset_fine_raw (reported) | | 27.9 mV | | | transistors, schematic |
 | trim_coarse | at least 40 mV | 41.375 mV | ss | yes | transistors, drawn slice |
 | trim_fine | at least 40 mV | 44.625 mV | ss | yes | transistors, schematic |
 | ramp_hits_min | at least 2 | 3 | tt, ss, ff | yes | transistors, drawn slice |
 | ramp_hits_max | at most 6 | 5 | tt, ss, ff | yes | transistors, drawn slice |
 | ramp_reversals | at most 0 | 0 | tt, ss, ff | yes | transistors, drawn slice |
-| power | at most 2.0 mW | 1.373 mW | tt | yes | transistors, drawn slice |
-| power_stretch (stretch) | at most 1.2 mW | 1.373 mW | tt | no | transistors, drawn slice |
+| power | at most 2.0 mW | 1.375 mW | tt | yes | transistors, drawn slice |
+| power_stretch (stretch) | at most 1.2 mW | 1.375 mW | tt | no | transistors, drawn slice |
 | sndr | at least 28.5 dB | 31.054 dB | ss, sample 2 | yes | model |
-| model_delay | at most 15 % | 6.673 % (tt 5.642 %, ff 6.66 %) | ss | yes | model against transistors, drawn slice |
+| model_delay | at most 15 % | 6.725 % (tt 5.452 %, ff 6.66 %) | ss | yes | model against transistors, drawn slice |
 | logic_bench | at most 0 failures | 0 | | yes | RTL in Icarus |
 | logic_reset | at most 0 unknown outputs | 0 | | yes | RTL in Icarus |
 | flow_violations | at most 0 | 0 | | yes | routed netlist |
 | flow_setup_slack | at least 0 ns | 0.184 ns | slow corner | yes | routed netlist in OpenSTA |
 | flow_hold_slack | at least 0 ns | 0.276 ns | fast corner | yes | routed netlist in OpenSTA |
-| memory (project row) | at most 1.0 mV | 9.934 mV (ss 85 C 2.193 mV, tt 0.589 mV, ff 0.221 mV) | ss, -40 C | no, pending | transistors, drawn slice |
+| memory (project row) | at most 1.0 mV | 9.939 mV (ss 85 C 2.195 mV, tt 0.589 mV, ff 0.221 mV) | ss, -40 C | no, pending | transistors, drawn slice |
 
 The comparator outputs C1 to C7 and F1 to F3 hold each decision until the next
 sampling edge and clear just after it, so the logic captures them with 1.39 ns of
@@ -91,21 +90,14 @@ time in calibration and in conversion, and the top-plate pfets open before any
 first-stage switch. On offset_fine_top the thresholds at ranges 0 and 7 follow range
 4's, where calibration runs, within 0.33 mV on average at tt, ss and ff, and the
 comparator whose input carries the first-stage switches reads 0.88 mV lower at range 7
-at ff (`signoff sim` on 618f2cb). The design notes ("Reference lines on the plates"
+at ff (`signoff sim` on 618f2cb, whose circuit differs from the release only in RANGED's wait for comparator 4). The design notes ("Reference lines on the plates"
 and "Calibration among the first-stage slices") and doc/attempts/offset_fine.rst give
 each step and its runs.
 
 The drawn slice's own configuration (signoff/coarse_slice.toml) passed whole in the
 same run: DRC clean, LVS match, 2267.9 um2, trim_coarse on the extracted slice, and its
-planted layout fault caught. Three of the four planted faults were caught in that run.
-The fourth, range_in_track, which selects range 4 while the first stage resets, left
-its convert run in a loop of the second stage's strobe, unsolved after 30 minutes, so
-the run took 122 min 40 s and 690.3 CPU-minutes and ended in SIGNOFF FAIL. The commit
-after it makes RANGED wait for comparator 4, which breaks that loop. That change was
-checked with `signoff sim` alone: the fault's convert run at tt gave 32 code errors,
-convert at tt none, the delay row 4.856 ns at ss, -40 C, and offset_fine and
-offset_fine_top at ff are given in the design notes ("Calibration among the first-stage
-slices"). `.ci/run` has not been run on it (doc/attempts/ci_time.rst; signoff/pending,
+planted layout fault caught. All four planted faults were caught. The run took
+68 min 15 s and 443.8 CPU-minutes (doc/attempts/ci_time.rst; signoff/pending,
 ci_time).
 
 The memory row measures how far each first-stage comparator's held input and reference
