@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 COSIM = build/cosim
 RTL = rtl/vouta_calibration.sv
 
-.PHONY: all cosim cosim_step cosim_history offset_history offset_fine_top convert layout layout-plot flow test signoff pytest logic clean crossings common_mode offset_sweep
+.PHONY: all cosim cosim_step cosim_history offset_history offset_fine_top fine_residual FORCE convert layout layout-plot flow test signoff pytest logic clean crossings common_mode offset_sweep
 .PHONY: overdrive kickback power_blocks ramp_plot spectrum_plot memory_100m plate_probe
 
 all: cosim
@@ -30,6 +30,15 @@ OFFSET_fine_step = $(OFFSET_fine) -P vouta_offset_top.LOCAL_STEP=1
 OFFSET_fine_top = $(OFFSET_fine) -P vouta_offset_top.RAW_ALL_RANGES=0
 OFFSET_coarse_history = $(OFFSET_coarse) -P vouta_offset_top.HISTORY=1
 OFFSET_fine_history = $(OFFSET_fine) -P vouta_offset_top.HISTORY=1
+
+# the whole quantizer's calibration and second-stage searches, built for make fine_residual
+# It is built on every call, with DWELL conversions at each trial (make fine_residual DWELL=3).
+DWELL ?= 1
+$(COSIM)/vouta_residual_top.vvp: $(RTL) rtl/vouta_residual_top.sv FORCE
+	mkdir -p $(COSIM)
+	$(IVERILOG) -g2012 -P vouta_residual_top.DWELL=$(DWELL) -o $@ -s vouta_residual_top $(RTL) rtl/vouta_residual_top.sv
+
+FORCE:
 
 cosim_step: $(COSIM)/vouta_offset_coarse_step.vvp $(COSIM)/vouta_offset_fine_step.vvp
 cosim_history: $(COSIM)/vouta_offset_coarse_history.vvp $(COSIM)/vouta_offset_fine_history.vvp
@@ -111,6 +120,11 @@ offset_sweep: cosim_step layout
 # the second stage among the first-stage slices at tt and ss, where CI does not run it
 offset_fine_top: cosim layout
 	signoff sim signoff/vouta.toml offset_fine_top --corner tt,ss --samples 4 -j 8 --out build/signoff/offset_fine_top
+
+# the second stage's residual in the whole quantizer at ff, calibrated by the sequencer
+# One run takes about 31 minutes on one core, and about 70 with DWELL=3.
+fine_residual: $(COSIM)/vouta_residual_top.vvp layout
+	signoff sim benches/datasheet.toml fine_residual --corner ff --samples 4 -j 4 --out build/signoff/fine_residual_dwell$(DWELL)
 
 # whether a read at the stop code depends on the decision before it
 offset_history: cosim_history layout

@@ -10,6 +10,9 @@ BENCHES = {
     "coarse": {"slots": range(1, 8), "ranges": [4], "steps": False},
     "fine": {"slots": range(1, 4), "ranges": [4, 0, 7], "steps": False},
     "fine_top": {"slots": range(1, 4), "ranges": [4, 0, 7], "raw_ranges": [4], "steps": False},
+    # The whole quantizer's raw searches are not read: with the first stage untrimmed, a
+    # trial can cross a first-stage threshold and read another range's comparator.
+    "fine_residual": {"slots": range(1, 4), "ranges": [4, 0, 7], "raw_ranges": [], "steps": False},
     "coarse_step": {"slots": range(1, 8), "ranges": [4], "steps": True},
     "fine_step": {"slots": range(1, 4), "ranges": [4, 0, 7], "steps": True},
     "coarse_history": {"slots": range(1, 8), "history": True},
@@ -45,16 +48,18 @@ def main():
     # Report every comparator, ranges in search order
     for row in result["rows"]:
         raw = " ".join(f"{value:+7.3f}" for value in row["raw_mv"])
+        raw = f"raw {raw} mV" if raw else "raw not read"
         residual = " ".join(f"{value:+7.3f}" for value in row["residual_mv"])
         step = "" if row["step_mv"] is None else f", step {row['step_mv']:.3f} mV"
-        print(f"{sys.argv[1]} slot {row['slot']}: raw {raw} mV, trim {row['trim']:2d}"
+        print(f"{sys.argv[1]} slot {row['slot']}: {raw}, trim {row['trim']:2d}"
               f" (node {row['trim_node']:2d}), error {row['error']}, signed residual {residual} mV{step}")
 
     # Refuse figures when a trim node disagrees with the sequencer
     if result["mismatches"]:
         slots = ", ".join(str(slot) for slot in result["mismatches"])
         sys.exit(f"offset: trim nodes of slots {slots} differ from the codes the sequencer reported")
-    print(f"raw_offset_mv = {result['raw_mv']:.3f}")
+    if result["raw_mv"] is not None:
+        print(f"raw_offset_mv = {result['raw_mv']:.3f}")
     print(f"residual_mv = {result['residual_mv']:.3f}")
 
     # Signed spread, which a centred search leaves on both sides of zero

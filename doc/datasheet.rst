@@ -291,7 +291,11 @@ mismatch samples at ss and ff (``make offset_sweep`` on the tree committed as 73
 before PHI2 followed the range gate), offset_coarse stays within 3.375 mV and
 offset_fine within 1.875 mV at ranges 0, 4 and 7. The project row offset_fine_top runs
 the second stage among the seven first-stage slices, calibrated with them, at ff; at tt
-and ss (``make offset_fine_top`` on 618f2cb) it stays within 1.875 and 1.375 mV. The delay row's inputs lie 0.25 LSB from
+and ss (``make offset_fine_top`` on 618f2cb) it stays within 1.875 and 1.375 mV. In the
+whole quantizer, calibrated by the sequencer through its pins, the second stage's
+residual at ranges 0, 4 and 7 stays within 2.125 mV at ff over 4 samples (``make
+fine_residual`` on the release's circuits; design notes, "Residual in the whole
+quantizer"). The delay row's inputs lie 0.25 LSB from
 thresholds 4, 16 and 28, each after a jump from the far end of full scale.
 
 Linearity

@@ -1548,6 +1548,50 @@ input pair in ``.ci/run`` on a clean clone of 09d449a. The middle thresholds tak
 4.562 ns at -40 C, where PHI2 now waits for the range gate, and the end thresholds
 still set the row.
 
+Residual in the whole quantizer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make fine_residual`` (benches/fine_residual.sp, logic rtl/vouta_residual_top.sv)
+measures the second stage's residual in the whole quantizer, every block on
+transistors and the first-stage slices extracted, as no row does. The sequencer
+calibrates all ten comparators through the quantizer's own CAL and trim pins with the
+input at mid-scale. The logic then bisects each second-stage threshold 4r + j at ranges
+4, 0 and 7 on the quantizer's one input, 0.25 mV a code, reading that comparator's own
+output pin, with the input referred to the ladder's division of the voltage between the
+VREFP and VREFN pins. Each trial runs DWELL conversions (1 unless the make call sets
+it) and only the last is read. One run takes about 31 minutes at ff on one core with
+DWELL=1. Raw searches run before calibration, but they are not read, since with the
+first stage untrimmed a trial can cross a first-stage threshold and read another
+range's comparator.
+
+``signoff sim benches/datasheet.toml fine_residual --corner ff --samples 4``, with one
+conversion a trial (the logic before its DWELL parameter, which at 1 leaves every
+cycle as it was), gave on the release's circuits (7065f7f) and on the circuits of
+98ea01c, before PHI2 followed the range gate and TOPB had its own path:
+
+=======  ========  =========  ==================================================
+Circuit  Sample    Worst      Residuals at ranges 4, 0, 7: F1; F2; F3 (mV)
+=======  ========  =========  ==================================================
+7065f7f  1         1.375 mV   -0.125 +0.625 +0.375; -0.375 +0.125 +0.375; +1.125 +1.375 +0.375
+7065f7f  2         1.375 mV   -0.875 -0.625 -1.375; -0.625 -0.375 -0.875; +0.375 +0.125 -0.875
+7065f7f  3         1.375 mV   -1.125 -1.125 -1.125; -0.875 -1.375 -0.875; +0.625 +0.625 +0.625
+7065f7f  4         2.125 mV   -1.125 -0.875 -2.125; -0.375 +0.125 -0.625; +0.125 +1.375 -0.125
+98ea01c  1         1.625 mV   -1.125 -0.625 -1.625; +0.625 +0.625 -0.125; -0.125 +0.125 -1.125
+98ea01c  2         0.875 mV   -0.375 +0.125 -0.875; -0.375 +0.125 -0.125; +0.875 +0.625 -0.375
+98ea01c  3         0.875 mV   -0.875 -0.375 -0.875; +0.875 -0.125 +0.125; +0.875 +0.625 +0.125
+98ea01c  4         1.875 mV   +0.375 +1.625 -0.125; -1.375 -1.125 -1.875; -0.375 +1.125 -0.625
+=======  ========  =========  ==================================================
+
+The two trees draw different mismatch, since control and range_select gained devices.
+On the release, ranges 0 and 7 differ from range 4 by +0.27 and -0.25 mV on average
+over the twelve comparators, and by 1.25 mV at most; on 98ea01c by +0.31 and -0.54 mV,
+and by 1.5 mV at most. Neither tree shows the misses of up to 4.59 mV that a
+bisection outside the project's benches found at ff on 98ea01c. That bisection read
+every code of every comparator in calibration with the input still and ran the
+sequencer's rule on those reads afterwards, read each residual trial after two to four
+conversions at the same level, and drew its own mismatch samples; this bench runs the
+sequencer itself and, with DWELL=1, reads every trial after one conversion.
+
 Sweeps outside CI
 -----------------
 

@@ -55,7 +55,7 @@ def summarize(log, slots, ranges, steps=False, raw_ranges=None):
     """Worst raw and residual offsets and the trim comparison.
 
     Residual searches run at every range in `ranges`, raw searches at every range in
-    `raw_ranges` (by default the same). A missing result, or a
+    `raw_ranges` (by default the same; an empty list reads no raw search). A missing result, or a
     search that ended on its first or last code, raises ValueError, and a trim node that disagrees with the sequencer is listed in mismatches.
     With steps, every slot whose trim is above code 0 must have a search one code below
     its trim at the first range, and its step is the residual less that offset.
@@ -75,7 +75,7 @@ def summarize(log, slots, ranges, steps=False, raw_ranges=None):
         if log["nodes"][slot] != trim:
             mismatches.append(slot)
         found = {}
-        for kind, kind_ranges in (("raw", raw_ranges or ranges), ("residual", ranges)):
+        for kind, kind_ranges in (("raw", ranges if raw_ranges is None else raw_ranges), ("residual", ranges)):
             found[kind] = []
             for range_index in kind_ranges:
                 key = (slot, kind, range_index)
@@ -105,7 +105,7 @@ def summarize(log, slots, ranges, steps=False, raw_ranges=None):
             "error": error,
             "residual_mv": found["residual"],
         })
-    raw_worst = max(abs(value) for row in rows for value in row["raw_mv"])
+    raw_worst = max((abs(value) for row in rows for value in row["raw_mv"]), default=None)
     residuals = [value for row in rows for value in row["residual_mv"]]
     measured = [row["step_mv"] for row in rows if row["step_mv"] is not None]
     return {"rows": rows, "raw_mv": raw_worst, "step_max_mv": max(measured) if measured else None, "residual_mv": max(abs(value) for value in residuals),

@@ -176,6 +176,7 @@ doc/design_notes.rst with the run that made them:
 | `make offset_sweep` | offset_coarse and offset_fine over 16 mismatch samples at ss and ff, each with a search one code below every calibrated trim for the local step (benches/offset_step.toml) |
 | `make offset_history` | both offset benches at tt, ss and ff over 4 samples, searching each stop code after a decision forced high and after one forced low (benches/offset_step.toml) |
 | `make offset_fine_top` | offset_fine_top, the second stage among the seven first-stage slices, at tt and ss over 4 samples (CI runs it at ff) |
+| `make fine_residual` | the second stage's residual in the whole quantizer at ff over 4 samples: the sequencer calibrates all ten comparators, then each second-stage threshold is bisected at ranges 0, 4 and 7 on the quantizer's own input and outputs; `DWELL=3` runs three conversions at each trial and reads the last (benches/datasheet.toml) |
 
 The results of all five, failures too, are in the design notes with the run that
 made each.
