@@ -122,7 +122,7 @@ offset_fine_top: cosim layout
 	signoff sim signoff/vouta.toml offset_fine_top --corner tt,ss --samples 4 -j 8 --out build/signoff/offset_fine_top
 
 # the second stage's residual in the whole quantizer at ff, calibrated by the sequencer
-# One run takes about 31 minutes on one core, and about 70 with DWELL=3.
+# One run takes about 31 minutes on one core, and about 83 with DWELL=3.
 fine_residual: $(COSIM)/vouta_residual_top.vvp layout
 	signoff sim benches/datasheet.toml fine_residual --corner ff --samples 4 -j 4 --out build/signoff/fine_residual_dwell$(DWELL)
 

@@ -1592,6 +1592,18 @@ sequencer's rule on those reads afterwards, read each residual trial after two t
 conversions at the same level, and drew its own mismatch samples; this bench runs the
 sequencer itself and, with DWELL=1, reads every trial after one conversion.
 
+At ss on the release's circuits (``signoff sim benches/datasheet.toml fine_residual
+--corner ss --samples 4``, the logic again before DWELL, one run about 41 minutes on a
+busy machine) the worst residuals of samples 1 to 4 were 0.875,
+0.625, 0.625 and 1.125 mV, signed -0.875 to +1.125 mV at ranges 0, 4 and 7.
+
+With three conversions at each trial, as that bisection dwelt (``make fine_residual
+DWELL=3`` on 495dcd2, one run about 83 minutes at ff beside other runs), the release
+read 1.125, 1.375, 1.375 and 2.125 mV at worst in samples 1 to 4, on the same trims as
+with one conversion, and no residual moved by more than 0.5 mV from its one-conversion
+figure. The dwell therefore does not explain the difference either. The dwell was not
+run on 98ea01c.
+
 Sweeps outside CI
 -----------------
 
