@@ -137,8 +137,11 @@ Operating conditions
 Operation
 ---------
 
-Threshold k (k = 1 to 31) lies at a differential input of (k - 16) x 50 mV, and the
-code is 4 x (first-stage outputs high) + (second-stage outputs high). Inputs beyond
+Threshold k (k = 1 to 31) lies at a differential input of (k - 16)/16 of the voltage
+between the VREFP and VREFN pins, which is (k - 16) x 50 mV at 0.8 V, so a resistance
+in series with either pin scales every threshold. The offset and trim rows are
+referred to that division. The code is 4 x (first-stage outputs high) +
+(second-stage outputs high). Inputs beyond
 full scale give codes 0 and 31. While CLK is high, every comparator tracks the input;
 the second stage starts to track again as soon as it has decided. The falling edge of
 CLK samples it on all ten comparators. The first stage decides, the range it selects
@@ -285,6 +288,10 @@ The project row offset_fine_top, which the table leaves out, gave 1.625 mV at ff
 (sample 3) in the same CI, against its 4.0 mV.
 
 .. include:: datasheet_rows.rst
+
+The power and power_stretch figures count the macro, the ladder, the bias and ten
+output flops (the kit flops that the power bench clocks from C1 to C7 and F1 to F3),
+and not the rest of ``vouta_logic``.
 
 The offset rows use the sequencer's own search on single-comparator benches. Over 16
 mismatch samples at ss and ff (``make offset_sweep`` on the tree committed as 73fc687,
@@ -492,9 +499,11 @@ These items are open in this release:
 - One first-stage comparator of the 16-sample sweep (ss sample 2, comparator 2) is
   left 3.375 mV from its threshold, past the 3 mV that the project aims for, where its
   local step is 1.25 mV; the read that disagrees is not traced.
-- The uncalibrated first-stage thresholds at ss move by about 15 mV between a
-  conversion after a sample at +775 mV and one after a sample at -775 mV (thresholds
-  12 and 16, trims at code 32, on 23f2bf7). Calibration does not remove this memory.
+- On 23f2bf7 the uncalibrated first-stage thresholds at ss moved by about 15 mV
+  between a conversion after a sample at +775 mV and one after a sample at -775 mV
+  (thresholds 12 and 16, trims at code 32). The present circuit moves threshold 16 by
+  more, by a measurement outside the project's benches; no run here gives the figure.
+  Calibration does not remove this memory.
   The memory row measures it on the held differences instead: up to 9.9 mV at ss,
   against the 1.0 mV it asks (see "Memory of the previous sample").
 - The stretch rows: delay_100m has no value at ss, -40 C.

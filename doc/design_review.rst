@@ -548,3 +548,10 @@ as lines"), and the findings below were each run.
      - major
      - PHI2 starts on RANGED and holds until PHI1 falls; TOPB has its own path.
      - offset_fine_top
+   * - R42
+     - Thresholds ignored the pins' series resistance, the power figure claimed the
+       logic, and a memory shift was stale.
+     - minor
+     - Thresholds referred to the pins' division; the power figure's scope and the
+       shift's tree stated.
+     - power; offset and trim rows

@@ -23,7 +23,10 @@ calibration of at most 64 cycles.
 ```
 
 The code is 4 x (first-stage outputs high) + (second-stage outputs high). Threshold k
-(k = 1 to 31) lies at a differential input of (k - 16) x 50 mV.
+(k = 1 to 31) lies at a differential input of (k - 16)/16 of the voltage between the
+VREFP and VREFN pins, which is (k - 16) x 50 mV at 0.8 V, so a resistance in series
+with either pin scales every threshold. The offset and trim rows are referred to that
+division.
 
 ## Results
 
@@ -59,8 +62,8 @@ same run, and the sweeps from the `signoff sim` runs named in doc/design_notes.r
 | ramp_hits_min | at least 2 | 3 | tt, ss, ff | yes | transistors, drawn slice |
 | ramp_hits_max | at most 6 | 5 | tt, ss, ff | yes | transistors, drawn slice |
 | ramp_reversals | at most 0 | 0 | tt, ss, ff | yes | transistors, drawn slice |
-| power | at most 2.0 mW | 1.375 mW | tt | yes | transistors, drawn slice |
-| power_stretch (stretch) | at most 1.2 mW | 1.375 mW | tt | no | transistors, drawn slice |
+| power | at most 2.0 mW | 1.375 mW, counting the macro, ladder, bias and ten output flops, not the rest of vouta_logic | tt | yes | transistors, drawn slice |
+| power_stretch (stretch) | at most 1.2 mW | 1.375 mW, counting the macro, ladder, bias and ten output flops, not the rest of vouta_logic | tt | no | transistors, drawn slice |
 | sndr | at least 28.5 dB | 31.054 dB | ss, sample 2 | yes | model |
 | model_delay | at most 15 % | 6.725 % (tt 5.452 %, ff 6.66 %) | ss | yes | model against transistors, drawn slice |
 | logic_bench | at most 0 failures | 0 | | yes | RTL in Icarus |
