@@ -119,8 +119,8 @@ trim_coarse    3     6.5 min            2.3 min
 trim_fine      3     4.1 min            1.4 min
 =============  ====  =================  ================
 
-The longest offset_coarse run, 8.9 minutes, is past half of its 15 minutes, as the
-ramps are past half of their 45; signoff/pending lists both (bench_time, ramp_time).
+The longest offset_coarse run, 8.9 minutes, was past half of its 15 minutes then, as the
+ramps were past half of their 45; signoff/pending listed both (bench_time, ramp_time).
 
 Run 9, of 1690c24 (the second stage's plates as its reference lines, released on
 DONE2, and the ladder at 200 uA), the same way: 60 min 5 s and 410.1 CPU-minutes
@@ -234,3 +234,38 @@ mV at ss, sample 4, against 4.0 mV) and trim_coarse (41.375 mV at ss against at 
 which took 52.3 of its 60 minutes in run 11, is the one run that a slower or busier
 machine would have timed out, so the ramp's time-out is now 120 minutes, twice its
 longest run here. Whether that was the failed row is not known.
+
+Run 13, of 1131e2e (the whole-quantizer residual bench, outside CI; circuits as run
+12), the same way, alone on the machine: exit 0 after 76 min 40 s and 491.5
+CPU-minutes. signoff/coarse_slice.toml gave SIGNOFF PASS and signoff/vouta.toml
+SIGNOFF OPEN, memory being the one failing row; all four planted faults were caught.
+The rows took 3913 s and the faults 660 s. Longest runs: ramp 41.9 min, offset_fine_top
+16.3, offset_coarse 8.9, convert 8.0, offset_fine 7.4, power 6.9, delay 5.2.
+
+Run 14, of e41f1fb (documents only since run 13), the same way, alone on the machine:
+exit 0 after 78 min 14 s and 504.1 CPU-minutes (30098.2 s user, 148.0 s system), with
+the same outcome and every row's worst figure as in run 12. The rows took 4081 s and
+the faults 600 s.
+
+===============  ====  =================  ================
+Bench            Runs  Sum of run time    Longest run
+===============  ====  =================  ================
+ramp             3     115.0 min          41.0 min (ss)
+offset_coarse    12    99.9 min           9.8 min
+offset_fine_top  4     69.4 min           18.0 min
+offset_fine      12    58.2 min           5.4 min
+delay            12    49.0 min           5.5 min
+model            7     37.8 min           5.8 min
+convert          3     25.1 min           8.8 min
+power            1     7.8 min            7.8 min
+trim_coarse      3     6.0 min            2.0 min
+trim_fine        3     4.1 min            1.4 min
+flow             1     4.1 min            4.1 min
+===============  ====  =================  ================
+
+The times run from each run's deck or command file to its last log. offset_coarse's
+9.8 minutes passed half of its 15-minute time-out, as its 9.6 minutes had in run 10,
+and offset_fine's 11.0 minutes had in run 11. Both time-outs are now 25 minutes, so
+each bench's longest run in runs 10 to 14 ends within half of its minutes (run 11's
+stalled planted-fault run aside, whose cause the change after it removed); no deck
+changed.
